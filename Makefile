@@ -1,0 +1,36 @@
+# dalen-photorx build
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := tia idac5 tsw cmp_hyst outbuf bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists test main clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf cell as a subcircuit.
+# xschem fails without $(HOME)/.xschem, and needs undo in memory when many start at once.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(@F) $(abspath $<)
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# Measurement tests, then the sign-off
+test: netlists
+	python3 -m pytest -q tests
+	signoff run signoff/photorx.toml
+
+# Main job: 20 uA PRBS7 at the typical corner
+main: netlists
+	signoff sim signoff/photorx.toml prbs_20u --corner tt

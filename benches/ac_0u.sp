@@ -1,0 +1,19 @@
+* Transimpedance and bandwidth in the dark
+
+.param light=0 ten_level=0 bit0=0 bit1=0 bit2=1 bit3=0 bit4=1
+vvdd vsupply 0 {vdd}
+.include receiver.inc
+vstim stim 0 0
+iac pd 0 dc 0 ac 1
+
+.control
+op
+ac dec 40 100k 2g
+let zt = mag(v(xafe.tia_out))
+meas ac zt_low find zt at=100k
+let zt_edge = zt_low / sqrt(2)
+meas ac bw when zt=zt_edge fall=last
+let zt_kohm = zt_low / 1000
+let bw_mhz = bw / 1e6
+print zt_kohm bw_mhz
+.endc

@@ -1,0 +1,36 @@
+* Main amplifier loop gain, Tian's method
+
+.param light_dc={iph}
+.include loop_fixture.inc
+
+* close the dummy loop, break the main one between fb and in
+vclose in_dummy fb_dummy 0
+vbreak in_main fb_main dc 0 ac 1
+ibreak 0 in_main dc 0 ac 0
+
+.control
+op
+echo vdc = $&v(in_main)
+let out_level = v(tia_out)
+let load_headroom = v(vdd) - v(tia_out)
+print out_level load_headroom v(xmain.n2)
+
+* voltage injection, then current injection
+ac dec 40 100k 10g
+alter vbreak acmag=0
+alter ibreak acmag=1
+ac dec 40 100k 10g
+
+* loop gain from both runs
+let forward = -ac1.v(fb_main) / ac1.v(in_main)
+let ratio = ac2.i(vbreak) / (1 - ac2.i(vbreak))
+let loop = (forward * ratio - 1) / (forward + ratio + 2)
+let loop_mag = mag(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac crossover when loop_mag=1 fall=1
+meas ac phase find loop_phase at=crossover
+meas ac loop_dc find loop_mag at=100k
+let pm_deg = 180 + phase
+let crossover_mhz = crossover / 1e6
+print pm_deg crossover_mhz loop_dc
+.endc

@@ -1,0 +1,219 @@
+#!/usr/bin/env python3
+"""Threshold trim and trip points on transistors"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET = 2.5e-6
+NOMINAL_CODE = 20
+TRIM_TEMP = 27
+TRIM_VDD = 1.2
+
+# Light sweeps in uA, up through the threshold and back down
+SWEEP_LOW = 1.5
+SWEEP_HIGH = 4.0
+SWEEP_STEP = 0.02
+
+# Each search step holds its preset code, then its trial code until the decision
+PRESET_S = 10e-9
+TRIAL_S = 150e-9
+
+
+def deck(header, netlist, temp, vdd):
+    return f"""* threshold trim and trip points
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/spice/photorx_afe.spice"
+
+* supply and bias reference
+vvdd vsupply 0 {TRIM_VDD}
+rvdd vsupply vdd 1
+iiref vsupply iref 10u
+riref iref 0 10meg
+ciref iref 0 1p
+
+* photodiode, light in uA from vlight
+rpd iin pd 100
+cpd pd 0 2p
+vlight light 0 0
+bpd pd 0 i = 1e-6 * v(light)
+
+* tester current, drawn out of itest
+iitest itest 0 0
+
+* digital inputs through standard-cell buffers
+vten ten_in 0 0
+xbten ten ten_in vsupply 0 sg13g2_buf_1
+{bit_sources()}
+xafe vdd 0 iin itest iref ten dac0 dac1 dac2 dac3 dac4 dout photorx_afe
+cdout dout 0 0.5p
+
+.control
+set num_threads=1
+
+* trim mode at {TRIM_TEMP} C and {TRIM_VDD} V, 2.5 uA from the tester
+option temp={TRIM_TEMP}
+set supply = {TRIM_VDD}
+alter vvdd dc=$supply
+alter vten dc=$supply
+alter iitest dc={TARGET}
+{search()}
+
+* trip points at code 20 before trim, mission mode
+alter iitest dc=0
+alter vten dc=0
+set preset = {NOMINAL_CODE}
+set trial = {NOMINAL_CODE}
+set_code
+trip_points
+echo trip_nominal = $rising $falling
+
+* trip points at the trimmed code, at this run's temperature and supply
+option temp={temp}
+set supply = {vdd}
+alter vvdd dc=$supply
+set preset = $code
+set trial = $code
+set_code
+trip_points
+echo trip_trimmed = $rising $falling
+.endc
+"""
+
+
+def bit_sources():
+    lines = []
+    for bit in range(5):
+        lines += [
+            f"vdac{bit} dac{bit}_in 0 pulse(0 0 {PRESET_S:g} 1n 1n 1 2)",
+            f"xbdac{bit} dac{bit} dac{bit}_in vsupply 0 sg13g2_buf_1",
+        ]
+    return "\n".join(lines)
+
+
+def search():
+    """Both searches, unrolled: the first from code 0 keeps a bit while dout stays high,
+    the second from code 31 keeps a bit where dout goes high."""
+    lines = []
+    for name, preset in (("first", 0), ("second", 31)):
+        lines += ["", f"* search from code {preset}", f"set {name} = 0", f"set preset = {preset}"]
+        for weight in (16, 8, 4, 2, 1):
+            lines += [
+                f"let sum = ${name} + {weight}",
+                'set trial = "$&sum"',
+                "run_trial",
+                "if decision > 0.5",
+                f"  set {name} = $trial",
+                "end",
+            ]
+    lines += [
+        "let sum = floor(($first + $second) / 2 + 0.5)",
+        'set code = "$&sum"',
+        "echo trim_first = $first",
+        "echo trim_second = $second",
+        "echo trim_code = $code",
+    ]
+    return "\n".join(lines)
+
+
+def expand(text):
+    """Inline the small procedures, since ngspice scripts take no arguments.
+    Control values live in variables, because each analysis starts a new plot.
+    The trip points come from DC sweeps, which follow the comparator's hysteresis
+    in small steps of light."""
+    set_code = []
+    for bit in range(5):
+        set_code += [
+            f"let low = $supply * (floor($preset / {2 ** bit}) - 2 * floor($preset / {2 ** (bit + 1)}))",
+            f"let high = $supply * (floor($trial / {2 ** bit}) - 2 * floor($trial / {2 ** (bit + 1)}))",
+            f"alter @vdac{bit}[pulse] = [ $&low $&high {PRESET_S:g} 1n 1n 1 2 ]",
+        ]
+    # The operating point holds the preset code, whose comparator state is unique,
+    # and the transient then moves to the trial code as the search logic does
+    run_trial = set_code + [
+        f"tran 1n {PRESET_S + TRIAL_S:g} 0 1n",
+        "let decision = v(dout)[length(v(dout)) - 1] / $supply",
+    ]
+    trip_points = [
+        "let half = $supply / 2",
+        'set half = "$&half"',
+        f"dc vlight {SWEEP_LOW} {SWEEP_HIGH} {SWEEP_STEP}",
+        "meas dc rise_at when v(dout)=$half rise=1",
+        'set rising = "$&rise_at"',
+        f"dc vlight {SWEEP_HIGH} {SWEEP_LOW} -{SWEEP_STEP}",
+        "meas dc fall_at when v(dout)=$half fall=1",
+        'set falling = "$&fall_at"',
+        "alter vlight dc=0",
+    ]
+    for name, body in (("run_trial", run_trial), ("set_code", set_code), ("trip_points", trip_points)):
+        text = re.sub(rf"(?m)^(\s*){name}$", lambda match: "\n".join(match[1] + line for line in body), text)
+    return text
+
+
+def parse(log):
+    """Figures from the ngspice log; a missing or failed line fails."""
+    if re.search(r"(?im)^\s*error|meas.*failed", log):
+        raise ValueError("ngspice reported an error or a failed measure")
+    found = {}
+    for name in ("trim_first", "trim_second", "trim_code", "trip_nominal", "trip_trimmed"):
+        match = re.search(rf"(?m)^{name} = (.+)$", log)
+        if not match:
+            raise ValueError(f"the ngspice log has no line {name}")
+        found[name] = [float(word) for word in match[1].split()]
+    for name in ("trip_nominal", "trip_trimmed"):
+        rising, falling = found[name]
+        if not SWEEP_LOW < falling < SWEEP_HIGH or not SWEEP_LOW < rising < SWEEP_HIGH:
+            raise ValueError(f"{name}: a trip point lies outside the light sweep")
+        if rising < falling:
+            raise ValueError(f"{name}: the rising trip point lies below the falling one")
+    nominal = 0.5e-6 * sum(found["trip_nominal"])
+    trimmed = 0.5e-6 * sum(found["trip_trimmed"])
+    return {
+        "code": int(found["trim_code"][0]),
+        "search_first": int(found["trim_first"][0]),
+        "search_second": int(found["trim_second"][0]),
+        "threshold_ua": trimmed * 1e6,
+        "hysteresis_ua": found["trip_trimmed"][0] - found["trip_trimmed"][1],
+        "offset_pct": 100 * (nominal - TARGET) / TARGET,
+        "error_pct": 100 * abs(trimmed - TARGET) / TARGET,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--log", help="read this ngspice log instead of running")
+    args = parser.parse_args()
+
+    if args.log:
+        log = Path(args.log).read_text()
+    else:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        path = folder / "threshold.sp"
+        path.write_text(expand(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temp, vdd)) + ".end\n")
+        print(f"threshold: trim at {TRIM_TEMP} C and {TRIM_VDD} V, trip points at {temp:g} C and {vdd:g} V", flush=True)
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / "threshold.log").write_text(log)
+        if done.returncode != 0:
+            print(f"threshold: ngspice exited with {done.returncode}", file=sys.stderr)
+            return 1
+
+    try:
+        figures = parse(log)
+    except ValueError as error:
+        print(f"threshold: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

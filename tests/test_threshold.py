@@ -1,0 +1,89 @@
+"""Threshold bench arithmetic"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import threshold  # noqa: E402
+
+
+def log_text(code=20, nominal=(2.6, 2.4), trimmed=(2.55, 2.45), first=21, second=19):
+    return "\n".join([
+        f"trim_first = {first}", f"trim_second = {second}", f"trim_code = {code}",
+        f"trip_nominal = {nominal[0]} {nominal[1]}",
+        f"trip_trimmed = {trimmed[0]} {trimmed[1]}",
+    ])
+
+
+def run_script(tmp_path, text):
+    log = tmp_path / "threshold.log"
+    log.write_text(text)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "threshold.py"), "--log", str(log)],
+                          capture_output=True, text=True)
+
+
+def test_threshold_is_mean_of_trip_points():
+    figures = threshold.parse(log_text(trimmed=(2.7, 2.3)))
+    assert figures["threshold_ua"] == pytest.approx(2.5)
+    assert figures["error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["hysteresis_ua"] == pytest.approx(0.4)
+
+
+def test_offset_has_its_sign_and_scale():
+    assert threshold.parse(log_text(nominal=(3.1, 2.9)))["offset_pct"] == pytest.approx(20.0)
+    assert threshold.parse(log_text(nominal=(2.1, 1.9)))["offset_pct"] == pytest.approx(-20.0)
+
+
+def test_error_is_magnitude_after_trim():
+    assert threshold.parse(log_text(trimmed=(2.3, 2.1)))["error_pct"] == pytest.approx(12.0)
+    assert threshold.parse(log_text(trimmed=(2.9, 2.7)))["error_pct"] == pytest.approx(12.0)
+
+
+def test_search_results_are_kept_apart():
+    figures = threshold.parse(log_text(code=20, first=22, second=18))
+    assert (figures["code"], figures["search_first"], figures["search_second"]) == (20, 22, 18)
+
+
+def test_swapped_trip_points_fail():
+    with pytest.raises(ValueError):
+        threshold.parse(log_text(trimmed=(2.3, 2.7)))
+
+
+def test_trip_outside_sweep_fails():
+    with pytest.raises(ValueError):
+        threshold.parse(log_text(nominal=(4.2, 2.4)))
+
+
+def test_missing_line_fails():
+    text = "\n".join(line for line in log_text().split("\n") if not line.startswith("trip_trimmed"))
+    with pytest.raises(ValueError):
+        threshold.parse(text)
+
+
+def test_failed_measure_fails(tmp_path):
+    done = run_script(tmp_path, log_text() + "\nmeas dc rise_at when v(dout)=0.6 rise=1 failed!\n")
+    assert done.returncode != 0
+    assert "error_pct" not in done.stdout
+
+
+def test_garbled_number_fails(tmp_path):
+    done = run_script(tmp_path, log_text().replace("trip_nominal = 2.6", "trip_nominal = x2.6"))
+    assert done.returncode != 0
+
+
+def test_clean_log_prints_figures(tmp_path):
+    done = run_script(tmp_path, log_text())
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(figures["error_pct"]) == pytest.approx(0.0, abs=1e-9)
+    assert figures["code"] == "20"
+
+
+def test_search_unrolls_both_directions():
+    text = threshold.search()
+    assert text.count("run_trial") == 10
+    assert "set preset = 0" in text and "set preset = 31" in text
