@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tia idac5 tsw cmp_hyst outbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test main clean
+.PHONY: all netlists tools test main clean
 
 all: netlists
 
@@ -26,8 +26,12 @@ build/netlist/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
+# Install the test runner where it is missing
+tools:
+	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --quiet pytest
+
 # Measurement tests, then the sign-off
-test: netlists
+test: tools netlists
 	python3 -m pytest -q tests
 	signoff run signoff/photorx.toml
 

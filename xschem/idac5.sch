@@ -517,7 +517,7 @@ C {lab_pin.sym} 300 600 0 1 {name=l138 lab=vss}
 T {charges the 6 pF of unit gates
 from vdd, so 1 uA only moves ibias.
 Wide to keep ibias low, it sits
-0.2 to 0.3 V above vg} 370 570 0 0 0.2 0.2 {}
+0.1 to 0.3 V above vg} 370 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 780 0 0 {name=MS
 l=5u
 w=2.4u
@@ -530,9 +530,8 @@ C {lab_pin.sym} 300 750 0 1 {name=l139 lab=vg}
 C {lab_pin.sym} 260 780 0 0 {name=l140 lab=vg}
 C {lab_pin.sym} 300 810 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 300 780 0 1 {name=l142 lab=vss}
-T {follower load, 4 uA that tracks
-the unit current. Sets the
-follower pole near 3 MHz} 370 750 0 0 0.2 0.2 {}
+T {follower load, 4.0 to 4.4 uA
+that tracks the unit current} 370 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 280 960 0 0 {name=RZ
 w=0.5u
 l=195u
@@ -559,7 +558,7 @@ pole, 55 degrees at ff_hot. Larger
 slows the power-up, ibias charges it} 350 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -860 0 0 {name=MX
 l=1u
-w=5u
+w=10u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -569,7 +568,7 @@ C {lab_pin.sym} 300 -890 0 1 {name=l147 lab=ibias}
 C {lab_pin.sym} 260 -860 0 0 {name=l148 lab=ibias}
 C {lab_pin.sym} 300 -830 0 1 {name=l149 lab=top_ref}
 C {lab_pin.sym} 300 -860 0 1 {name=l150 lab=vss}
-T {same current density as MF, so
-top_ref sits at vg and the reference
+T {twice the current density of MF
+puts top_ref at vg and the reference
 cascode sees the drain voltage of
 a unit, not the raised ibias} 370 -890 0 0 0.2 0.2 {}

@@ -137,9 +137,9 @@ C {lab_pin.sym} 1180 -130 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1180 -70 0 1 {name=l34 lab=out}
 C {lab_pin.sym} 1140 -100 0 0 {name=l35 lab=pb}
 C {lab_pin.sym} 1180 -100 0 1 {name=l36 lab=vdd}
-T {1 mA load, covers 500 uA of
-photocurrent plus the R1 current at ss_hot,
-larger gives more than the supply budget} 1220 -80 0 0 0.2 0.2 {}
+T {1.1 mA load, covers 500 uA of
+photocurrent plus the R1 and AGC2 current
+at ss_hot, near the limit of the supply budget} 1220 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1160 80 0 0 {name=R1
 w=0.5u
 l=10u
@@ -181,7 +181,7 @@ T {AGC, subthreshold above about 80 mV
 of output, 70 Ohm at 500 uA} 1720 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 60 0 0 {name=MAGC2
 l=0.13u
-w=12u
+w=14u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -191,8 +191,8 @@ C {lab_pin.sym} 1680 30 0 1 {name=l45 lab=out}
 C {lab_pin.sym} 1680 90 0 1 {name=l46 lab=n2}
 C {lab_pin.sym} 1640 60 0 0 {name=l47 lab=vagc}
 C {lab_pin.sym} 1680 60 0 1 {name=l48 lab=out}
-T {shunts R1 with the output level,
-gain 13, 8 and 1.4 at 20, 50 and 500 uA} 1720 80 0 0 0.2 0.2 {}
+T {shunts R1 with the output level, so the
+loop keeps 50 degrees at 50 uA and above} 1720 80 0 0 0.2 0.2 {}
 T {wire loads} 1600 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1660 280 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1660 250 0 1 {name=l49 lab=out}
