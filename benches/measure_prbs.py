@@ -213,23 +213,32 @@ def supply_voltage(text):
     return vdd
 
 
-def default_data():
+def default_data(name="prbs.dat"):
     folder = os.environ.get("SIGNOFF_DIR")
-    return str(Path(folder) / "prbs.dat") if folder else None
+    return str(Path(folder) / name) if folder else None
+
+
+def record_arguments(parser, name):
+    """The record and supply options that every measurement script takes."""
+    parser.add_argument("--data", default=default_data(name), help="wrdata record")
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply in V")
+
+
+def check_record_arguments(arguments):
+    if arguments.data is None:
+        raise MeasureError("no record given (set SIGNOFF_DIR or pass --data)")
+    if arguments.vdd is None:
+        raise MeasureError("no supply voltage given (set SIGNOFF_VDD or pass --vdd)")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure a PRBS bench record.")
     parser.add_argument("--rate", type=float, required=True, help="bit rate in b/s")
-    parser.add_argument("--data", default=default_data(), help="wrdata record")
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply in V")
+    record_arguments(parser, "prbs.dat")
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.data is None:
-            raise MeasureError("no record given (set SIGNOFF_DIR or pass --data)")
-        if arguments.vdd is None:
-            raise MeasureError("no supply voltage given (set SIGNOFF_VDD or pass --vdd)")
+        check_record_arguments(arguments)
         if not arguments.rate > 0:
             raise MeasureError(f"bit rate {arguments.rate} is not positive")
         unmeasured = measure(arguments.data, arguments.rate, supply_voltage(arguments.vdd))

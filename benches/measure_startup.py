@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure_prbs import MeasureError, column, crossings, read_record, report, supply_voltage, window_mean
+from measure_prbs import (MeasureError, check_record_arguments, column, crossings, read_record, record_arguments, report,
+                          supply_voltage, window_mean)
 
 NAME = "measure_startup"
 FINAL_WINDOW_S = 0.2e-6
@@ -126,22 +127,13 @@ def measure(path, vdd):
     report("pulse_us", delays["pulse"])
 
 
-def default_data():
-    folder = os.environ.get("SIGNOFF_DIR")
-    return str(Path(folder) / "startup.dat") if folder else None
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure a start-up bench record.")
-    parser.add_argument("--data", default=default_data(), help="wrdata record")
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply in V")
+    record_arguments(parser, "startup.dat")
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.data is None:
-            raise MeasureError("no record given (set SIGNOFF_DIR or pass --data)")
-        if arguments.vdd is None:
-            raise MeasureError("no supply voltage given (set SIGNOFF_VDD or pass --vdd)")
+        check_record_arguments(arguments)
         measure(arguments.data, supply_voltage(arguments.vdd))
     except MeasureError as error:
         print(f"{NAME}: {error}", file=sys.stderr)

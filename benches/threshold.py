@@ -17,11 +17,11 @@ TRIM_VDD = 1.2
 # Light sweeps in uA, up through the threshold and back down
 SWEEP_LOW = 1.5
 SWEEP_HIGH = 4.0
-SWEEP_STEP = 0.02
+SWEEP_STEP = 0.025
 
 # Each search step holds its preset code, then its trial code until the decision
 PRESET_S = 10e-9
-TRIAL_S = 150e-9
+TRIAL_S = 120e-9
 
 
 def deck(header, netlist, temp, vdd):
@@ -136,7 +136,7 @@ def expand(text):
     # The operating point holds the preset code, whose comparator state is unique,
     # and the transient then moves to the trial code as the search logic does
     run_trial = set_code + [
-        f"tran 1n {PRESET_S + TRIAL_S:g} 0 1n",
+        f"tran 2n {PRESET_S + TRIAL_S:g} 0 2n",
         "let decision = v(dout)[length(v(dout)) - 1] / $supply",
     ]
     trip_points = [

@@ -252,3 +252,22 @@ spiceprefix=X}
 C {lab_pin.sym} 2660 270 0 1 {name=l67 lab=vagc_d}
 C {lab_pin.sym} 2660 330 0 1 {name=l68 lab=vss}
 T {same sizes as the main leg} 2320 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 300 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3000 270 0 1 {name=l100 lab=vagc_m}
+C {lab_pin.sym} 3000 330 0 1 {name=l101 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3200 300 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3200 270 0 1 {name=l102 lab=vagc_d}
+C {lab_pin.sym} 3200 330 0 1 {name=l103 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3400 300 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3400 270 0 1 {name=l104 lab=ib_m}
+C {lab_pin.sym} 3400 330 0 1 {name=l105 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3600 300 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3600 270 0 1 {name=l106 lab=ib_d}
+C {lab_pin.sym} 3600 330 0 1 {name=l107 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3800 300 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3800 270 0 1 {name=l108 lab=ib_cmp}
+C {lab_pin.sym} 3800 330 0 1 {name=l109 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4000 300 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 4000 270 0 1 {name=l110 lab=ib_dac}
+C {lab_pin.sym} 4000 330 0 1 {name=l111 lab=vss}
+T {wire loads, lines to the amplifiers, comparator and DAC} 3000 180 0 0 0.3 0.3 {}

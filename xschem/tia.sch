@@ -181,7 +181,7 @@ T {AGC, subthreshold above about 80 mV
 of output, 70 Ohm at 500 uA} 1720 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 60 0 0 {name=MAGC2
 l=0.13u
-w=14u
+w=13u
 ng=2
 m=1
 model=sg13_lv_pmos

@@ -1,0 +1,89 @@
+# dalen-photorx
+
+dalen-photorx is an optical receiver macro in IHP SG13G2 that recovers 50 Mb/s NRZ data from an integrated photodiode. It serves the opto-isolated digital inputs of an industrial I/O or fieldbus chip, runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 125 C, and is trimmed once in production. This release is a first cut on transistors: every block is a schematic, the amplifier core is not drawn yet, and the trim logic and the real-number model are still to come.
+
+## Block diagram
+
+```
+                     RF 20k rppd, AGC PMOS across it
+                    +-----/\/\/-----+
+                    |               |
+ iin  --+-----------+---[ tia ]-----+--- tia_out --+
+        |            (main amplifier)              |   +----------+   +--------+
+ itest -[tsw]-- ten                                +-->| cmp_hyst |-->| outbuf |--> dout
+                                                   +-->|          |   +--------+    (0.5 pF)
+ 2 pF cmim + 100 Ohm rppd --+---[ tia ]------------+   +----------+
+ idac5 sinks code x 0.125 uA (dummy amplifier)  ref_out
+ iref 10 uA --> bias --> each amplifier's current and AGC gate bias, comparator, DAC
+```
+
+The main amplifier turns the photocurrent into a voltage. Its dummy copy, the same cell, is fed by the 5-bit DAC, so ref_out is the level that a photocurrent equal to the DAC current would give. The comparator therefore switches at a photocurrent equal to the DAC current, whatever the transimpedance. Mismatch between the two amplifiers and the comparator's offset are trimmed away with the DAC code at 27 C and 1.2 V.
+
+The amplifier has three stages: an NMOS common-source input stage, a 1:2 PMOS current mirror, and an NMOS common-source stage with 5 kOhm of local feedback (R1). R_F is a 20 kOhm rppd resistor. A subthreshold PMOS across R_F takes over the feedback current above about 80 mV of output swing, which gives the 40 dB of input range, and a second PMOS across R1, on the same gate bias, lowers the amplifier's gain as the output rises so that the loop stays stable at high light.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V, ground and substrate |
+| iin | analog | photodiode cathode; the photocurrent flows out of this pin |
+| itest | analog | production test current, 2.5 uA drawn out of the pin, reaches iin while ten is high |
+| iref | analog | 10 uA bias reference into the pin, about 0.5 V |
+| ten | digital in | trim mode, closes the test switch |
+| dac0 to dac4 | digital in | DAC code, dac0 is the LSB; code 20 is 2.5 uA |
+| dout | digital out | high while light is received, drives 0.5 pF |
+
+## Results
+
+Figures are from the sign-off run of this release (`signoff run signoff/photorx.toml`, the whole run that CI makes), on schematic netlists with estimated wire loads. No figure comes from an extracted layout or from a model yet. The worst corner of each row is given.
+
+RESULTS_TABLE
+
+Supply current at tt is within 2 % of its limit, because the output stage of each amplifier must be able to source the 500 uA of light at ss_hot.
+
+## Getting started
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, GNU make, Python 3 with numpy, and `signoff`, the project's sign-off command (see below). Two commands set everything up on a fresh machine and run it:
+
+```
+make main    # builds the netlists and runs the 20 uA PRBS7 record at tt: errors, delays, pulse-width distortion
+make test    # installs pytest if it is missing, runs the measurement tests, then signoff run signoff/photorx.toml
+```
+
+`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` takes about 20 minutes on 8 cores.
+
+## Sign-off
+
+`signoff` is a tool that this project needs but does not contain. It runs every testbench of signoff/photorx.toml at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), runs the threshold trim on 40 fixed-seed mismatch samples at the four extremes of supply and temperature, and holds each figure to the limits in signoff/photorx.limits.toml, a copy of the locked limits. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints at the end of every run.
+
+## Testbenches
+
+| Bench | What it does | Figures |
+|---|---|---|
+| prbs_5u, prbs_20u, prbs_500u | 127 bits of PRBS7 at 50 Mb/s after 1 us of dark, one lone pulse and 15 dark bits, photocurrent with 1 ns edges | errors, tplh_ns, tphl_ns, pwd_ns, pwd_mean_ns, tpd_ns, idd_ma, ref_excursion_mv |
+| prbs100_5u, prbs100_500u | the same at 100 Mb/s | errors, pwd_ns |
+| ac_0u | transimpedance and -3 dB bandwidth in the dark | zt_kohm, bw_mhz |
+| loop | main loop gain by Tian's method, broken between fb and in, at 0, 5, 20, 50 and 500 uA | pm_deg, crossover_mhz, out_level, load_headroom |
+| loop_dummy | dummy loop gain at code 20 | pm_deg |
+| startup | VDD ramp of 1 us with 2.5 uA forced on itest and ten low, 5 uA of light at 2 us | settle_us |
+| threshold | both trim searches at 27 C and 1.2 V, then trip points at the run's own supply and temperature | error_pct, offset_pct, code |
+| noise | .noise of tia_out against ref_out, referred to the photocurrent | irn_na, vn_cmp_uv |
+
+Every testbench feeds the receiver through real source impedances: VDD through 1 Ohm, iref from 10 uA with 10 MOhm and 1 pF, the digital inputs through the kit's sg13g2_buf_1, and the photodiode as 2 pF behind 100 Ohm. dout drives 0.5 pF.
+
+The pulse-width distortion pwd_ns is the largest |tPLH - tPHL| over every pair of adjacent edges, so a single pulse that misses shows even when the means agree. Delays run from the 50 % point of the light to dout crossing vdd/2. The threshold is the mean of the rising and falling trip points; the searches run as short transients from a preset code, and the trip points come from DC sweeps of the light that follow the comparator's hysteresis.
+
+## Trim procedure
+
+In production, set ten high and draw 2.5 uA out of itest. The search runs twice. In the first search every trial is preceded by code 0, so the comparator starts high, and the search finds the largest code at which it stays high. In the second every trial is preceded by code 31 and the search finds the largest code at which it goes high. The trim code is the rounded mean of the two results. Set the tester current to zero before ten falls. The logic that runs this search on chip is not part of this release.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem | leaf cells: tia, idac5, tsw, cmp_hyst, outbuf, bias |
+| spice | photorx_afe, the receiver above the leaf cells |
+| benches | ngspice testbenches, the PRBS stimulus generator and the measurement scripts |
+| signoff | the sign-off configuration, the locked limits and the list of open items |
+| tests | tests of the measurement scripts, with their inputs in tests/cases |
+| doc | design review and design notes |
