@@ -2,9 +2,7 @@
 """Start-up bench measurement"""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 

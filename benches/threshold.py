@@ -14,10 +14,12 @@ NOMINAL_CODE = 20
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 
-# Light sweeps in uA, up through the threshold and back down
-SWEEP_LOW = 1.5
-SWEEP_HIGH = 4.0
-SWEEP_STEP = 0.025
+# Light ramps in uA, slowly up through the threshold and back down; the range
+# covers untrimmed thresholds from -80 % to +100 %
+RAMP_LOW = 0.5
+RAMP_HIGH = 5.0
+RAMP_SETTLE_S = 100e-9
+RAMP_S = 1.0e-6
 
 # Each search step holds its preset code, then its trial code until the decision
 PRESET_S = 10e-9
@@ -40,8 +42,9 @@ ciref iref 0 1p
 * photodiode, light in uA from vlight
 rpd iin pd 100
 cpd pd 0 2p
-vlight light 0 0
-bpd pd 0 i = 1e-6 * v(light)
+vlight light 0 pwl({ramp_pwl()})
+vlighton lighton 0 0
+bpd pd 0 i = 1e-6 * v(light) * v(lighton)
 
 * tester current, drawn out of itest
 iitest itest 0 0
@@ -67,6 +70,7 @@ alter iitest dc={TARGET}
 * trip points at code 20 before trim, mission mode
 alter iitest dc=0
 alter vten dc=0
+alter vlighton dc=1
 set preset = {NOMINAL_CODE}
 set trial = {NOMINAL_CODE}
 set_code
@@ -84,6 +88,25 @@ trip_points
 echo trip_trimmed = $rising $falling
 .endc
 """
+
+
+def ramp_points():
+    """(time, light in uA) of the ramp: settle low, rise, fall."""
+    rise_end = RAMP_SETTLE_S + RAMP_S
+    return [(0.0, RAMP_LOW), (RAMP_SETTLE_S, RAMP_LOW), (rise_end, RAMP_HIGH), (rise_end + RAMP_S, RAMP_LOW)]
+
+
+def ramp_pwl():
+    return " ".join(f"{time:.6g} {light:.6g}" for time, light in ramp_points())
+
+
+def light_at(time):
+    """Light on the ramp at a trip time; a time off its half of the ramp fails."""
+    points = ramp_points()
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if start < time < end and end > start and low != high:
+            return low + (high - low) * (time - start) / (end - start)
+    raise ValueError(f"the trip at {time:g} s is not on a slope of the light ramp")
 
 
 def bit_sources():
@@ -124,8 +147,8 @@ def search():
 def expand(text):
     """Inline the small procedures, since ngspice scripts take no arguments.
     Control values live in variables, because each analysis starts a new plot.
-    The trip points come from DC sweeps, which follow the comparator's hysteresis
-    in small steps of light."""
+    The trip points come from a slow ramp of light up and down, whose equal delays
+    on both slopes cancel in the threshold."""
     set_code = []
     for bit in range(5):
         set_code += [
@@ -139,20 +162,30 @@ def expand(text):
         f"tran 2n {PRESET_S + TRIAL_S:g} 0 2n",
         "let decision = v(dout)[length(v(dout)) - 1] / $supply",
     ]
+    # The light source idles at its first point during the search, since only
+    # the trip transients run past it
     trip_points = [
         "let half = $supply / 2",
         'set half = "$&half"',
-        f"dc vlight {SWEEP_LOW} {SWEEP_HIGH} {SWEEP_STEP}",
-        "meas dc rise_at when v(dout)=$half rise=1",
+        f"tran 5n {ramp_points()[-1][0]:.6g} 0 5n",
+        "meas tran rise_at when v(dout)=$half rise=1",
         'set rising = "$&rise_at"',
-        f"dc vlight {SWEEP_HIGH} {SWEEP_LOW} -{SWEEP_STEP}",
-        "meas dc fall_at when v(dout)=$half fall=1",
+        "meas tran fall_at when v(dout)=$half fall=1",
         'set falling = "$&fall_at"',
-        "alter vlight dc=0",
     ]
     for name, body in (("run_trial", run_trial), ("set_code", set_code), ("trip_points", trip_points)):
         text = re.sub(rf"(?m)^(\s*){name}$", lambda match: "\n".join(match[1] + line for line in body), text)
     return text
+
+
+def trip_currents(rise_time, fall_time):
+    """Light in A at the rising and falling trips, each on its own slope of the ramp."""
+    rise_end = ramp_points()[2][0]
+    if not rise_time < rise_end:
+        raise ValueError(f"the rising trip at {rise_time:g} s lies on the falling slope")
+    if not fall_time > rise_end:
+        raise ValueError(f"the falling trip at {fall_time:g} s lies on the rising slope")
+    return 1e-6 * light_at(rise_time), 1e-6 * light_at(fall_time)
 
 
 def parse(log):
@@ -165,22 +198,18 @@ def parse(log):
         if not match:
             raise ValueError(f"the ngspice log has no line {name}")
         found[name] = [float(word) for word in match[1].split()]
-    for name in ("trip_nominal", "trip_trimmed"):
-        rising, falling = found[name]
-        if not SWEEP_LOW < falling < SWEEP_HIGH or not SWEEP_LOW < rising < SWEEP_HIGH:
-            raise ValueError(f"{name}: a trip point lies outside the light sweep")
-        if rising < falling:
-            raise ValueError(f"{name}: the rising trip point lies below the falling one")
-    nominal = 0.5e-6 * sum(found["trip_nominal"])
-    trimmed = 0.5e-6 * sum(found["trip_trimmed"])
+        if len(found[name]) != (2 if name.startswith("trip") else 1):
+            raise ValueError(f"the line {name} has the wrong number of values")
+    nominal = trip_currents(*found["trip_nominal"])
+    trimmed = trip_currents(*found["trip_trimmed"])
     return {
         "code": int(found["trim_code"][0]),
         "search_first": int(found["trim_first"][0]),
         "search_second": int(found["trim_second"][0]),
-        "threshold_ua": trimmed * 1e6,
-        "hysteresis_ua": found["trip_trimmed"][0] - found["trip_trimmed"][1],
-        "offset_pct": 100 * (nominal - TARGET) / TARGET,
-        "error_pct": 100 * abs(trimmed - TARGET) / TARGET,
+        "threshold_ua": 0.5e6 * sum(trimmed),
+        "trip_gap_ua": 1e6 * (trimmed[0] - trimmed[1]),
+        "offset_pct": 100 * (0.5 * sum(nominal) - TARGET) / TARGET,
+        "error_pct": 100 * abs(0.5 * sum(trimmed) - TARGET) / TARGET,
     }
 
 

@@ -44,8 +44,15 @@ DAC reference line settles for microseconds after power-up
 
 In the start-up bench at tt, ref_out crept up with a time constant near 1 us and was still more than 2 mV
 from its final level at 3 us, so settle_us read 3.1 us against 2 us. The DAC's reference diode carries
-1 uA and drives the gates of 39 long units (several picofarads). The same node sets the slow code steps
-at the ff corners.
+1 uA and drives the gates of 39 long units (about 6 pF). The same node set the slow code steps at the ff
+corners (570 ns to 1 % at ff_cold).
+
+The unit gates now hang on their own node vg, driven from the diode's drain by an NMOS source follower
+(MF) with a 4 uA diode load, and an RC from ibias to vss makes ibias the dominant pole of the helper's
+loop. In the DAC's own testbench the output current is within 1 % 170 to 630 ns after VDD reaches 90 %
+at every corner, and a 0 to 31 step settles in 52 to 124 ns. In the receiver the start-up bench reads
+1.31 us at every corner (CI run of this release). The follower raises ibias to about 0.8 V at ss_cold,
+which leaves the bias block's PMOS output there only 0.28 V.
 
 The DAC trim search lost the comparator state in DC
 ---------------------------------------------------
@@ -55,8 +62,13 @@ code. The standard-cell buffers and the DAC switches change state within millivo
 the DAC current jumped by up to 16 LSB between two points of the sweep. ngspice then restarted its
 Newton iteration and landed in whichever comparator state it found, so both searches ended on code 21 at
 tt. Each step is now a short transient whose operating point holds the preset code (code 0 or 31, where the
-comparator state is unique) and which then applies the trial code, as the search logic does. The trip
-points still come from DC sweeps of the light in 20 nA steps, which follow the hysteresis.
+comparator state is unique) and which then applies the trial code, as the search logic does.
+
+The trip points were first taken from DC sweeps of the light, which follow the hysteresis, but one of the
+160 threshold runs of a CI run failed to converge at the comparator's flip (sample 27 at -40 C and
+1.32 V). They now come from a transient ramp of light from 0.5 to 5 uA and back, 1 us each way. The
+comparator's delay moves the two trips apart by equal amounts, which cancel in the threshold, so the
+printed trip_gap_ua (0.65 uA at tt) is wider than the static hysteresis (0.375 uA from the DC sweeps).
 
 ngspice gives integrated noise as rms values
 --------------------------------------------
@@ -70,3 +82,26 @@ Fine time steps made the PRBS benches too slow for CI
 With a 50 ps maximum step and reltol = 1e-4 one 50 Mb/s record took 346 s at tt. A 0.5 ns print step lets
 the simulator choose its own steps at the edges. The figures moved by at most 0.02 ns (prbs_20u at tt,
 the two settings compared on the same netlist), and the run takes about 90 s.
+
+Gain control across R1 traded the 50 uA margin against regulation at 500 uA
+---------------------------------------------------------------------------
+
+The PMOS across R1 (MAGC2) carries its DC current into n2, where the sink M4 takes it. At 500 uA of light
+that current and the R1 current together approach the M4 current, so the mirror and the input stage are
+starved and the loop gain collapses. With MAGC2 at 14 um the loop bench at ss_hot and 500 uA found a loop
+gain of 0.23 and no crossover, while a narrower device left the margin at 50 uA below 50 degrees
+(48.2 degrees at ss_cold with 12 um). Raising M4 with MAGC2 gave margin at both ends (16 um and 52 um:
+54.7 degrees at 50 uA, loop gain 1.7 at ss_hot and 500 uA) but about 0.13 mA more supply current, which
+the supply limit at tt does not allow. MAGC2 is 13 um with M4 at 45 um. Every point of the loop bench
+then has at least 50.1 degrees (ff_cold, 50 uA), and the loop gain at ss_hot and 500 uA is 1.1, so the
+input node is only loosely held there. An output stage that draws its extra current only under strong
+light would remove the trade.
+
+The threshold bench runs for about 30 s, not 10 s
+-------------------------------------------------
+
+Each of the 12 analyses in a threshold run (ten search steps and two light ramps) starts from a new
+operating point, and each operating point of the receiver needs ngspice's gmin stepping, about 0.8 s.
+Shorter search steps and coarser light steps changed the run time by less than 5 %, and KLU made no
+difference. The run takes 28 s at tt (signoff sim, threshold, one run), so the 160 runs of the row take
+about 10 minutes of the CI run on 8 cores.

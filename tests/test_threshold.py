@@ -10,12 +10,24 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import threshold  # noqa: E402
 
+POINTS = threshold.ramp_points()
+RISE_START, RISE_END, FALL_END = POINTS[1][0], POINTS[2][0], POINTS[3][0]
+SPAN = threshold.RAMP_HIGH - threshold.RAMP_LOW
+
+
+def time_on_rise(light):
+    return RISE_START + (light - threshold.RAMP_LOW) / SPAN * (RISE_END - RISE_START)
+
+
+def time_on_fall(light):
+    return RISE_END + (threshold.RAMP_HIGH - light) / SPAN * (FALL_END - RISE_END)
+
 
 def log_text(code=20, nominal=(2.6, 2.4), trimmed=(2.55, 2.45), first=21, second=19):
     return "\n".join([
         f"trim_first = {first}", f"trim_second = {second}", f"trim_code = {code}",
-        f"trip_nominal = {nominal[0]} {nominal[1]}",
-        f"trip_trimmed = {trimmed[0]} {trimmed[1]}",
+        f"trip_nominal = {time_on_rise(nominal[0]):.9g} {time_on_fall(nominal[1]):.9g}",
+        f"trip_trimmed = {time_on_rise(trimmed[0]):.9g} {time_on_fall(trimmed[1]):.9g}",
     ])
 
 
@@ -28,19 +40,19 @@ def run_script(tmp_path, text):
 
 def test_threshold_is_mean_of_trip_points():
     figures = threshold.parse(log_text(trimmed=(2.7, 2.3)))
-    assert figures["threshold_ua"] == pytest.approx(2.5)
-    assert figures["error_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["hysteresis_ua"] == pytest.approx(0.4)
+    assert figures["threshold_ua"] == pytest.approx(2.5, rel=1e-6)
+    assert figures["error_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["trip_gap_ua"] == pytest.approx(0.4, rel=1e-5)
 
 
 def test_offset_has_its_sign_and_scale():
-    assert threshold.parse(log_text(nominal=(3.1, 2.9)))["offset_pct"] == pytest.approx(20.0)
-    assert threshold.parse(log_text(nominal=(2.1, 1.9)))["offset_pct"] == pytest.approx(-20.0)
+    assert threshold.parse(log_text(nominal=(3.1, 2.9)))["offset_pct"] == pytest.approx(20.0, rel=1e-5)
+    assert threshold.parse(log_text(nominal=(2.1, 1.9)))["offset_pct"] == pytest.approx(-20.0, rel=1e-5)
 
 
 def test_error_is_magnitude_after_trim():
-    assert threshold.parse(log_text(trimmed=(2.3, 2.1)))["error_pct"] == pytest.approx(12.0)
-    assert threshold.parse(log_text(trimmed=(2.9, 2.7)))["error_pct"] == pytest.approx(12.0)
+    assert threshold.parse(log_text(trimmed=(2.3, 2.1)))["error_pct"] == pytest.approx(12.0, rel=1e-5)
+    assert threshold.parse(log_text(trimmed=(2.9, 2.7)))["error_pct"] == pytest.approx(12.0, rel=1e-5)
 
 
 def test_search_results_are_kept_apart():
@@ -48,14 +60,19 @@ def test_search_results_are_kept_apart():
     assert (figures["code"], figures["search_first"], figures["search_second"]) == (20, 22, 18)
 
 
-def test_swapped_trip_points_fail():
+def test_trip_on_the_wrong_slope_fails():
+    text = log_text().replace(f"trip_trimmed = {time_on_rise(2.55):.9g}", f"trip_trimmed = {time_on_fall(2.55):.9g}")
     with pytest.raises(ValueError):
-        threshold.parse(log_text(trimmed=(2.3, 2.7)))
+        threshold.parse(text)
+    with pytest.raises(ValueError):
+        threshold.trip_currents(time_on_rise(2.6), time_on_rise(2.4))
 
 
-def test_trip_outside_sweep_fails():
+def test_trip_off_the_ramp_fails():
     with pytest.raises(ValueError):
-        threshold.parse(log_text(nominal=(4.2, 2.4)))
+        threshold.light_at(FALL_END + 1e-9)
+    with pytest.raises(ValueError):
+        threshold.light_at(RISE_START / 2)
 
 
 def test_missing_line_fails():
@@ -64,14 +81,20 @@ def test_missing_line_fails():
         threshold.parse(text)
 
 
+def test_missing_trip_value_fails():
+    text = log_text().rsplit(" ", 1)[0]
+    with pytest.raises(ValueError):
+        threshold.parse(text)
+
+
 def test_failed_measure_fails(tmp_path):
-    done = run_script(tmp_path, log_text() + "\nmeas dc rise_at when v(dout)=0.6 rise=1 failed!\n")
+    done = run_script(tmp_path, log_text() + "\nmeas tran fall_at when v(dout)=0.6 fall=1 failed!\n")
     assert done.returncode != 0
     assert "error_pct" not in done.stdout
 
 
 def test_garbled_number_fails(tmp_path):
-    done = run_script(tmp_path, log_text().replace("trip_nominal = 2.6", "trip_nominal = x2.6"))
+    done = run_script(tmp_path, log_text().replace("trip_nominal = ", "trip_nominal = x"))
     assert done.returncode != 0
 
 
@@ -79,7 +102,7 @@ def test_clean_log_prints_figures(tmp_path):
     done = run_script(tmp_path, log_text())
     assert done.returncode == 0
     figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
-    assert float(figures["error_pct"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(figures["error_pct"]) == pytest.approx(0.0, abs=1e-4)
     assert figures["code"] == "20"
 
 

@@ -71,7 +71,7 @@ make test    # installs pytest if it is missing, runs the measurement tests, the
 
 Every testbench feeds the receiver through real source impedances: VDD through 1 Ohm, iref from 10 uA with 10 MOhm and 1 pF, the digital inputs through the kit's sg13g2_buf_1, and the photodiode as 2 pF behind 100 Ohm. dout drives 0.5 pF.
 
-The pulse-width distortion pwd_ns is the largest |tPLH - tPHL| over every pair of adjacent edges, so a single pulse that misses shows even when the means agree. Delays run from the 50 % point of the light to dout crossing vdd/2. The threshold is the mean of the rising and falling trip points; the searches run as short transients from a preset code, and the trip points come from DC sweeps of the light that follow the comparator's hysteresis.
+The pulse-width distortion pwd_ns is the largest |tPLH - tPHL| over every pair of adjacent edges, so a single pulse that misses shows even when the means agree. Delays run from the 50 % point of the light to dout crossing vdd/2. The threshold is the mean of the rising and falling trip points. The searches run as short transients from a preset code, and the trip points come from a slow ramp of light up and down, whose equal delays on both slopes cancel in the mean.
 
 ## Trim procedure
 
