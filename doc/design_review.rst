@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by passes that saw only the specification, the plan and the
 locked limits, and later by a second reading of the plan. Each finding below names its failing case, its
 severity, the fix that went into the design and the run or test that covers it. Outcomes are from the
-sign-off run named in the README (schematic netlists, no drawn core yet).
+CI run named in the README (schematic netlists, no drawn core yet).
 
 Findings of the first review
 ----------------------------
@@ -25,32 +25,37 @@ Findings of the first review
      - Bandwidth of at least 60 MHz at ss_hot, gain-control onset near 1.5 times the threshold swing, and a
        rising-edge delay of about 1.2 ns in outbuf made from its own inverters. The delay measurement has a
        known-answer test.
-     - Rows pwd_5u and pwd_500u at every corner. tests/test_measure_prbs.py reads 1.235 ns for an ideal
-       2.5 uA threshold on a 500 uA record (limit 1.24 +- 0.02 ns), passing.
+     - Rows pwd_5u and pwd_500u at every corner: met, worst 2.27 ns (5 uA, ss_hot) and 2.92 ns (500 uA,
+       ff_cold). tests/test_measure_prbs.py reads 1.235 ns for an ideal 2.5 uA threshold on a 500 uA
+       record (limit 1.24 +- 0.02 ns), passing.
    * - R2
      - high
      - At 500 uA the output rises far above V_dc and the stage-3 output device leaves saturation.
      - V_dc near 0.35 V at tt (0.47 V at ss_cold), gain-control PMOS sized for the full current, stage-3
        load of about 1.1 mA. Stage 3 is an NMOS stage here (see the design notes), so the device that
        needs headroom is its PMOS load.
-     - The loop bench prints out_level and load_headroom at every current and corner.
+     - The loop bench prints out_level and load_headroom at every current and corner. At 500 uA the
+       load keeps 0.25 V at ss_cold and 0.27 V at ss_hot, and ber_500u is met at every corner.
    * - R3
      - high
      - With the gain control on, the photodiode's 100 Ohm hides its 2 pF and the loop gain flattens, so the
        phase margin falls to nothing at 500 uA.
      - A PMOS across R1, driven by the output level through the same gate bias as the PMOS across R_F,
        lowers the gain to about 13, 8 and 1.5 at 20, 50 and 500 uA.
-     - Row pm_tia at 0, 5, 20, 50 and 500 uA at every corner.
+     - Row pm_tia at 0, 5, 20, 50 and 500 uA at every corner: met, worst 50.0 degrees at ff_cold and
+       50 uA, with no margin to spare (see the design notes).
    * - R4
      - medium
      - Comparator offset drift alone took 7.5 % of the threshold at ff_hot.
      - Comparator pair sized for under 5 mV of 3 sigma offset (2.9 mV from 20 seeds at tt).
-     - Row threshold, 40 samples at -40 and 125 C and 1.08 and 1.32 V.
+     - Row threshold, 40 samples at -40 and 125 C and 1.08 and 1.32 V: met, worst 7.9 % at 125 C and
+       1.08 V.
    * - R5
      - medium
      - The CPU time of the threshold row was not budgeted.
      - One ngspice run for each sample and point holds both searches and both pairs of trip points.
-     - Wall time of the threshold bench, recorded in the README.
+     - One threshold run takes 28 s at tt, not the 10 s planned (see the design notes). The whole CI run
+       took 15.6 minutes on 8 cores.
    * - R6
      - medium
      - A model with a fixed pole misses the delay at 20 uA.
@@ -61,25 +66,27 @@ Findings of the first review
      - After ten falls with the tester still drawing 2.5 uA, the open switch conducts and dout sits on the
        threshold in the dark.
      - An NMOS from itest to vss, on while ten is low, in both switch copies.
-     - The start-up bench holds 2.5 uA on itest with ten low throughout.
+     - The start-up bench holds 2.5 uA on itest with ten low throughout: settle_us 1.31 us at every
+       corner, met.
    * - R8
      - medium
      - One AGC gate line for both amplifiers lets the main output's swing pull ref_out by tens of
        millivolts.
      - Separate gate-bias legs for the two amplifiers, each with 2.5 pF of cmim, and separate bias
        currents for every other line.
-     - prbs_500u prints ref_excursion_mv.
+     - prbs_500u prints ref_excursion_mv: 5.0 mV at tt, and ber_500u and pwd_500u are met.
    * - R9
      - medium
      - A receiver whose bias never starts leaves dout low, so a settle time taken from dout alone reads 0.
      - settle_us is the latest of three events: both amplifier outputs within 2 mV, the supply current
        within 5 %, and a correct dout pulse for light at 2 us.
-     - Row startup. tests/test_measure_startup.py has a receiver that never starts and must fail.
+     - Row startup, met at 1.31 us. tests/test_measure_startup.py has a receiver that never starts and
+       must fail.
    * - R10
      - low
      - The dummy's cmim moves at the cap corners while the bench photodiode does not.
      - The dummy loop is checked on its own.
-     - Row pm_dummy at every corner.
+     - Row pm_dummy at every corner: met, worst 74.2 degrees at ff_cold.
 
 Findings of the second reading
 ------------------------------
@@ -105,7 +112,7 @@ Findings of the second reading
      - The noise used to size the hysteresis was integrated to 50 MHz only, while the comparator sees the
        amplifier noise up to its own bandwidth.
      - The noise bench also integrates the noise of tia_out against ref_out to 5 GHz (vn_cmp_uv). At tt it
-       reads about 3.9 mV rms against a hysteresis of about 7.6 mV, so the case holds.
+       reads 3.0 mV rms (CI run of this release) against a hysteresis of about 7.5 mV, so the case holds.
      - Open, listed in signoff/pending. The trim bench does not yet inject this noise.
    * - S3
      - medium

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build" / "signoff" / "photorx" / "spec"
+RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "photorx" / "spec"
 IMAGES = ROOT / "doc" / "img"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 CURRENTS = {"0": 0.0, "5u": 5.0, "20u": 20.0, "50u": 50.0, "500u": 500.0}

@@ -35,11 +35,44 @@ The amplifier has three stages: an NMOS common-source input stage, a 1:2 PMOS cu
 
 ## Results
 
-Figures are from the sign-off run of this release (`signoff run signoff/photorx.toml`, the whole run that CI makes), on schematic netlists with estimated wire loads. No figure comes from an extracted layout or from a model yet. The worst corner of each row is given.
+Figures are from the CI run of this release (`signoff run signoff/photorx.toml` in a fresh clone, 15.6 minutes on 8 cores), on schematic netlists with estimated wire loads. No figure comes from an extracted layout or from a model yet. The tt column is the typical corner, and the worst corner of each row is given.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst, corner | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt: bit errors, 20 uA PRBS7 | 0 | 0 | 0, tt | schematic | met |
+| ber_5u: bit errors, 5 uA | 0 | 0 | 0, every corner | schematic | met |
+| ber_500u: bit errors, 500 uA | 0 | 0 | 0, every corner | schematic | met |
+| pwd_5u: pulse-width distortion, 5 uA | at most 3 ns | 1.63 ns | 2.27 ns, ss_hot | schematic | met |
+| pwd_500u: pulse-width distortion, 500 uA | at most 3 ns | 2.62 ns | 2.92 ns, ff_cold | schematic | met |
+| tpd_20u: propagation delay, 20 uA | at most 12 ns | 7.34 ns | 9.32 ns, ss_hot | schematic | met |
+| zt_0u: transimpedance, dark | at least 15 kOhm | 18.1 kOhm | 15.7 kOhm, ff_hot | schematic | met |
+| bw_0u: -3 dB bandwidth, dark | at least 40 MHz | 89.5 MHz | 66.4 MHz, ss_hot | schematic | met |
+| pm_tia: loop phase margin, 0 to 500 uA | at least 50 deg | 52.9 deg (50 uA) | 50.0 deg, ff_cold 50 uA | schematic | met |
+| pm_dummy: dummy loop phase margin, code 20 | at least 50 deg | 77.4 deg | 74.2 deg, ff_cold | schematic | met |
+| startup: settled after VDD reaches 90 % | at most 2 us | 1.31 us | 1.31 us, ss_hot | schematic | met |
+| threshold: error after trim, 40 samples | at most 15 % | | 7.9 %, 125 C and 1.08 V (sample 21) | schematic | met |
+| offset_before_trim: 3 sigma at code 20, 27 C and 1.2 V (stretch) | none | | 35 %, 40 samples | schematic | measured |
+| idd: supply current, 5 uA PRBS7 | at most 3.5 mA | 3.45 mA | 3.45 mA, tt | schematic | met |
+| pwd_100m_5u: 100 Mb/s, 5 uA (stretch) | at most 2 ns | 1.66 ns | tt only | schematic | met |
+| pwd_100m_500u: 100 Mb/s, 500 uA (stretch) | at most 2 ns | 2.62 ns | tt only | schematic | missed |
+| ber_100m_5u, ber_100m_500u (stretch) | 0 | 0, 0 | tt only | schematic | met |
+| noise: input-referred, to 50 MHz (stretch) | at most 20 nA | 40.2 nA | tt only | schematic | missed |
+| model_tpd, trim_model, trim_cosim | | | | | not built |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | not built |
 
-Supply current at tt is within 2 % of its limit, because the output stage of each amplifier must be able to source the 500 uA of light at ss_hot.
+The worst corner of the pm_tia row lies 0.01 degree above its limit, and pwd_500u at ff_cold 0.08 ns below its limit. Both are met, but with no margin to spare; the design notes say why.
+
+Supply current at tt is within 2 % of its limit, because the output stage of each amplifier must be able to source the 500 uA of light at ss_hot. The 100 Mb/s rows, the input-referred noise and the untrimmed offset are stretch figures and gate nothing.
+
+## Curves
+
+![Loop phase margin against DC photocurrent at the five corners](doc/img/phase_margin.png)
+
+The loop phase margin is lowest near 50 uA, where the gain control across R_F has taken over and the one across R1 has not yet lowered the gain much. Above that the gain falls faster than the feedback factor rises.
+
+![A stretch of the 20 uA PRBS7 record at tt](doc/img/prbs_20u_tt.png)
+
+Both plots are drawn by `python3 doc/plots.py RUN_FOLDER` (it needs matplotlib) from the CI run named above: the phase margins of the loop bench at every corner, and a stretch of the prbs_20u record at tt with the light and dout.
 
 ## Getting started
 
