@@ -83,7 +83,7 @@ make main    # builds the netlists and runs the 20 uA PRBS7 record at tt: errors
 make test    # installs pytest if it is missing, runs the measurement tests, then signoff run signoff/photorx.toml
 ```
 
-`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` takes about 20 minutes on 8 cores.
+`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` takes about 16 minutes on 8 cores.
 
 ## Sign-off
 
