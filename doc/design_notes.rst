@@ -75,6 +75,8 @@ ngspice gives integrated noise as rms values
 
 The first noise bench took the square root of inoise_total and read 211 uA. ngspice's integrated totals
 are already rms values (the spectra are in V per root hertz), so the bench now prints them directly.
+The kit's rppd resistor does make thermal noise in .noise: a lone 20 kOhm rppd gives 18.18 nV per root
+hertz, equal to the square root of 4kTR at 27 C (a one-resistor deck at tt).
 
 Fine time steps made the PRBS benches too slow for CI
 -----------------------------------------------------
