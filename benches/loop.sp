@@ -13,7 +13,7 @@ op
 echo vdc = $&v(in_main)
 let out_level = v(tia_out)
 let load_headroom = v(vdd) - v(tia_out)
-print out_level load_headroom v(xmain.n2)
+print out_level load_headroom
 
 * voltage injection, then current injection
 ac dec 40 100k 10g

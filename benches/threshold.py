@@ -162,8 +162,7 @@ def expand(text):
         f"tran 2n {PRESET_S + TRIAL_S:g} 0 2n",
         "let decision = v(dout)[length(v(dout)) - 1] / $supply",
     ]
-    # The light source idles at its first point during the search, since only
-    # the trip transients run past it
+    # vlighton keeps the photodiode dark during the search and is set to 1 for the ramps
     trip_points = [
         "let half = $supply / 2",
         'set half = "$&half"',

@@ -8,8 +8,9 @@ Stage 3 of the amplifier rang with a PMOS common-source stage
 -------------------------------------------------------------
 
 The first amplifier followed the plan, with a PMOS common-source stage 3 and R1 from its drain to its gate.
-Its open-loop gain peaked at 80 near 200 MHz against 20 at low frequency, and the loop bench at tt gave
-31 to 55 degrees of phase margin with the gain control working. The local loop of stage 3 (gate node n2,
+In scratch testbenches at tt that were not kept (the amplifier with ideal bias sources), its open-loop gain
+peaked at 80 near 200 MHz against 20 at low frequency, and the loop gave 31 to 55 degrees of phase margin
+with the gain control working. The local loop of stage 3 (gate node n2,
 output node out) has two poles of similar frequency and a loop gain near 18, so it is underdamped.
 
 A second problem followed from the same choice. The gate n2 of a PMOS stage 3 sits near vdd minus one V_GS,
@@ -18,15 +19,15 @@ conducts there. With its gate low enough to act at high light it shorted R1 in t
 latched at 0.93 V.
 
 Stage 3 is now an NMOS common-source stage (M5) with a PMOS current-source load (M6). Its gate n2 then sits
-at one NMOS V_GS, a few millivolts from out, so the PMOS across R1 is oriented from out to n2 at every level
-of light and shares the gate bias of the PMOS across R_F. The peaking disappeared (A at 100 kHz and its peak
-both 23.7 in the open-loop testbench at tt), and the loop bench at tt gives 53 to 79 degrees from 0 to
-500 uA.
+at one NMOS V_GS, 35 mV above out in the dark at tt, where the PMOS across R1 carries only 40 nA, and below
+out once the light rises, so that device can share the gate bias of the PMOS across R_F. The peaking
+disappeared (A at 100 kHz and its peak both 23.7 in the same scratch open-loop testbench), and the loop
+bench of the CI run gives 52.9 to 78.2 degrees from 0 to 500 uA at tt.
 
 The NMOS stage cannot source more than its load current, so M6 must carry the 500 uA of light plus the R1
 and gain-control current into n2. At ss_hot with 135 um of M6 the amplifier left regulation at 500 uA
-(loop bench, no crossover). M6 is 190 um, about 1.1 mA, which leaves the supply current at tt close to its
-limit.
+(loop bench, no crossover). M6 is 190 um, 1.17 mA in the dark at tt, which leaves the supply current at
+tt close to its limit.
 
 Bias mirrors were 26 % high
 ---------------------------
@@ -37,7 +38,7 @@ reference round (drain at 0.75 V against 0.28 V on the diode) gave 12.6 uA for 1
 current and the DAC reference were 26 % high, which showed as a 28 % threshold offset at code 20 and
 4.0 mA of supply current at tt. The NMOS units are now 0.5 um by 8 um (V_GS = 0.51 V) and the PMOS units
 0.5 um by 2 um. The outputs are within 1 % of 10 uA at tt (bias testbench with the pins held at 0.45 V and
-the DAC pin at 0.8 V).
+the DAC pin at 0.8 V, a scratch testbench of the bias cell).
 
 DAC reference line settles for microseconds after power-up
 ----------------------------------------------------------
@@ -49,7 +50,7 @@ corners (570 ns to 1 % at ff_cold).
 
 The unit gates now hang on their own node vg, driven from the diode's drain by an NMOS source follower
 (MF) with a 4 uA diode load, and an RC from ibias to vss makes ibias the dominant pole of the helper's
-loop. In the DAC's own testbench the output current is within 1 % 170 to 630 ns after VDD reaches 90 %
+loop. In the DAC's own scratch testbench the output current is within 1 % 170 to 630 ns after VDD reaches 90 %
 at every corner, and a 0 to 31 step settles in 52 to 124 ns. In the receiver the start-up bench reads
 1.31 us at every corner (CI run of this release). The follower raises ibias to about 0.8 V at ss_cold,
 which leaves the bias block's PMOS output there only 0.28 V.
@@ -83,7 +84,8 @@ Fine time steps made the PRBS benches too slow for CI
 
 With a 50 ps maximum step and reltol = 1e-4 one 50 Mb/s record took 346 s at tt. A 0.5 ns print step lets
 the simulator choose its own steps at the edges. The figures moved by at most 0.02 ns (prbs_20u at tt,
-the two settings compared on the same netlist), and the run takes about 90 s.
+the two settings compared on the same netlist), and the run takes 82 s by itself and up to about 110 s
+under signoff.
 
 Gain control across R1 traded the 50 uA margin against regulation at 500 uA
 ---------------------------------------------------------------------------
@@ -95,8 +97,9 @@ gain of 0.23 and no crossover, while a narrower device left the margin at 50 uA 
 (48.2 degrees at ss_cold with 12 um). Raising M4 with MAGC2 gave margin at both ends (16 um and 52 um:
 54.7 degrees at 50 uA, loop gain 1.7 at ss_hot and 500 uA) but about 0.13 mA more supply current, which
 the supply limit at tt does not allow. MAGC2 is 13 um with M4 at 45 um. Every point of the loop bench
-then has at least 50.1 degrees (ff_cold, 50 uA), and the loop gain at ss_hot and 500 uA is 1.1, so the
-input node is only loosely held there. An output stage that draws its extra current only under strong
+then has at least 50.0 degrees (ff_cold, 50 uA, CI run), and the loop gain at ss_hot and 500 uA is 1.1, so
+the input node is only loosely held there. Stage 1 carries only 2.5 uA at that point (operating point of
+the loop fixture). An output stage that draws its extra current only under strong
 light would remove the trade.
 
 The threshold bench runs for about 30 s, not 10 s
@@ -107,3 +110,23 @@ operating point, and each operating point of the receiver needs ngspice's gmin s
 Shorter search steps and coarser light steps changed the run time by less than 5 %, and KLU made no
 difference. The run takes 28 s at tt (signoff sim, threshold, one run), so the 160 runs of the row take
 about 10 minutes of the CI run on 8 cores.
+
+The receiver's pulse-width distortion at 500 uA missed at ff_cold
+-----------------------------------------------------------------
+
+The first full sign-off run read pwd_500u = 3.04 ns at ff_cold against 3 ns, with tPHL 3.0 ns above tPLH.
+In the comparator's own scratch testbench its falling delay at 400 mV of overdrive is 2 to 3 ns longer than its
+rising one, well above the 0.6 ns that the plan budgets. The delay inverters of outbuf went from 0.62 um to
+0.72 um, which lengthens the rising-edge delay from 1.2 ns to 1.5 ns at tt. pwd_500u at ff_cold is now
+2.92 ns and pwd_5u at ss_hot 2.27 ns (CI run). Because the delay tracks process, it grows most at ss_hot,
+where pwd_5u has the least room, so the delay line cannot centre both further. The comparator's asymmetry
+is the cause left to remove.
+
+Testbench scripting traps
+-------------------------
+
+The threshold command bench first stopped with "unknown subckt sg13g2_buf_1", because the netlist that
+signoff hands a command bench holds only the cells that the bench lists. The bench now lists
+sg13g2_buf_1 with the receiver's cells. Its first search loop also misread every trial, because a vector
+made with let belongs to the current plot and each analysis starts a new one. The search now keeps its
+state in ngspice variables (set) and is unrolled in Python.

@@ -41,7 +41,7 @@ Findings of the first review
      - With the gain control on, the photodiode's 100 Ohm hides its 2 pF and the loop gain flattens, so the
        phase margin falls to nothing at 500 uA.
      - A PMOS across R1, driven by the output level through the same gate bias as the PMOS across R_F,
-       lowers the gain to about 13, 8 and 1.5 at 20, 50 and 500 uA.
+       lowers the amplifier's gain as the light grows, down to a loop gain of 6.4 at 500 uA (loop bench at tt).
      - Row pm_tia at 0, 5, 20, 50 and 500 uA at every corner: met, worst 50.0 degrees at ff_cold and
        50 uA, with no margin to spare (see the design notes).
    * - R4

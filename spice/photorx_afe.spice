@@ -1,16 +1,18 @@
 * dalen-photorx analog front end
 
-.subckt photorx_afe vdd vss iin itest iref ten dac0 dac1 dac2 dac3 dac4 dout
+* Receiver with the feedback inputs of both amplifiers and their outputs on ports.
+* photorx_afe closes both loops; the loop testbenches open one of them.
+.subckt photorx_core vdd vss iin iin_fb din din_fb itest iref ten dac0 dac1 dac2 dac3 dac4 dout tia_out ref_out
 
 * bias
 xbias vdd vss iref ib_m ib_d ib_cmp ib_dac vagc_m vagc_d bias
 
 * main amplifier, photodiode on iin
-xmain vdd vss iin iin tia_out vagc_m ib_m tia
+xmain vdd vss iin iin_fb tia_out vagc_m ib_m tia
 xtest vdd vss itest iin ten tsw
 
 * dummy amplifier and its photodiode replica
-xdummy vdd vss din din ref_out vagc_d ib_d tia
+xdummy vdd vss din din_fb ref_out vagc_d ib_d tia
 xdummy_switch vdd vss itest_dummy din vss tsw
 * Match the photodiode model (2 pF behind 100 Ohm) so both loops settle alike.
 xrdummy din dnode vss rppd w=2u l=0.5u m=1 b=0
@@ -23,4 +25,8 @@ xdac vdd vss ib_dac din dac0 dac1 dac2 dac3 dac4 idac5
 xcmp vdd vss tia_out ref_out ib_cmp decision cmp_hyst
 xbuf vdd vss decision dout outbuf
 
+.ends
+
+.subckt photorx_afe vdd vss iin itest iref ten dac0 dac1 dac2 dac3 dac4 dout
+xcore vdd vss iin iin din din itest iref ten dac0 dac1 dac2 dac3 dac4 dout tia_out ref_out photorx_core
 .ends

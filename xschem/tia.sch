@@ -65,8 +65,8 @@ C {lab_pin.sym} 680 -330 0 1 {name=l13 lab=n1}
 C {lab_pin.sym} 680 -270 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 640 -300 0 0 {name=l15 lab=in}
 C {lab_pin.sym} 680 -300 0 1 {name=l16 lab=vss}
-T {150 uA, weak inversion so that
-V_dc stays near 0.35 V and gm is high} 720 -280 0 0 0.2 0.2 {}
+T {140 uA, weak inversion so that
+V_dc stays near 0.36 V and gm is high} 720 -280 0 0 0.2 0.2 {}
 T {current mirror, 1 to 2} 600 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 -100 0 0 {name=M2
 l=0.25u
@@ -80,8 +80,8 @@ C {lab_pin.sym} 680 -130 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 680 -70 0 1 {name=l18 lab=n1}
 C {lab_pin.sym} 640 -100 0 0 {name=l19 lab=n1}
 C {lab_pin.sym} 680 -100 0 1 {name=l20 lab=vdd}
-T {low 1/gm keeps the n1 pole
-above 3 GHz} 720 -80 0 0 0.2 0.2 {}
+T {diode load, short L keeps
+the n1 node fast} 720 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 60 0 0 {name=M3
 l=0.25u
 w=48u
@@ -94,7 +94,7 @@ C {lab_pin.sym} 680 30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 680 90 0 1 {name=l22 lab=n2}
 C {lab_pin.sym} 640 60 0 0 {name=l23 lab=n1}
 C {lab_pin.sym} 680 60 0 1 {name=l24 lab=vdd}
-T {twice M2, 300 uA into n2} 720 80 0 0 0.2 0.2 {}
+T {twice M2, 290 uA into n2} 720 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 220 0 0 {name=M4
 l=0.5u
 w=45u
@@ -107,8 +107,9 @@ C {lab_pin.sym} 680 190 0 1 {name=l25 lab=n2}
 C {lab_pin.sym} 680 250 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 640 220 0 0 {name=l27 lab=ib}
 C {lab_pin.sym} 680 220 0 1 {name=l28 lab=vss}
-T {300 uA sink, above the R1 and
-AGC2 current at 500 uA light} 720 240 0 0 0.2 0.2 {}
+T {280 uA sink. At 500 uA and ss_hot the
+R1 and AGC2 current nearly reaches it,
+which starves stage 1} 720 240 0 0 0.2 0.2 {}
 T {stage 3} 1100 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -300 0 0 {name=M5
 l=0.25u
@@ -122,9 +123,9 @@ C {lab_pin.sym} 1180 -330 0 1 {name=l29 lab=out}
 C {lab_pin.sym} 1180 -270 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 1140 -300 0 0 {name=l31 lab=n2}
 C {lab_pin.sym} 1180 -300 0 1 {name=l32 lab=vss}
-T {wide so that n2 sits at or below out
-in the dark and the AGC2 device stays
-oriented from out to n2} 1220 -280 0 0 0.2 0.2 {}
+T {wide so that n2 sits only 35 mV above
+out in the dark, where AGC2 carries 40 nA,
+and below out once the light rises} 1220 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -100 0 0 {name=M6
 l=0.5u
 w=190u
@@ -137,7 +138,7 @@ C {lab_pin.sym} 1180 -130 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1180 -70 0 1 {name=l34 lab=out}
 C {lab_pin.sym} 1140 -100 0 0 {name=l35 lab=pb}
 C {lab_pin.sym} 1180 -100 0 1 {name=l36 lab=vdd}
-T {1.1 mA load, covers 500 uA of
+T {1.17 mA load, covers 500 uA of
 photocurrent plus the R1 and AGC2 current
 at ss_hot, near the limit of the supply budget} 1220 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1160 80 0 0 {name=R1
@@ -177,8 +178,8 @@ C {lab_pin.sym} 1680 -150 0 1 {name=l41 lab=out}
 C {lab_pin.sym} 1680 -90 0 1 {name=l42 lab=fb}
 C {lab_pin.sym} 1640 -120 0 0 {name=l43 lab=vagc}
 C {lab_pin.sym} 1680 -120 0 1 {name=l44 lab=out}
-T {AGC, subthreshold above about 80 mV
-of output, 70 Ohm at 500 uA} 1720 -100 0 0 0.2 0.2 {}
+T {AGC, takes over from about 100 mV
+of output swing, 190 Ohm at 500 uA} 1720 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 60 0 0 {name=MAGC2
 l=0.13u
 w=13u

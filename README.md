@@ -19,7 +19,7 @@ dalen-photorx is an optical receiver macro in IHP SG13G2 that recovers 50 Mb/s N
 
 The main amplifier turns the photocurrent into a voltage. Its dummy copy, the same cell, is fed by the 5-bit DAC, so ref_out is the level that a photocurrent equal to the DAC current would give. The comparator therefore switches at a photocurrent equal to the DAC current, whatever the transimpedance. Mismatch between the two amplifiers and the comparator's offset are trimmed away with the DAC code at 27 C and 1.2 V.
 
-The amplifier has three stages: an NMOS common-source input stage, a 1:2 PMOS current mirror, and an NMOS common-source stage with 5 kOhm of local feedback (R1). R_F is a 20 kOhm rppd resistor. A subthreshold PMOS across R_F takes over the feedback current above about 80 mV of output swing, which gives the 40 dB of input range, and a second PMOS across R1, on the same gate bias, lowers the amplifier's gain as the output rises so that the loop stays stable at high light.
+The amplifier has three stages: an NMOS common-source input stage, a 1:2 PMOS current mirror, and an NMOS common-source stage with 5 kOhm of local feedback (R1). R_F is a 20 kOhm rppd resistor. A subthreshold PMOS across R_F takes over the feedback current from about 100 mV of output swing, which gives the 40 dB of input range, and a second PMOS across R1, on the same gate bias, lowers the amplifier's gain as the output rises so that the loop stays stable at high light.
 
 ## Ports
 
@@ -62,13 +62,13 @@ Figures are from the CI run of this release (`signoff run signoff/photorx.toml` 
 
 The worst corner of the pm_tia row lies 0.01 degree above its limit, and pwd_500u at ff_cold 0.08 ns below its limit. Both are met, but with no margin to spare; the design notes say why.
 
-Supply current at tt is within 2 % of its limit, because the output stage of each amplifier must be able to source the 500 uA of light at ss_hot. The 100 Mb/s rows, the input-referred noise and the untrimmed offset are stretch figures and gate nothing.
+The supply current includes the 10 uA bias reference and the testbench's input buffers, and at tt it is within 2 % of its limit, because the output stage of each amplifier must be able to source the 500 uA of light at ss_hot. The 100 Mb/s rows, the input-referred noise and the untrimmed offset are stretch figures and gate nothing.
 
 ## Curves
 
 ![Loop phase margin against DC photocurrent at the five corners](doc/img/phase_margin.png)
 
-The loop phase margin is lowest near 50 uA, where the gain control across R_F has taken over and the one across R1 has not yet lowered the gain much. Above that the gain falls faster than the feedback factor rises.
+The loop phase margin is lowest near 50 uA, where the gain control across R_F has taken over. By 500 uA the gain control across R1 has brought the low-frequency loop gain down to 6.4 at tt (loop bench), and the margin recovers.
 
 ![A stretch of the 20 uA PRBS7 record at tt](doc/img/prbs_20u_tt.png)
 
