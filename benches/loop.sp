@@ -3,8 +3,9 @@
 .param light_dc={iph}
 .include loop_fixture.inc
 
-* close the dummy loop, break the main one between fb and in
+* close the dummy and DAC loops, break the main one between fb and in
 vclose in_dummy fb_dummy 0
+vclose_dac dac_follow dac_bias 0
 vbreak in_main fb_main dc 0 ac 1
 ibreak 0 in_main dc 0 ac 0
 

@@ -3,8 +3,9 @@
 .param light_dc=0
 .include loop_fixture.inc
 
-* close the main loop, break the dummy one between fb and in
+* close the main and DAC loops, break the dummy one between fb and in
 vclose in_main fb_main 0
+vclose_dac dac_follow dac_bias 0
 vbreak in_dummy fb_dummy dc 0 ac 1
 ibreak 0 in_dummy dc 0 ac 0
 

@@ -17,5 +17,5 @@ ritest itest 0 1meg
 
 * DAC at code 20, ten low
 vhigh high 0 {vdd}
-xcore vdd 0 in_main fb_main in_dummy fb_dummy itest iref 0 0 0 high 0 high dout tia_out ref_out photorx_core
+xcore vdd 0 in_main fb_main in_dummy fb_dummy itest iref 0 0 0 high 0 high dout tia_out ref_out dac_bias dac_follow photorx_core
 cdout dout 0 0.5p

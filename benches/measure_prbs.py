@@ -89,8 +89,8 @@ def window_mean(time, values, start, stop):
     return np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start)
 
 
-def check_light(times, rising, plan, rate):
-    label = f"the {rate / 1e6:g} Mb/s pattern"
+def check_light(times, rising, plan, rate, name):
+    label = f"the {rate / 1e6:g} Mb/s {name} pattern"
     if times.size != plan.edges.size:
         raise MeasureError(f"stim has {times.size} edges where {label} has {plan.edges.size}")
     if np.any(rising != plan.rising):
@@ -134,8 +134,8 @@ def peak_excursion(time, values, start, stop):
     return np.max(np.abs(np.concatenate((values[inside], ends)) - median))
 
 
-def measure(path, rate, vdd):
-    plan = prbs.schedule(rate)
+def measure(path, rate, vdd, name="prbs7"):
+    plan = prbs.schedule(rate, name)
     names, data = read_record(path)
     progress(f"read {data.shape[0]} points from {path}")
 
@@ -147,11 +147,11 @@ def measure(path, rate, vdd):
     supply = -column(names, data, "vvdd")
     if time[-1] < plan.prbs_end:
         raise MeasureError(f"record ends at {time[-1] * 1e6:.4g} us, before the "
-                           f"PRBS7 record ends at {plan.prbs_end * 1e6:.4g} us")
+                           f"{name} bits end at {plan.prbs_end * 1e6:.4g} us")
 
     # Find light and dout edges
     light_times, light_rising = crossings(time, stim, 0.5)
-    check_light(light_times, light_rising, plan, rate)
+    check_light(light_times, light_rising, plan, rate, name)
     dout_times, dout_rising = crossings(time, dout, vdd / 2)
     progress(f"{light_times.size} light edges, {dout_times.size} dout crossings")
 
@@ -163,7 +163,7 @@ def measure(path, rate, vdd):
     rises = delays[found & light_rising]
     falls = delays[found & ~light_rising]
 
-    # Sample the PRBS7 bits
+    # Sample the pattern's bits
     if found.any():
         latency = float(np.mean(delays[found]))
         progress(f"sampling at bit centres plus {latency * 1e9:.4g} ns")
@@ -234,6 +234,8 @@ def check_record_arguments(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure a PRBS bench record.")
     parser.add_argument("--rate", type=float, required=True, help="bit rate in b/s")
+    parser.add_argument("--pattern", choices=sorted(prbs.PATTERNS), default="prbs7",
+                        help="light pattern of the record")
     record_arguments(parser, "prbs.dat")
     arguments = parser.parse_args(argv)
 
@@ -241,7 +243,8 @@ def main(argv=None):
         check_record_arguments(arguments)
         if not arguments.rate > 0:
             raise MeasureError(f"bit rate {arguments.rate} is not positive")
-        unmeasured = measure(arguments.data, arguments.rate, supply_voltage(arguments.vdd))
+        unmeasured = measure(arguments.data, arguments.rate, supply_voltage(arguments.vdd),
+                             arguments.pattern)
     except MeasureError as error:
         print(f"{NAME}: {error}", file=sys.stderr)
         return 1

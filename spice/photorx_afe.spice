@@ -1,8 +1,9 @@
 * dalen-photorx analog front end
 
-* Receiver with the feedback inputs of both amplifiers and their outputs on ports.
-* photorx_afe closes both loops; the loop testbenches open one of them.
-.subckt photorx_core vdd vss iin iin_fb din din_fb itest iref ten dac0 dac1 dac2 dac3 dac4 dout tia_out ref_out
+* Receiver with the feedback inputs of both amplifiers, their outputs and the DAC's
+* gate-line helper on ports. photorx_afe closes the three loops; the loop
+* testbenches open one of them.
+.subckt photorx_core vdd vss iin iin_fb din din_fb itest iref ten dac0 dac1 dac2 dac3 dac4 dout tia_out ref_out ib_dac dac_follow
 
 * bias
 xbias vdd vss iref ib_m ib_d ib_cmp ib_dac vagc_m vagc_d bias
@@ -19,7 +20,7 @@ xrdummy din dnode vss rppd w=2u l=0.5u m=1 b=0
 xcdummy dnode vss cap_cmim w=36.5u l=36.5u m=1
 
 * threshold
-xdac vdd vss ib_dac din dac0 dac1 dac2 dac3 dac4 idac5
+xdac vdd vss ib_dac dac_follow din dac0 dac1 dac2 dac3 dac4 idac5
 
 * decision and output
 xcmp vdd vss tia_out ref_out ib_cmp decision cmp_hyst
@@ -28,5 +29,5 @@ xbuf vdd vss decision dout outbuf
 .ends
 
 .subckt photorx_afe vdd vss iin itest iref ten dac0 dac1 dac2 dac3 dac4 dout
-xcore vdd vss iin iin din din itest iref ten dac0 dac1 dac2 dac3 dac4 dout tia_out ref_out photorx_core
+xcore vdd vss iin iin din din itest iref ten dac0 dac1 dac2 dac3 dac4 dout tia_out ref_out ib_dac ib_dac photorx_core
 .ends

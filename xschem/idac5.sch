@@ -8,6 +8,7 @@ T {5-bit threshold DAC} 0 -1100 0 0 0.5 0.5 {}
 C {iopin.sym} 0 -1000 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 -970 0 1 {name=p2 lab=vss}
 C {ipin.sym} 0 -940 0 0 {name=p3 lab=ibias}
+C {ipin.sym} 0 -730 0 0 {name=p10 lab=follow}
 C {iopin.sym} 0 -910 0 1 {name=p4 lab=iout}
 C {ipin.sym} 0 -880 0 0 {name=p5 lab=d0}
 C {ipin.sym} 0 -850 0 0 {name=p6 lab=d1}
@@ -511,11 +512,14 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 300 570 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 260 600 0 0 {name=l136 lab=ibias}
+C {lab_pin.sym} 260 600 0 0 {name=l136 lab=follow}
 C {lab_pin.sym} 300 630 0 1 {name=l137 lab=vg}
 C {lab_pin.sym} 300 600 0 1 {name=l138 lab=vss}
 T {charges the 6 pF of unit gates
 from vdd, so 1 uA only moves ibias.
+Its gate is the port follow, which the
+level above ties to ibias, so that a
+testbench can open the helper loop.
 Wide to keep ibias low, it sits
 0.1 to 0.3 V above vg} 370 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 780 0 0 {name=MS

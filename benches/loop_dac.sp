@@ -1,0 +1,32 @@
+* DAC gate-line helper loop gain at code 20, Tian's method
+
+.param light_dc=0
+.include loop_fixture.inc
+
+* close both amplifier loops, break the helper between ibias and the follower gate
+vclose in_main fb_main 0
+vclose_dummy in_dummy fb_dummy 0
+vbreak dac_follow dac_bias dc 0 ac 1
+ibreak 0 dac_follow dc 0 ac 0
+
+.control
+op
+echo ibias_v = $&v(dac_bias)
+ac dec 40 1k 10g
+alter vbreak acmag=0
+alter ibreak acmag=1
+ac dec 40 1k 10g
+
+* loop gain from both runs
+let forward = -ac1.v(dac_bias) / ac1.v(dac_follow)
+let ratio = ac2.i(vbreak) / (1 - ac2.i(vbreak))
+let loop = (forward * ratio - 1) / (forward + ratio + 2)
+let loop_mag = mag(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac crossover when loop_mag=1 fall=1
+meas ac phase find loop_phase at=crossover
+meas ac loop_dc find loop_mag at=1k
+let pm_deg = 180 + phase
+let crossover_mhz = crossover / 1e6
+print pm_deg crossover_mhz loop_dc
+.endc

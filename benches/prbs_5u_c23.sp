@@ -1,0 +1,15 @@
+* Short PRBS7 record at 50 Mb/s, 5 uA, threshold 15 % high
+
+* code 23, 2.875 uA, the high end of the trimmed window
+.param light=5u ten_level=0 bit0=1 bit1=1 bit2=1 bit3=0 bit4=1
+vvdd vsupply 0 {vdd}
+.include receiver.inc
+.include stimulus/short_50m.inc
+
+.control
+save v(stim) v(dout) v(xafe.ref_out) i(vvdd)
+tran 0.5n 1.45u
+set wr_singlescale
+set wr_vecnames
+wrdata prbs.dat v(stim) v(dout) v(xafe.ref_out) i(vvdd)
+.endc
