@@ -79,6 +79,12 @@ let vn_cmp_uv = onoise_total * 1e6
 let hyst_to_noise = $hyst * 1e3 / vn_cmp_uv
 print vn_cmp_uv hyst_to_noise
 
+* keep its input-referred spectrum for the noisy threshold search; ngspice
+* numbers plots in the order they are made, so this spectrum is noise4
+setplot noise4
+set wr_singlescale
+wrdata noise_input.dat inoise_spectrum
+
 * and up to 5 GHz, for comparison
 noise v(xafe.tia_out, xafe.ref_out) iac dec 20 1k 5g
 let vn_wide_uv = onoise_total * 1e6

@@ -26,7 +26,7 @@ PRESET_S = 10e-9
 TRIAL_S = 120e-9
 
 
-def deck(header, netlist, temp, vdd):
+def deck(header, netlist, temp, vdd, noise=""):
     return f"""* threshold trim and trip points
 .include "{header}"
 .include "{netlist}"
@@ -45,6 +45,7 @@ cpd pd 0 2p
 vlight light 0 pwl({ramp_pwl()})
 vlighton lighton 0 0
 bpd pd 0 i = 1e-6 * v(light) * v(lighton)
+{noise}
 
 * tester current, drawn out of itest
 iitest itest 0 0

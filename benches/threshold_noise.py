@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Threshold trim with the amplifiers' noise at the photodiode"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import noise_source
+import threshold
+
+ROOT = Path(__file__).resolve().parent.parent
+SEEDS = (1, 2, 3)
+OVERSAMPLE = 8
+
+
+def progress(message):
+    print(f"threshold_noise: {message}", flush=True)
+
+
+def noise_deck(header, netlist):
+    """The noise bench itself, with the receiver fixture inlined."""
+    fixture = (ROOT / "benches" / "receiver.inc").read_text()
+    fixture = fixture.replace(".include ../spice/photorx_afe.spice", f'.include "{ROOT}/spice/photorx_afe.spice"')
+    body = (ROOT / "benches" / "noise.sp").read_text().split("\n", 1)[1]
+    if ".include receiver.inc" not in body:
+        raise ValueError("the noise bench no longer includes receiver.inc")
+    body = body.replace(".include receiver.inc", fixture)
+    return f'* noise spectrum for the noisy threshold\n.include "{header}"\n.include "{netlist}"\n{body}\n.end\n'
+
+
+def ngspice(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {done.returncode} on {name}.sp")
+    return log
+
+
+def figure(log, name):
+    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if not match:
+        raise ValueError(f"the ngspice log has no line {name}")
+    return float(match[1])
+
+
+def noise_source_line(samples, step):
+    return f"* amplifier noise referred to the light current\ninoise pd 0 {noise_source.pwl_text(samples, step)}"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+
+    try:
+        # Measure the spectrum and the comparator's noise bandwidth
+        progress("running the noise bench")
+        log = ngspice(folder, "noise", noise_deck(header, netlist))
+        band = figure(log, "band")
+        frequency, density = noise_source.read_spectrum(folder / "noise_input.dat")
+        expected = noise_source.expected_rms(frequency, density, band)
+        progress(f"noise bandwidth {band / 1e6:.4g} MHz, input-referred {expected * 1e9:.4g} nA rms")
+
+        # Run the search once a seed
+        step = 1 / (OVERSAMPLE * band)
+        duration = threshold.ramp_points()[-1][0]
+        count = 1 << int(np.ceil(np.log2(duration / step + 1)))
+        errors = []
+        for seed in SEEDS:
+            samples = noise_source.shaped_noise(frequency, density, band, step, count, seed)
+            samples[0] = 0.0
+            progress(f"seed {seed}: {np.std(samples) * 1e9:.4g} nA rms, {count} points")
+            text = threshold.expand(threshold.deck(header, netlist, temp, vdd,
+                                                   noise_source_line(samples, step)))
+            figures = threshold.parse(ngspice(folder, f"threshold_seed{seed}", text + ".end\n"))
+            progress(f"seed {seed}: code {figures['code']}, threshold {figures['threshold_ua']:.4g} uA")
+            print(f"error_pct_seed{seed} = {figures['error_pct']:.6g}")
+            errors.append(figures["error_pct"])
+    except (RuntimeError, ValueError, noise_source.SpectrumError) as error:
+        print(f"threshold_noise: {error}", file=sys.stderr)
+        return 1
+
+    print(f"band_mhz = {band / 1e6:.6g}")
+    print(f"noise_rms_na = {expected * 1e9:.6g}")
+    print(f"error_pct = {max(errors):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
