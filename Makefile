@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tia idac5 tsw cmp_hyst outbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists tools test main clean
+.PHONY: all netlists tools test main clean crossings
 
 all: netlists
 
@@ -26,9 +26,9 @@ build/netlist/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
-# Install the test runner where it is missing
+# Install the Python packages that the project imports
 tools:
-	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --quiet pytest
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Measurement tests, then the sign-off
 test: tools netlists
@@ -38,3 +38,16 @@ test: tools netlists
 # Main job: 20 uA PRBS7 at the typical corner
 main: netlists
 	signoff sim signoff/photorx.toml prbs_20u --corner tt
+
+# Shortest bench of each block at the passives-against-transistors crossings
+CROSSING_CORNERS := ff_wcs_cold,ff_wcs_hot,ss_bcs_cold,ss_bcs_hot
+CROSSING_BENCHES := loop loop_dummy loop_dac startup ac_0u prbs_500u
+crossings: netlists
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --at vdd=1.08,1.32 \
+	    -j 4 --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
+	  status=$$?; cat build/crossings/$$bench.log; [ $$status -eq 0 ] || exit 1; \
+	done
+	python3 doc/crossings_table.py build/crossings $(CROSSING_BENCHES) > build/crossings/table.rst
+	@echo "crossings: table in build/crossings/table.rst"
