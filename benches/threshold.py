@@ -19,7 +19,7 @@ TRIM_VDD = 1.2
 RAMP_LOW = 0.5
 RAMP_HIGH = 5.0
 RAMP_SETTLE_S = 100e-9
-RAMP_S = 1.0e-6
+RAMP_S = 0.5e-6
 
 # Each search step holds its preset code, then its trial code until the decision
 PRESET_S = 10e-9
