@@ -130,3 +130,22 @@ signoff hands a command bench holds only the cells that the bench lists. The ben
 sg13g2_buf_1 with the receiver's cells. Its first search loop also misread every trial, because a vector
 made with let belongs to the current plot and each analysis starts a new one. The search now keeps its
 state in ngspice variables (set) and is unrolled in Python.
+
+The comparator copy's DC sweep did not converge at ss_cold
+----------------------------------------------------------
+
+The noise bench first found the comparator's hysteresis from two DC sweeps of a copy of the comparator
+beside the receiver. At ss_cold the first point of the upward sweep failed its operating point (gmin and
+source stepping both failed), and every figure after it was lost. The trips now come from a transient of
+the copy, ramped through both trips at 20 and then at 10 mV per microsecond. The comparator's delay moves
+each trip in proportion to the slope, so the bench extrapolates each trip to zero slope: at tt this gives
+6.85 mV, against 6.3 mV from the DC sweeps and 7.52 mV from the slower ramp alone (noise bench at tt and
+a scratch deck with the DC sweeps, released comparator).
+
+The noise spectrum lies in a plot that ngspice numbers by order
+---------------------------------------------------------------
+
+The noisy threshold bench reads the input-referred spectrum that the noise bench writes. ngspice numbers
+its plots in the order in which it makes them, over every kind of analysis, so after an operating point,
+a transient, an AC run and two noise runs the spectrum of the second noise run is noise4, not noise3.
+The bench names noise4 with a comment, and the noisy threshold bench fails when the file is missing.
