@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tia idac5 tsw cmp_hyst outbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists tools test main clean
+.PHONY: all netlists layout tools test main clean
 
 all: netlists
 
@@ -22,6 +22,15 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $(abspath $<)
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Draw the amplifier core, GDS and .mag in build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/tia.gds
+
+build/layout/tia.gds: layout/tia.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< | grep -v '^Moving label'
+	@test -s $@
 
 clean:
 	rm -rf build

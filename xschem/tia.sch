@@ -194,12 +194,3 @@ C {lab_pin.sym} 1640 60 0 0 {name=l47 lab=vagc}
 C {lab_pin.sym} 1680 60 0 1 {name=l48 lab=out}
 T {shunts R1 with the output level, so the
 loop keeps 50 degrees at 50 uA and above} 1720 80 0 0 0.2 0.2 {}
-T {wire loads} 1600 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1660 280 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1660 250 0 1 {name=l49 lab=out}
-C {lab_pin.sym} 1660 310 0 1 {name=l50 lab=vss}
-T {output to both comparator inputs} 1720 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1960 280 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1960 250 0 1 {name=l51 lab=fb}
-C {lab_pin.sym} 1960 310 0 1 {name=l52 lab=vss}
-T {input pad route} 2020 300 0 0 0.2 0.2 {}

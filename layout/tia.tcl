@@ -1,0 +1,459 @@
+# Amplifier core layout
+
+# Devices of the schematic: type, width and fingers of one instance, length,
+# separate instances, dummy gates at each end of the row
+array set device {
+    MB    {nmos   2.0  1  0.5   1  0}
+    M7    {nmos   4.0  1  0.5   1  0}
+    M1    {nmos  40.0  8  0.25  1  1}
+    M4    {nmos  45.0  8  0.5   1  0}
+    M5    {nmos 190.0 16  0.25  1  0}
+    M8    {pmos   4.0  1  0.5   1  0}
+    M2    {pmos  24.0  4  0.25  1  1}
+    M3    {pmos  48.0  8  0.25  1  1}
+    M6    {pmos 190.0 16  0.5   1  0}
+    MAGC  {pmos  40.0  8  0.13  1  0}
+    MAGC2 {pmos  13.0  2  0.13  1  0}
+}
+
+# Resistors of w = 0.5 um: total length, segments in series
+set res_width 0.5
+array set resistor {
+    RF {39.0 4}
+    R1 {10.0 2}
+}
+
+# Row and ring geometry (um)
+set contact 0.16
+set contact_gate 0.11
+set rail_gap 0.70
+set gate_gap 0.80
+set side_gap 0.40
+set band 0.36
+set well_over 0.24
+
+# Start from an empty folder, because Magic reads stale generated cells of the same name
+set outdir [file join [pwd] build layout]
+file delete -force $outdir
+file mkdir $outdir
+cd $outdir
+load tia -force
+box 0 0 0 0
+
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [snap [expr {min($x1, $x2)}]]
+    set right [snap [expr {max($x1, $x2)}]]
+    set bottom [snap [expr {min($y1, $y2)}]]
+    set top [snap [expr {max($y1, $y2)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+# Rows grow away from their rail: up for NMOS, down for PMOS
+proc ry {name offset} {
+    global row
+    lassign $row($name) x y width flip
+    if {$flip} {
+        return [expr {$y + $width - $offset}]
+    }
+    return [expr {$y + $offset}]
+}
+
+proc rrect {name layer x1 dy1 x2 dy2} {
+    rect $layer $x1 [ry $name $dy1] $x2 [ry $name $dy2]
+}
+
+# Finger pattern: d for a dummy gate, a for a finger of the device
+proc fingers {name} {
+    global device
+    lassign $device($name) type width fingers length count
+    return [expr {$fingers * $count}]
+}
+
+proc finger_width {name} {
+    global device
+    lassign $device($name) type width fingers
+    return [expr {$width / $fingers}]
+}
+
+proc gate_length {name} {
+    global device
+    return [lindex $device($name) 3]
+}
+
+proc pattern {name} {
+    global device
+    set dummies [string repeat d [lindex $device($name) 5]]
+    return "$dummies[string repeat a [fingers $name]]$dummies"
+}
+
+# Draw a row of fingers with its guard ring and straps
+# Diffusion starts at x, and its gate-side edge lies at ygate.
+proc finger_row {name type width length fingers x ygate} {
+    global row column gate_strip contact contact_gate rail_gap gate_gap side_gap band well_over
+    set pitch [expr {$length + $contact + 2 * $contact_gate}]
+    set count [string length $fingers]
+    set diff_width [expr {0.30 + $count * $pitch}]
+    set flip [expr {$type eq "pmos"}]
+    set y [expr {$flip ? $ygate : $ygate - $width}]
+    set row($name) [list $x $y $width $flip $diff_width $pitch]
+    if {$type eq "nmos"} {
+        lassign {ndiff ndc psd psc} diff diff_contact tap tap_contact
+    } else {
+        lassign {pdiff pdc nsd nsc} diff diff_contact tap tap_contact
+    }
+
+    # Well under the ring
+    set ring_left [expr {$x - $side_gap - $band}]
+    set ring_right [expr {$x + $diff_width + $side_gap + $band}]
+    set ring_rail [expr {-$rail_gap - $band}]
+    set ring_gate [expr {$width + $gate_gap + $band}]
+    if {$flip} {
+        rrect $name nwell [expr {$ring_left - $well_over}] [expr {$ring_rail - $well_over}] \
+            [expr {$ring_right + $well_over}] [expr {$ring_gate + $well_over}]
+    }
+
+    # Diffusion, gates and contacts
+    rrect $name $diff $x 0 [expr {$x + $diff_width}] $width
+    set first_gate ""
+    for {set i 0} {$i <= $count} {incr i} {
+        set center [expr {$x + 0.15 + $i * $pitch}]
+        set column($name,$i) $center
+        rrect $name $diff_contact [expr {$center - 0.08}] 0.07 [expr {$center + 0.08}] [expr {$width - 0.07}]
+        if {$i == $count} break
+        set gate_left [expr {$center + 0.08 + $contact_gate}]
+        set gate_right [expr {$gate_left + $length}]
+        if {[string index $fingers $i] eq "d"} {
+            set middle [expr {($gate_left + $gate_right) / 2}]
+            rrect $name poly $gate_left -0.20 $gate_right [expr {$width + 0.18}]
+            rrect $name poly [expr {$middle - 0.15}] -0.50 [expr {$middle + 0.15}] -0.20
+            rrect $name pc [expr {$middle - 0.08}] -0.43 [expr {$middle + 0.08}] -0.27
+        } else {
+            rrect $name poly $gate_left -0.18 $gate_right [expr {$width + 0.20}]
+            if {$first_gate eq ""} {set first_gate $gate_left}
+            set last_gate $gate_right
+        }
+    }
+
+    # Gate bar with its strap on metal 2
+    set span [expr {$last_gate - $first_gate}]
+    if {$span < 0.60} {
+        set first_gate [expr {$first_gate - (0.60 - $span) / 2}]
+        set last_gate [expr {$first_gate + 0.60}]
+    }
+    rrect $name poly $first_gate [expr {$width + 0.20}] $last_gate [expr {$width + 0.50}]
+    rrect $name metal1 [expr {$first_gate + 0.02}] [expr {$width + 0.20}] [expr {$last_gate - 0.02}] [expr {$width + 0.50}]
+    rrect $name metal2 [expr {$first_gate + 0.02}] [expr {$width + 0.20}] [expr {$last_gate - 0.02}] [expr {$width + 0.50}]
+    rrect $name pc [expr {$first_gate + 0.07}] [expr {$width + 0.27}] [expr {$last_gate - 0.07}] [expr {$width + 0.43}]
+    rrect $name via1 [expr {$first_gate + 0.07}] [expr {$width + 0.25}] [expr {$last_gate - 0.07}] [expr {$width + 0.45}]
+    set gate_strip($name) [list [expr {$first_gate + 0.02}] [ry $name [expr {$width + 0.35}]] [expr {$last_gate - 0.02}]]
+
+    # Metal 1 columns, sources down to the ring
+    set active 0
+    for {set i 0} {$i <= $count} {incr i} {
+        set center $column($name,$i)
+        set left_finger [string index $fingers [expr {$i - 1}]]
+        set right_finger [string index $fingers $i]
+        if {$left_finger ni {d ""}} {incr active}
+        set is_drain [expr {$left_finger ni {d ""} && $active % 2 == 1}]
+        if {$is_drain} {
+            rrect $name metal1 [expr {$center - 0.11}] 0.02 [expr {$center + 0.11}] [expr {$width - 0.02}]
+        } else {
+            rrect $name metal1 [expr {$center - 0.11}] [expr {$ring_rail + $band / 2}] [expr {$center + 0.11}] [expr {$width - 0.02}]
+        }
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        if {[string index $fingers $i] ne "d"} continue
+        set outer [expr {$i == 0 ? 0 : $count}]
+        set inner [expr {$i == 0 ? 1 : $count - 1}]
+        rrect $name metal1 [expr {min($column($name,$outer), $column($name,$inner)) - 0.11}] \
+            [expr {$ring_rail + $band / 2}] [expr {max($column($name,$outer), $column($name,$inner)) + 0.11}] -0.20
+    }
+
+    # Guard ring
+    foreach {x1 dy1 x2 dy2} [list \
+        $ring_left $ring_rail $ring_right [expr {$ring_rail + $band}] \
+        $ring_left [expr {$ring_gate - $band}] $ring_right $ring_gate \
+        $ring_left $ring_rail [expr {$ring_left + $band}] $ring_gate \
+        [expr {$ring_right - $band}] $ring_rail $ring_right $ring_gate] {
+        rrect $name $tap $x1 $dy1 $x2 $dy2
+    }
+    set inset [expr {($band - $contact) / 2}]
+    set metal_inset [expr {($band - 0.30) / 2}]
+    foreach {x1 dy1 x2 dy2} [list \
+        $ring_left $ring_rail $ring_right [expr {$ring_rail + $band}] \
+        $ring_left [expr {$ring_gate - $band}] $ring_right $ring_gate \
+        $ring_left $ring_rail [expr {$ring_left + $band}] $ring_gate \
+        [expr {$ring_right - $band}] $ring_rail $ring_right $ring_gate] {
+        rrect $name metal1 [expr {$x1 + $metal_inset}] [expr {$dy1 + $metal_inset}] [expr {$x2 - $metal_inset}] [expr {$dy2 - $metal_inset}]
+        rrect $name $tap_contact [expr {$x1 + $inset}] [expr {$dy1 + $inset}] [expr {$x2 - $inset}] [expr {$dy2 - $inset}]
+    }
+    return [list $ring_left $ring_right]
+}
+
+# Metal 2 strap across a row, with vias on the drain columns of one device
+proc strap {name letter dy1 dy2} {
+    global row column
+    lassign $row($name) x y width flip diff_width pitch
+    set fingers $row($name,fingers)
+    rrect $name metal2 [expr {$x + 0.04}] $dy1 [expr {$x + $diff_width - 0.04}] $dy2
+    set count [string length $fingers]
+    set active 0
+    for {set i 1} {$i <= $count} {incr i} {
+        set left_finger [string index $fingers [expr {$i - 1}]]
+        if {$left_finger ne "d"} {incr active}
+        if {$left_finger eq $letter && $active % 2 == 1} {
+            rrect $name via1 [expr {$column($name,$i) - 0.10}] [expr {$dy1 + 0.05}] \
+                [expr {$column($name,$i) + 0.10}] [expr {$dy2 - 0.05}]
+        }
+    }
+    return [list [ry $name $dy1] [ry $name $dy2]]
+}
+
+# Vertical metal 3 with a via 2 at each listed height range
+proc riser {x y1 y2 args} {
+    rect metal3 [expr {$x - 0.10}] $y1 [expr {$x + 0.10}] $y2
+    foreach range $args {
+        lassign $range bottom top
+        rect via2 [expr {$x - 0.10}] [expr {$bottom + 0.05}] [expr {$x + 0.10}] [expr {$top - 0.05}]
+    }
+}
+
+proc span {range} {
+    lassign $range bottom top
+    return [list [expr {min($bottom, $top)}] [expr {max($bottom, $top)}]]
+}
+
+proc gate_range {name} {
+    global gate_strip
+    lassign $gate_strip($name) x1 y x2
+    return [list [expr {$y - 0.15}] [expr {$y + 0.15}]]
+}
+
+proc gate_x {name} {
+    global gate_strip
+    lassign $gate_strip($name) x1 y x2
+    return [expr {($x1 + $x2) / 2}]
+}
+
+# Stage 2 mirror: pairs of M3 (b) and M2 (a) spread evenly, M2 pairs centred
+proc mirror_pattern {} {
+    global device
+    set diode_pairs [expr {[fingers M2] / 2}]
+    set output_pairs [expr {[fingers M3] / 2}]
+    set pairs [expr {$diode_pairs + $output_pairs}]
+    set order [lrepeat $pairs b]
+    for {set i 0} {$i < $diode_pairs} {incr i} {
+        lset order [expr {int(floor(($i + 0.5) * $pairs / double($diode_pairs)))}] a
+    }
+    set dummies [string repeat d [lindex $device(M2) 5]]
+    set row $dummies
+    foreach pair $order {append row $pair$pair}
+    return $row$dummies
+}
+
+# Channel tracks on metal 2 between the NMOS and PMOS rows
+set nmos_height [expr {[finger_width M5] + $rail_gap + $band}]
+foreach name {MB M7 M1 M4 M5} {
+    set height [expr {[finger_width $name] + $rail_gap + $band}]
+    if {$height > $nmos_height} {set nmos_height $height}
+}
+set channel_bottom [expr {$nmos_height + $gate_gap + $band}]
+set track_list {ib 0.38 n1 0.38 n2 0.38 out 1.00 pb 0.38}
+set level [expr {$channel_bottom + 0.50}]
+foreach {net width} $track_list {
+    set track($net) [list $level [expr {$level + $width}]]
+    set level [expr {$level + $width + 0.30}]
+}
+set channel_top [expr {$level + 0.20}]
+set nmos_gate [expr {$channel_bottom - $gate_gap - $band}]
+set pmos_gate [expr {$channel_top + $gate_gap + $band}]
+
+# NMOS row
+set cursor [expr {$side_gap + $band}]
+foreach name {MB M7 M1 M4 M5} {
+    set row($name,fingers) [pattern $name]
+    lassign [finger_row $name nmos [finger_width $name] [gate_length $name] $row($name,fingers) $cursor $nmos_gate] left right
+    set cursor [expr {$right + $side_gap}]
+}
+set nmos_right [expr {$cursor - $side_gap}]
+
+# PMOS row
+set cursor [expr {$side_gap + $band}]
+foreach name {M8 MIRROR M6} {
+    set source [expr {$name eq "MIRROR" ? "M2" : $name}]
+    set row($name,fingers) [expr {$name eq "MIRROR" ? [mirror_pattern] : [pattern $name]}]
+    lassign [finger_row $name pmos [finger_width $source] [gate_length $source] $row($name,fingers) $cursor $pmos_gate] left right
+    set cursor [expr {$right + $side_gap}]
+}
+set pmos_right [expr {$cursor - $side_gap}]
+
+# Gain-control PMOS in its own well, on the output
+set cursor [expr {$pmos_right + 1.5 + $side_gap + $band}]
+foreach name {MAGC MAGC2} {
+    set row($name,fingers) [pattern $name]
+    lassign [finger_row $name pmos [finger_width $name] [gate_length $name] $row($name,fingers) $cursor $pmos_gate] left right
+    set cursor [expr {$right + $side_gap}]
+}
+set agc_left [expr {$pmos_right + 1.5}]
+set agc_right [expr {$cursor - $side_gap}]
+
+# Drain straps
+proc middle {name fraction} {
+    global row
+    lassign $row($name) x y width flip diff_width
+    return [expr {$x + $fraction * $diff_width}]
+}
+
+proc strap_set {name letter width centers} {
+    set ranges {}
+    foreach center $centers {
+        lappend ranges [span [strap $name $letter [expr {$center - $width / 2}] [expr {$center + $width / 2}]]]
+    }
+    return $ranges
+}
+
+foreach name {MB M7 M8 M1 M4 MAGC MAGC2} {
+    set strap_of($name) [strap_set $name a 0.40 [list [expr {[finger_width $name] / 2}]]]
+}
+foreach name {M5 M6} {
+    set w [finger_width $name]
+    set strap_of($name) [strap_set $name a 1.00 [list [expr {0.2 * $w}] [expr {0.5 * $w}] [expr {0.8 * $w}]]]
+}
+set mirror_width [finger_width M2]
+set strap_of(M3) [strap_set MIRROR b 0.60 [list [expr {0.3 * $mirror_width}]]]
+set strap_of(M2) [strap_set MIRROR a 0.60 [list [expr {0.65 * $mirror_width}]]]
+
+# Risers from the devices to the channel tracks
+proc link {net x ranges} {
+    global track taps
+    lappend ranges $track($net)
+    set bottom [lindex $ranges 0 0]
+    set top [lindex $ranges 0 1]
+    foreach range $ranges {
+        set bottom [expr {min($bottom, [lindex $range 0])}]
+        set top [expr {max($top, [lindex $range 1])}]
+    }
+    riser $x $bottom $top {*}$ranges
+    lappend taps($net) $x
+}
+
+link ib [gate_x MB] [concat $strap_of(MB) [list [gate_range MB]]]
+link ib [gate_x M7] [list [gate_range M7]]
+link pb $column(M7,1) $strap_of(M7)
+link pb [gate_x M8] [concat $strap_of(M8) [list [gate_range M8]]]
+link n1 [middle M1 0.5] $strap_of(M1)
+link ib [middle M4 0.3] [list [gate_range M4]]
+link n2 [middle M4 0.7] $strap_of(M4)
+link n2 [middle M5 0.45] [list [gate_range M5]]
+foreach fraction {0.1 0.3 0.6 0.8} {
+    link out [middle M5 $fraction] $strap_of(M5)
+}
+link n1 [middle MIRROR 0.4] $strap_of(M2)
+link n1 [middle MIRROR 0.5] [list [gate_range MIRROR]]
+link n2 [middle MIRROR 0.7] $strap_of(M3)
+link pb [middle M6 0.5] [list [gate_range M6]]
+foreach fraction {0.1 0.3 0.7 0.9} {
+    link out [middle M6 $fraction] $strap_of(M6)
+}
+link n2 [middle MAGC2 0.15] $strap_of(MAGC2)
+
+# Gate bias of both gain-control devices
+lassign $gate_strip(MAGC) x1 y x2
+lassign $gate_strip(MAGC2) x3 y x4
+rect metal2 $x2 [expr {$y - 0.15}] $x3 [expr {$y + 0.15}]
+
+# Well and sources of the gain-control devices to the output
+lassign $row(MAGC) x y width
+set ring_edge [expr {$channel_top + $band / 2}]
+set ring_x [expr {$x + 0.6}]
+rect via1 [expr {$ring_x - 0.10}] [expr {$ring_edge - 0.10}] [expr {$ring_x + 0.10}] [expr {$ring_edge + 0.10}]
+rect metal2 [expr {$ring_x - 0.30}] [expr {$ring_edge - 0.15}] [expr {$ring_x + 0.30}] [expr {$ring_edge + 0.15}]
+link out $ring_x [list [list [expr {$ring_edge - 0.15}] [expr {$ring_edge + 0.15}]]]
+
+# Feedback resistors, segments joined on metal 2 at alternate ends
+set res_left [expr {$nmos_right + 1.0}]
+set res_top [expr {$channel_bottom - 0.30}]
+foreach name {RF R1} {
+    lassign $resistor($name) total segments
+    set length [expr {$total / $segments}]
+    set height [expr {$length + 0.86}]
+    box [snap $res_left]um [snap [expr {$res_top - $height}]]um [snap $res_left]um [snap [expr {$res_top - $height}]]um
+    magic::gencell sg13g2::rppd $name w $res_width l $length nx $segments bar 0 guard 0 doports 0
+    select cell $name
+    lassign [box values] llx lly urx ury
+    set pitch [expr {$segments > 1 ? ($urx - $llx - $res_width) / ($segments - 1) : 0}]
+    set pad_top [expr {$ury - 0.19}]
+    set pad_bottom [expr {$lly + 0.19}]
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set pad_y [expr {$k % 2 == 0 ? $pad_bottom : $pad_top}]
+        set left [expr {$llx + 0.25 + $k * $pitch}]
+        rect metal2 [expr {$left - 0.18}] [expr {$pad_y - 0.185}] [expr {$left + $pitch + 0.18}] [expr {$pad_y + 0.185}]
+    }
+    set last_y [expr {($segments - 1) % 2 == 1 ? $pad_top : $pad_bottom}]
+    set ends($name) [list [expr {$llx + 0.25}] $pad_top [expr {$llx + 0.25 + ($segments - 1) * $pitch}] $last_y]
+    lappend extblock [snap [expr {$llx - 0.18}]] [snap [expr {$lly - 0.18}]] [snap [expr {$urx + 0.18}]] [snap [expr {$ury + 0.18}]]
+    set res_left [expr {$urx + 1.0}]
+}
+select clear
+
+# Magic writes rppd without EXTBlock, so it goes in as a mask hint
+property MASKHINTS_EXTBLOCK $extblock
+
+# Terminal pads grown to the metal 2 minimum area
+proc pad_range {y} {
+    return [list [expr {$y - 0.25}] [expr {$y + 0.25}]]
+}
+foreach name {RF R1} {
+    foreach {x y} $ends($name) {
+        rect metal2 [expr {$x - 0.18}] [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.25}]
+    }
+}
+lassign $ends(RF) fb_x fb_y out_x out_y
+lassign $strap_of(MAGC) fb_strap
+riser $fb_x [lindex [pad_range $fb_y] 0] [lindex $fb_strap 1] [pad_range $fb_y] $fb_strap
+link out $out_x [list [pad_range $out_y]]
+lassign $ends(R1) n2_x n2_y r1_out_x r1_out_y
+link n2 $n2_x [list [pad_range $n2_y]]
+link out $r1_out_x [list [pad_range $r1_out_y]]
+
+# Channel tracks
+foreach {net width} $track_list {
+    set xs [lsort -real $taps($net)]
+    lassign $track($net) bottom top
+    rect metal2 [expr {[lindex $xs 0] - 0.20}] $bottom [expr {[lindex $xs end] + 0.20}] $top
+}
+
+# Ports
+proc pin {name layer x y} {
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $name c $layer
+    port make
+}
+lassign $row(M5) x y width flip diff_width
+pin vss metal1 [expr {$x + $diff_width / 2}] [expr {$y - $rail_gap - $band / 2}]
+lassign $row(M6) x y width flip diff_width
+pin vdd metal1 [expr {$x + $diff_width / 2}] [expr {$y + $width + $rail_gap + $band / 2}]
+lassign $gate_strip(M1) x1 y x2
+pin in metal2 [expr {($x1 + $x2) / 2}] $y
+lassign $gate_strip(MAGC) x1 y x2
+pin vagc metal2 [expr {($x1 + $x2) / 2}] $y
+lassign $track(ib) bottom top
+pin ib metal2 [expr {[lindex [lsort -real $taps(ib)] 0]}] [expr {($bottom + $top) / 2}]
+lassign $track(out) bottom top
+pin out metal2 [expr {[lindex [lsort -real $taps(out)] end]}] [expr {($bottom + $top) / 2}]
+pin fb metal3 $fb_x [expr {($channel_bottom + $channel_top) / 2}]
+
+# Check and write
+select top cell
+drc check
+drc catchup
+set errors [drc listall count total]
+puts "tia: [box width] x [box height], Magic DRC count: $errors"
+writeall force
+gds write tia.gds
+quit -noprompt
