@@ -1,6 +1,6 @@
 # Amplifier core layout
 
-# Devices of the schematic: type, width and fingers of one instance, length,
+# Schematic devices: type, width and fingers of one instance, length,
 # separate instances, dummy gates at each end of the row
 array set device {
     MB    {nmos   2.0  1  0.5   1  0}
@@ -16,7 +16,7 @@ array set device {
     MAGC2 {pmos  13.0  2  0.13  1  0}
 }
 
-# Resistors of w = 0.5 um: total length, segments in series
+# Schematic resistors, w = 0.5 um: total length, segments in series
 set res_width 0.5
 array set resistor {
     RF {39.0 4}
@@ -40,10 +40,12 @@ cd $outdir
 load tia -force
 box 0 0 0 0
 
+# Snap to the 5 nm grid
 proc snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
+# Paint one rectangle
 proc rect {layer x1 y1 x2 y2} {
     set left [snap [expr {min($x1, $x2)}]]
     set right [snap [expr {max($x1, $x2)}]]
@@ -53,7 +55,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Rows grow away from their rail: up for NMOS, down for PMOS
+# Measure heights in a row from its rail, which lies away from the channel
 proc ry {name offset} {
     global row
     lassign $row($name) x y width flip
@@ -67,7 +69,7 @@ proc rrect {name layer x1 dy1 x2 dy2} {
     rect $layer $x1 [ry $name $dy1] $x2 [ry $name $dy2]
 }
 
-# Finger pattern: d for a dummy gate, a for a finger of the device
+# Read the device table
 proc fingers {name} {
     global device
     lassign $device($name) type width fingers length count
@@ -85,14 +87,15 @@ proc gate_length {name} {
     return [lindex $device($name) 3]
 }
 
+# Spell a row as d for each dummy gate and a for each finger
 proc pattern {name} {
     global device
     set dummies [string repeat d [lindex $device($name) 5]]
     return "$dummies[string repeat a [fingers $name]]$dummies"
 }
 
-# Draw a row of fingers with its guard ring and straps
-# Diffusion starts at x, and its gate-side edge lies at ygate.
+# Draw a row of fingers inside its guard ring
+# The diffusion starts at x, and its edge on the gate side lies at ygate.
 proc finger_row {name type width length fingers x ygate} {
     global row column gate_strip contact contact_gate rail_gap gate_gap side_gap band well_over
     set pitch [expr {$length + $contact + 2 * $contact_gate}]
@@ -107,7 +110,7 @@ proc finger_row {name type width length fingers x ygate} {
         lassign {pdiff pdc nsd nsc} diff diff_contact tap tap_contact
     }
 
-    # Well under the ring
+    # Paint the well
     set ring_left [expr {$x - $side_gap - $band}]
     set ring_right [expr {$x + $diff_width + $side_gap + $band}]
     set ring_rail [expr {-$rail_gap - $band}]
@@ -117,7 +120,7 @@ proc finger_row {name type width length fingers x ygate} {
             [expr {$ring_right + $well_over}] [expr {$ring_gate + $well_over}]
     }
 
-    # Diffusion, gates and contacts
+    # Paint diffusion, gates and contacts
     rrect $name $diff $x 0 [expr {$x + $diff_width}] $width
     set first_gate ""
     for {set i 0} {$i <= $count} {incr i} {
@@ -139,7 +142,7 @@ proc finger_row {name type width length fingers x ygate} {
         }
     }
 
-    # Gate bar with its strap on metal 2
+    # Join the gates on a bar with its strap on metal 2
     set span [expr {$last_gate - $first_gate}]
     if {$span < 0.60} {
         set first_gate [expr {$first_gate - (0.60 - $span) / 2}]
@@ -152,20 +155,22 @@ proc finger_row {name type width length fingers x ygate} {
     rrect $name via1 [expr {$first_gate + 0.07}] [expr {$width + 0.25}] [expr {$last_gate - 0.07}] [expr {$width + 0.45}]
     set gate_strip($name) [list [expr {$first_gate + 0.02}] [ry $name [expr {$width + 0.35}]] [expr {$last_gate - 0.02}]]
 
-    # Metal 1 columns, sources down to the ring
+    # Cover the columns, and run the sources to the ring
+    # Columns stay at the minimum width away from the vias to limit their coupling.
     set active 0
     for {set i 0} {$i <= $count} {incr i} {
         set center $column($name,$i)
         set left_finger [string index $fingers [expr {$i - 1}]]
-        set right_finger [string index $fingers $i]
         if {$left_finger ni {d ""}} {incr active}
         set is_drain [expr {$left_finger ni {d ""} && $active % 2 == 1}]
         if {$is_drain} {
-            rrect $name metal1 [expr {$center - 0.11}] 0.02 [expr {$center + 0.11}] [expr {$width - 0.02}]
+            rrect $name metal1 [expr {$center - 0.08}] 0.02 [expr {$center + 0.08}] [expr {$width - 0.02}]
         } else {
-            rrect $name metal1 [expr {$center - 0.11}] [expr {$ring_rail + $band / 2}] [expr {$center + 0.11}] [expr {$width - 0.02}]
+            rrect $name metal1 [expr {$center - 0.08}] [expr {$ring_rail + $band / 2}] [expr {$center + 0.08}] [expr {$width - 0.02}]
         }
     }
+
+    # Tie the dummy gates to the ring
     for {set i 0} {$i < $count} {incr i} {
         if {[string index $fingers $i] ne "d"} continue
         set outer [expr {$i == 0 ? 0 : $count}]
@@ -174,14 +179,7 @@ proc finger_row {name type width length fingers x ygate} {
             [expr {$ring_rail + $band / 2}] [expr {max($column($name,$outer), $column($name,$inner)) + 0.11}] -0.20
     }
 
-    # Guard ring
-    foreach {x1 dy1 x2 dy2} [list \
-        $ring_left $ring_rail $ring_right [expr {$ring_rail + $band}] \
-        $ring_left [expr {$ring_gate - $band}] $ring_right $ring_gate \
-        $ring_left $ring_rail [expr {$ring_left + $band}] $ring_gate \
-        [expr {$ring_right - $band}] $ring_rail $ring_right $ring_gate] {
-        rrect $name $tap $x1 $dy1 $x2 $dy2
-    }
+    # Draw the guard ring
     set inset [expr {($band - $contact) / 2}]
     set metal_inset [expr {($band - 0.30) / 2}]
     foreach {x1 dy1 x2 dy2} [list \
@@ -189,32 +187,39 @@ proc finger_row {name type width length fingers x ygate} {
         $ring_left [expr {$ring_gate - $band}] $ring_right $ring_gate \
         $ring_left $ring_rail [expr {$ring_left + $band}] $ring_gate \
         [expr {$ring_right - $band}] $ring_rail $ring_right $ring_gate] {
+        rrect $name $tap $x1 $dy1 $x2 $dy2
         rrect $name metal1 [expr {$x1 + $metal_inset}] [expr {$dy1 + $metal_inset}] [expr {$x2 - $metal_inset}] [expr {$dy2 - $metal_inset}]
         rrect $name $tap_contact [expr {$x1 + $inset}] [expr {$dy1 + $inset}] [expr {$x2 - $inset}] [expr {$dy2 - $inset}]
     }
     return [list $ring_left $ring_right]
 }
 
-# Metal 2 strap across a row, with vias on the drain columns of one device
-proc strap {name letter dy1 dy2} {
+# Lay a metal 2 strap over the drains of one device in a row
+# The strap ends at the outer drains, or at the points in reach, to keep its load small.
+proc strap {name letter dy1 dy2 reach} {
     global row column
-    lassign $row($name) x y width flip diff_width pitch
     set fingers $row($name,fingers)
-    rrect $name metal2 [expr {$x + 0.04}] $dy1 [expr {$x + $diff_width - 0.04}] $dy2
     set count [string length $fingers]
     set active 0
+    set ends $reach
     for {set i 1} {$i <= $count} {incr i} {
         set left_finger [string index $fingers [expr {$i - 1}]]
         if {$left_finger ne "d"} {incr active}
         if {$left_finger eq $letter && $active % 2 == 1} {
-            rrect $name via1 [expr {$column($name,$i) - 0.10}] [expr {$dy1 + 0.05}] \
-                [expr {$column($name,$i) + 0.10}] [expr {$dy2 - 0.05}]
+            set center $column($name,$i)
+            rrect $name metal1 [expr {$center - 0.11}] $dy1 [expr {$center + 0.11}] $dy2
+            rrect $name via1 [expr {$center - 0.10}] [expr {$dy1 + 0.05}] [expr {$center + 0.10}] [expr {$dy2 - 0.05}]
+            lappend ends $center
         }
     }
+    set ends [lsort -real $ends]
+    set left [expr {[lindex $ends 0] - 0.15}]
+    set right [expr {max([lindex $ends end] + 0.15, $left + 0.60)}]
+    rrect $name metal2 $left $dy1 $right $dy2
     return [list [ry $name $dy1] [ry $name $dy2]]
 }
 
-# Vertical metal 3 with a via 2 at each listed height range
+# Run metal 3 up or down, with a via 2 at each listed height range
 proc riser {x y1 y2 args} {
     rect metal3 [expr {$x - 0.10}] $y1 [expr {$x + 0.10}] $y2
     foreach range $args {
@@ -223,11 +228,13 @@ proc riser {x y1 y2 args} {
     }
 }
 
+# Order a height range
 proc span {range} {
     lassign $range bottom top
     return [list [expr {min($bottom, $top)}] [expr {max($bottom, $top)}]]
 }
 
+# Locate a gate strap
 proc gate_range {name} {
     global gate_strip
     lassign $gate_strip($name) x1 y x2
@@ -240,9 +247,15 @@ proc gate_x {name} {
     return [expr {($x1 + $x2) / 2}]
 }
 
-# Stage 2 mirror: pairs of M3 (b) and M2 (a) spread evenly, M2 pairs centred
+# Spread the M2 pairs (a) evenly among the M3 pairs (b) of the stage-2 mirror
 proc mirror_pattern {} {
     global device
+    if {[finger_width M2] != [finger_width M3] || [gate_length M2] != [gate_length M3]} {
+        error "M2 and M3 need equal fingers to share a row"
+    }
+    if {[fingers M2] % 2 || [fingers M3] % 2} {
+        error "M2 and M3 need even finger counts to form pairs"
+    }
     set diode_pairs [expr {[fingers M2] / 2}]
     set output_pairs [expr {[fingers M3] / 2}]
     set pairs [expr {$diode_pairs + $output_pairs}]
@@ -256,7 +269,7 @@ proc mirror_pattern {} {
     return $row$dummies
 }
 
-# Channel tracks on metal 2 between the NMOS and PMOS rows
+# Stack the metal 2 tracks of the channel between the NMOS and PMOS rows
 set nmos_height [expr {[finger_width M5] + $rail_gap + $band}]
 foreach name {MB M7 M1 M4 M5} {
     set height [expr {[finger_width $name] + $rail_gap + $band}]
@@ -273,7 +286,7 @@ set channel_top [expr {$level + 0.20}]
 set nmos_gate [expr {$channel_bottom - $gate_gap - $band}]
 set pmos_gate [expr {$channel_top + $gate_gap + $band}]
 
-# NMOS row
+# Place the NMOS row
 set cursor [expr {$side_gap + $band}]
 foreach name {MB M7 M1 M4 M5} {
     set row($name,fingers) [pattern $name]
@@ -282,7 +295,7 @@ foreach name {MB M7 M1 M4 M5} {
 }
 set nmos_right [expr {$cursor - $side_gap}]
 
-# PMOS row
+# Place the PMOS row
 set cursor [expr {$side_gap + $band}]
 foreach name {M8 MIRROR M6} {
     set source [expr {$name eq "MIRROR" ? "M2" : $name}]
@@ -292,34 +305,38 @@ foreach name {M8 MIRROR M6} {
 }
 set pmos_right [expr {$cursor - $side_gap}]
 
-# Gain-control PMOS in its own well, on the output
+# Place the gain-control PMOS in a well of their own on out
 set cursor [expr {$pmos_right + 1.5 + $side_gap + $band}]
 foreach name {MAGC MAGC2} {
     set row($name,fingers) [pattern $name]
     lassign [finger_row $name pmos [finger_width $name] [gate_length $name] $row($name,fingers) $cursor $pmos_gate] left right
     set cursor [expr {$right + $side_gap}]
 }
-set agc_left [expr {$pmos_right + 1.5}]
-set agc_right [expr {$cursor - $side_gap}]
 
-# Drain straps
+# Find a point along a row
 proc middle {name fraction} {
     global row
     lassign $row($name) x y width flip diff_width
     return [expr {$x + $fraction * $diff_width}]
 }
 
-proc strap_set {name letter width centers} {
+# Lay straps at the given heights
+proc strap_set {name letter width centers {reach {}}} {
     set ranges {}
     foreach center $centers {
-        lappend ranges [span [strap $name $letter [expr {$center - $width / 2}] [expr {$center + $width / 2}]]]
+        lappend ranges [span [strap $name $letter [expr {$center - $width / 2}] [expr {$center + $width / 2}] $reach]]
     }
     return $ranges
 }
 
-foreach name {MB M7 M8 M1 M4 MAGC MAGC2} {
+# Strap the drains
+foreach name {MB M8} {
+    set strap_of($name) [strap_set $name a 0.40 [list [expr {[finger_width $name] / 2}]] [gate_x $name]]
+}
+foreach name {M7 M1 M4 MAGC} {
     set strap_of($name) [strap_set $name a 0.40 [list [expr {[finger_width $name] / 2}]]]
 }
+set strap_of(MAGC2) [strap_set MAGC2 a 0.40 [list [expr {[finger_width MAGC2] / 2}]] [middle MAGC2 0.15]]
 foreach name {M5 M6} {
     set w [finger_width $name]
     set strap_of($name) [strap_set $name a 1.00 [list [expr {0.2 * $w}] [expr {0.5 * $w}] [expr {0.8 * $w}]]]
@@ -328,7 +345,7 @@ set mirror_width [finger_width M2]
 set strap_of(M3) [strap_set MIRROR b 0.60 [list [expr {0.3 * $mirror_width}]]]
 set strap_of(M2) [strap_set MIRROR a 0.60 [list [expr {0.65 * $mirror_width}]]]
 
-# Risers from the devices to the channel tracks
+# Connect straps to a channel track
 proc link {net x ranges} {
     global track taps
     lappend ranges $track($net)
@@ -342,6 +359,7 @@ proc link {net x ranges} {
     lappend taps($net) $x
 }
 
+# Wire the amplifier
 link ib [gate_x MB] [concat $strap_of(MB) [list [gate_range MB]]]
 link ib [gate_x M7] [list [gate_range M7]]
 link pb $column(M7,1) $strap_of(M7)
@@ -362,12 +380,12 @@ foreach fraction {0.1 0.3 0.7 0.9} {
 }
 link n2 [middle MAGC2 0.15] $strap_of(MAGC2)
 
-# Gate bias of both gain-control devices
+# Join the gain-control gates
 lassign $gate_strip(MAGC) x1 y x2
 lassign $gate_strip(MAGC2) x3 y x4
 rect metal2 $x2 [expr {$y - 0.15}] $x3 [expr {$y + 0.15}]
 
-# Well and sources of the gain-control devices to the output
+# Tie the gain-control ring to out
 lassign $row(MAGC) x y width
 set ring_edge [expr {$channel_top + $band / 2}]
 set ring_x [expr {$x + 0.6}]
@@ -375,7 +393,8 @@ rect via1 [expr {$ring_x - 0.10}] [expr {$ring_edge - 0.10}] [expr {$ring_x + 0.
 rect metal2 [expr {$ring_x - 0.30}] [expr {$ring_edge - 0.15}] [expr {$ring_x + 0.30}] [expr {$ring_edge + 0.15}]
 link out $ring_x [list [list [expr {$ring_edge - 0.15}] [expr {$ring_edge + 0.15}]]]
 
-# Feedback resistors, segments joined on metal 2 at alternate ends
+# Place the resistors and join their segments at alternate ends
+# Pad positions follow the kit's rppd cell, whose heads add 0.43 um at each end.
 set res_left [expr {$nmos_right + 1.0}]
 set res_top [expr {$channel_bottom - 0.30}]
 foreach name {RF R1} {
@@ -404,7 +423,7 @@ select clear
 # Magic writes rppd without EXTBlock, so it goes in as a mask hint
 property MASKHINTS_EXTBLOCK $extblock
 
-# Terminal pads grown to the metal 2 minimum area
+# Grow the end pads to the metal 2 minimum area
 proc pad_range {y} {
     return [list [expr {$y - 0.25}] [expr {$y + 0.25}]]
 }
@@ -413,6 +432,8 @@ foreach name {RF R1} {
         rect metal2 [expr {$x - 0.18}] [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.25}]
     }
 }
+
+# Wire the resistors
 lassign $ends(RF) fb_x fb_y out_x out_y
 lassign $strap_of(MAGC) fb_strap
 riser $fb_x [lindex [pad_range $fb_y] 0] [lindex $fb_strap 1] [pad_range $fb_y] $fb_strap
@@ -421,14 +442,14 @@ lassign $ends(R1) n2_x n2_y r1_out_x r1_out_y
 link n2 $n2_x [list [pad_range $n2_y]]
 link out $r1_out_x [list [pad_range $r1_out_y]]
 
-# Channel tracks
+# Draw the channel tracks
 foreach {net width} $track_list {
     set xs [lsort -real $taps($net)]
     lassign $track($net) bottom top
     rect metal2 [expr {[lindex $xs 0] - 0.20}] $bottom [expr {[lindex $xs end] + 0.20}] $top
 }
 
-# Ports
+# Label the ports
 proc pin {name layer x y} {
     box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     label $name c $layer
@@ -448,7 +469,7 @@ lassign $track(out) bottom top
 pin out metal2 [expr {[lindex [lsort -real $taps(out)] end]}] [expr {($bottom + $top) / 2}]
 pin fb metal3 $fb_x [expr {($channel_bottom + $channel_top) / 2}]
 
-# Check and write
+# Check and write the cell
 select top cell
 drc check
 drc catchup

@@ -1,6 +1,6 @@
 # dalen-photorx
 
-dalen-photorx is an optical receiver macro in IHP SG13G2 that recovers 50 Mb/s NRZ data from an integrated photodiode. It serves the opto-isolated digital inputs of an industrial I/O or fieldbus chip, runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 125 C, and is trimmed once in production. This release is a first cut on transistors: every block is a schematic, the amplifier core is not drawn yet, and the trim logic and the real-number model are still to come.
+dalen-photorx is an optical receiver macro in IHP SG13G2 that recovers 50 Mb/s NRZ data from an integrated photodiode. It serves the opto-isolated digital inputs of an industrial I/O or fieldbus chip, runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 125 C, and is trimmed once in production. This release is a first cut on transistors: every block is a schematic, the amplifier core (tia) is also drawn, and the trim logic and the real-number model are still to come.
 
 ## Block diagram
 
@@ -89,6 +89,31 @@ make test    # installs pytest if it is missing, runs the measurement tests, the
 
 `signoff` is a tool that this project needs but does not contain. It runs every testbench of signoff/photorx.toml at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), runs the threshold trim on 40 fixed-seed mismatch samples at the four extremes of supply and temperature, and holds each figure to the limits in signoff/photorx.limits.toml, a copy of the locked limits. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints at the end of every run.
 
+## Layout of the amplifier core
+
+The amplifier core is drawn by a Magic script, layout/tia.tcl, which places every device from a table at its top. `make layout` writes build/layout/tia.gds and tia.mag, and `signoff run signoff/tia.toml` checks the cell with the kit's KLayout DRC deck, matches it against the schematic and simulates the extracted netlist. The cell is 40 um by 33.15 um.
+
+![Layout of the amplifier core](doc/img/tia_layout.png)
+
+The NMOS devices lie in a row below a metal 2 channel and the PMOS devices in a row above it. Every device sits in its own guard ring. Stage 1 (M1) has a dummy gate at each end, and the stage-2 mirror is one row of finger pairs in the order M3 M2 M3 M3 M2 M3, with a dummy gate at each end. R_F is four rppd segments of 9.75 um and R1 two of 5 um, joined on metal 2. The gain-control PMOS share a well tied to out, above R_F, so the feedback path stays short. The plot is drawn by `$PYTHON_EXE doc/plot_layout.py`.
+
+| Port | Layer |
+|---|---|
+| vdd | metal 1, guard ring of M6 |
+| vss | metal 1, guard ring of M5 |
+| in | metal 2, gate strap of M1 |
+| fb | metal 3, above R_F |
+| out, ib | metal 2, channel tracks |
+| vagc | metal 2, gate strap of MAGC |
+
+signoff/tia.toml holds one row on the amplifier alone, benches/tia_alone.sp, with fb tied to in, the photodiode model on the input, ib fed with 10 uA behind 10 MOhm and vagc set at each corner to the level that the receiver's bias gives it, behind 40 kOhm and 2.5 pF.
+
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| zt_alone: transimpedance, dark, extracted | at least 15 kOhm | 18.49 kOhm | 19.87 kOhm | 16.94 kOhm |
+
+Each resistor segment carries its own contacts, so the drawn R_F simulates 2.1 % above a single 39 um body (20.36 against 19.94 kOhm at tt), and R1 2.7 % above a single 10 um body.
+
 ## Testbenches
 
 | Bench | What it does | Figures |
@@ -118,5 +143,6 @@ In production, set ten high and draw 2.5 uA out of itest. The search runs twice.
 | spice | photorx_afe, the receiver above the leaf cells |
 | benches | ngspice testbenches, the PRBS stimulus generator and the measurement scripts |
 | signoff | the sign-off configuration, the locked limits and the list of open items |
-| tests | tests of the measurement scripts, with their inputs in tests/cases |
+| layout | the Magic script of the amplifier core |
+| tests | tests of the measurement scripts, with their inputs in tests/cases, and the planted faults in tests/faults |
 | doc | design review and design notes |
