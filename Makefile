@@ -39,10 +39,11 @@ clean:
 tools:
 	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --quiet pytest
 
-# Measurement tests, then the sign-off
-test: tools netlists
+# Measurement tests, then the sign-off of the receiver and of the drawn amplifier
+test: tools netlists layout
 	python3 -m pytest -q tests
 	signoff run signoff/photorx.toml
+	signoff run signoff/tia.toml
 
 # Main job: 20 uA PRBS7 at the typical corner
 main: netlists
