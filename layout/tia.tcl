@@ -220,11 +220,12 @@ proc strap {name letter dy1 dy2 reach} {
 }
 
 # Run metal 3 up or down, with a via 2 at each listed height range
-proc riser {x y1 y2 args} {
-    rect metal3 [expr {$x - 0.10}] $y1 [expr {$x + 0.10}] $y2
-    foreach range $args {
+proc riser {x y1 y2 ranges {width 0.20}} {
+    set half [expr {$width / 2}]
+    rect metal3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    foreach range $ranges {
         lassign $range bottom top
-        rect via2 [expr {$x - 0.10}] [expr {$bottom + 0.05}] [expr {$x + 0.10}] [expr {$top - 0.05}]
+        rect via2 [expr {$x - $half}] [expr {$bottom + 0.05}] [expr {$x + $half}] [expr {$top - 0.05}]
     }
 }
 
@@ -346,7 +347,7 @@ set strap_of(M3) [strap_set MIRROR b 0.60 [list [expr {0.3 * $mirror_width}]]]
 set strap_of(M2) [strap_set MIRROR a 0.60 [list [expr {0.65 * $mirror_width}]]]
 
 # Connect straps to a channel track
-proc link {net x ranges} {
+proc link {net x ranges {width 0.20}} {
     global track taps
     lappend ranges $track($net)
     set bottom [lindex $ranges 0 0]
@@ -355,7 +356,7 @@ proc link {net x ranges} {
         set bottom [expr {min($bottom, [lindex $range 0])}]
         set top [expr {max($top, [lindex $range 1])}]
     }
-    riser $x $bottom $top {*}$ranges
+    riser $x $bottom $top $ranges $width
     lappend taps($net) $x
 }
 
@@ -368,15 +369,16 @@ link n1 [middle M1 0.5] $strap_of(M1)
 link ib [middle M4 0.3] [list [gate_range M4]]
 link n2 [middle M4 0.7] $strap_of(M4)
 link n2 [middle M5 0.45] [list [gate_range M5]]
+# Share the 1.2 mA of the output stage among four wide risers on each device
 foreach fraction {0.1 0.3 0.6 0.8} {
-    link out [middle M5 $fraction] $strap_of(M5)
+    link out [middle M5 $fraction] $strap_of(M5) 0.40
 }
 link n1 [middle MIRROR 0.4] $strap_of(M2)
 link n1 [middle MIRROR 0.5] [list [gate_range MIRROR]]
 link n2 [middle MIRROR 0.7] $strap_of(M3)
 link pb [middle M6 0.5] [list [gate_range M6]]
 foreach fraction {0.1 0.3 0.7 0.9} {
-    link out [middle M6 $fraction] $strap_of(M6)
+    link out [middle M6 $fraction] $strap_of(M6) 0.40
 }
 link n2 [middle MAGC2 0.15] $strap_of(MAGC2)
 
@@ -436,7 +438,7 @@ foreach name {RF R1} {
 # Wire the resistors
 lassign $ends(RF) fb_x fb_y out_x out_y
 lassign $strap_of(MAGC) fb_strap
-riser $fb_x [lindex [pad_range $fb_y] 0] [lindex $fb_strap 1] [pad_range $fb_y] $fb_strap
+riser $fb_x [lindex [pad_range $fb_y] 0] [lindex $fb_strap 1] [list [pad_range $fb_y] $fb_strap]
 link out $out_x [list [pad_range $out_y]]
 lassign $ends(R1) n2_x n2_y r1_out_x r1_out_y
 link n2 $n2_x [list [pad_range $n2_y]]
