@@ -479,4 +479,14 @@ set errors [drc listall count total]
 puts "tia: [box width] x [box height], Magic DRC count: $errors"
 writeall force
 gds write tia.gds
+
+# Put the EXTBlock hint back into tia.mag, because this Magic writes it there without its values
+set hints {}
+foreach value $extblock {lappend hints [expr {round($value * 200)}]}
+set file [open tia.mag r]
+set text [read $file]
+close $file
+set file [open tia.mag w]
+puts -nonewline $file [string map [list "string MASKHINTS_EXTBLOCK\n" "string MASKHINTS_EXTBLOCK $hints\n"] $text]
+close $file
 quit -noprompt
