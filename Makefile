@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tia idac5 tsw cmp_hyst outbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists tools test main clean crossings
+.PHONY: all netlists layout tools test main clean crossings
 
 all: netlists
 
@@ -23,6 +23,16 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $(abspath $<)
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# Draw the amplifier core, GDS and .mag in build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/tia.gds
+
+build/layout/tia.gds: layout/tia.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@test -s $@
+
 clean:
 	rm -rf build
 
@@ -30,10 +40,11 @@ clean:
 tools:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# Measurement tests, then the sign-off
-test: tools netlists
+# Measurement tests, then the sign-off of the receiver and of the drawn amplifier
+test: tools netlists layout
 	python3 -m pytest -q tests
 	signoff run signoff/photorx.toml
+	signoff run signoff/tia.toml
 
 # Main job: 20 uA PRBS7 at the typical corner
 main: netlists
