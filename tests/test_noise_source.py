@@ -93,3 +93,17 @@ def test_garbled_spectrum_fails(tmp_path, text, words):
 def test_missing_spectrum_fails(tmp_path):
     with pytest.raises(noise_source.SpectrumError, match="cannot read"):
         noise_source.read_spectrum(tmp_path / "absent.dat")
+
+
+def test_noisy_threshold_deck_inlines_the_noise_bench():
+    import threshold_noise
+    text = threshold_noise.noise_deck("/tmp/header.spice", "/tmp/cells.spice")
+    assert '.include "/tmp/header.spice"' in text and ".include receiver.inc" not in text
+    assert f'.include "{ROOT}/spice/photorx_afe.spice"' in text
+    assert "wrdata noise_input.dat inoise_spectrum" in text and text.rstrip().endswith(".end")
+
+
+def test_noisy_threshold_source_line():
+    import threshold_noise
+    line = threshold_noise.noise_source_line(np.array([0.0, 2e-9]), 1e-9)
+    assert "\ninoise pd 0 pwl(" in line and "1e-09 2e-09" in line
