@@ -178,6 +178,62 @@ def expand(text):
     return text
 
 
+def guess_deck(text):
+    """The same circuit with one operating point in trim mode at code 0, printing every node."""
+    circuit = text.split("\n.control", 1)[0]
+    return circuit + f"""
+.control
+set num_threads=1
+option temp={TRIM_TEMP}
+alter vvdd dc={TRIM_VDD}
+alter vten dc={TRIM_VDD}
+alter iitest dc={TARGET}
+op
+print all
+.endc
+.end
+"""
+
+
+def nodesets(log):
+    """.nodeset lines from a printed operating point; branch currents and device values are left out."""
+    lines = []
+    for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", log):
+        if any(mark in name for mark in "#@[("):
+            continue
+        try:
+            float(value)
+        except ValueError:
+            raise ValueError(f"the operating point gives {name} as {value!r}") from None
+        lines.append(f".nodeset v({name})={value}")
+    if len(lines) < 10:
+        raise ValueError("the operating point printed fewer than ten nodes")
+    return "\n".join(lines)
+
+
+def with_nodesets(text, lines):
+    # Each analysis of the search starts from a new operating point, which
+    # takes 0.45 s of gmin stepping from nothing and 15 ms from these guesses
+    return text.replace("\n.control", "\n" + lines + "\n.control", 1)
+
+
+def run_deck(folder, name, text):
+    """Run one deck in folder and return its log; an ngspice failure raises."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {done.returncode} on {name}.sp")
+    return log
+
+
+def guessed(folder, text):
+    """text with node guesses from its own operating point in trim mode."""
+    return with_nodesets(text, nodesets(run_deck(folder, "guess", guess_deck(text))))
+
+
 def trip_currents(rise_time, fall_time):
     """Light in A at the rising and falling trips, each on its own slope of the ramp."""
     rise_end = ramp_points()[2][0]
@@ -224,14 +280,12 @@ def main():
         temp = float(os.environ["SIGNOFF_TEMP"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         folder = Path(os.environ["SIGNOFF_DIR"])
-        path = folder / "threshold.sp"
-        path.write_text(expand(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temp, vdd)) + ".end\n")
+        text = expand(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temp, vdd)) + ".end\n"
         print(f"threshold: trim at {TRIM_TEMP} C and {TRIM_VDD} V, trip points at {temp:g} C and {vdd:g} V", flush=True)
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / "threshold.log").write_text(log)
-        if done.returncode != 0:
-            print(f"threshold: ngspice exited with {done.returncode}", file=sys.stderr)
+        try:
+            log = run_deck(folder, "threshold", guessed(folder, text))
+        except (RuntimeError, ValueError) as error:
+            print(f"threshold: {error}", file=sys.stderr)
             return 1
 
     try:

@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -32,17 +31,6 @@ def noise_deck(header, netlist):
     return f'* noise spectrum for the noisy threshold\n.include "{header}"\n.include "{netlist}"\n{body}\n.end\n'
 
 
-def ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {done.returncode} on {name}.sp")
-    return log
-
-
 def figure(log, name):
     match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
     if not match:
@@ -62,7 +50,7 @@ def main():
     try:
         # Measure the spectrum and the comparator's noise bandwidth
         progress("running the noise bench")
-        log = ngspice(folder, "noise", noise_deck(header, netlist))
+        log = threshold.run_deck(folder, "noise", noise_deck(header, netlist))
         band = figure(log, "band")
         frequency, density = noise_source.read_spectrum(folder / "noise_input.dat")
         expected = noise_source.expected_rms(frequency, density, band)
@@ -78,8 +66,11 @@ def main():
             samples[0] = 0.0
             progress(f"seed {seed}: {np.std(samples) * 1e9:.4g} nA rms, {count} points")
             text = threshold.expand(threshold.deck(header, netlist, temp, vdd,
-                                                   noise_source_line(samples, step)))
-            figures = threshold.parse(ngspice(folder, f"threshold_seed{seed}", text + ".end\n"))
+                                                   noise_source_line(samples, step))) + ".end\n"
+            if seed == SEEDS[0]:
+                guesses = threshold.nodesets(threshold.run_deck(folder, "guess", threshold.guess_deck(text)))
+            text = threshold.with_nodesets(text, guesses)
+            figures = threshold.parse(threshold.run_deck(folder, f"threshold_seed{seed}", text))
             progress(f"seed {seed}: code {figures['code']}, threshold {figures['threshold_ua']:.4g} uA")
             print(f"error_pct_seed{seed} = {figures['error_pct']:.6g}")
             errors.append(figures["error_pct"])
