@@ -136,7 +136,7 @@ T {10 kOhm, sets the AGC onset about
 100 mV above V_dc and tracks R_F} 1320 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 120 0 0 {name=MR1M
 l=0.25u
-w=2u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -146,7 +146,7 @@ C {lab_pin.sym} 1280 90 0 1 {name=l35 lab=vdcr_m}
 C {lab_pin.sym} 1280 150 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 1240 120 0 0 {name=l37 lab=vdcr_m}
 C {lab_pin.sym} 1280 120 0 1 {name=l38 lab=vss}
-T {stage-1 replica at 1.5 times its current density} 1320 140 0 0 0.2 0.2 {}
+T {stage-1 replica at 1.1 times its current density} 1320 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -60 0 0 {name=MR2M
 l=0.13u
 w=5u
@@ -209,7 +209,7 @@ C {lab_pin.sym} 2260 -90 0 1 {name=l53 lab=top_d}
 C {lab_pin.sym} 2260 -30 0 1 {name=l54 lab=vdcr_d}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 120 0 0 {name=MR1D
 l=0.25u
-w=2u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_nmos
