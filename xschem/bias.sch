@@ -146,7 +146,7 @@ C {lab_pin.sym} 1280 90 0 1 {name=l35 lab=vdcr_m}
 C {lab_pin.sym} 1280 150 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 1240 120 0 0 {name=l37 lab=vdcr_m}
 C {lab_pin.sym} 1280 120 0 1 {name=l38 lab=vss}
-T {stage-1 replica at 1.1 times its current density} 1320 140 0 0 0.2 0.2 {}
+T {stage-1 replica at 1.2 times its current density} 1320 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -60 0 0 {name=MR2M
 l=0.13u
 w=5u
