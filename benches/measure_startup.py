@@ -14,6 +14,7 @@ FINAL_WINDOW_S = 0.2e-6
 LEVEL_BAND_V = 2e-3
 CURRENT_BAND = 0.05
 SUPPLY_TOLERANCE = 0.1
+LIGHT_START = 0.01
 
 
 def progress(message):
@@ -40,11 +41,15 @@ def entry_time(time, values, final, band, stop):
 
 
 def light_pulse(time, stim):
+    """Start of the light (1 %), and its rising and falling 50 % points."""
     times, rising = crossings(time, stim, 0.5)
     starts = np.flatnonzero(rising)
     if not starts.size or starts[0] + 1 >= times.size:
         raise MeasureError("stim holds no complete light pulse")
-    return float(times[starts[0]]), float(times[starts[0] + 1])
+    light_on = float(times[starts[0]])
+    early, early_rising = crossings(time, stim, LIGHT_START)
+    early = early[early_rising & (early <= light_on)]
+    return float(early[-1]), light_on, float(times[starts[0] + 1])
 
 
 def pulse_time(time, dout, vdd, light_on, light_off):
@@ -80,7 +85,7 @@ def measure(path, vdd):
     end = float(time[-1])
 
     # Locate the light pulse
-    light_on, light_off = light_pulse(time, stim)
+    light_start, light_on, light_off = light_pulse(time, stim)
     if end - FINAL_WINDOW_S < light_off:
         raise MeasureError(f"record ends {(end - light_off) * 1e6:.3g} us after the light "
                            f"pulse, less than the {FINAL_WINDOW_S * 1e6:g} us final window")
@@ -104,11 +109,13 @@ def measure(path, vdd):
 
     # Time the three events
     events = {}
-    levels = [entry_time(time, values, final[name], LEVEL_BAND_V, light_on)
+    # The levels must be settled by the time the light starts, since a fast
+    # amplifier has already moved a few millivolts at the light's 50 % point
+    levels = [entry_time(time, values, final[name], LEVEL_BAND_V, light_start)
               for name, values in (("tia_out", tia_out), ("ref_out", ref_out))]
     events["tia_settle"] = None if None in levels else max(levels)
     events["idd_settle"] = entry_time(time, supply, final["supply"],
-                                      CURRENT_BAND * abs(final["supply"]), light_on)
+                                      CURRENT_BAND * abs(final["supply"]), light_start)
     events["pulse"], reason = pulse_time(time, dout, vdd, light_on, light_off)
     if reason:
         progress(reason)

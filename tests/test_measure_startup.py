@@ -25,8 +25,8 @@ def band_edge(final, band, settle):
             (settle + 0.1e-6, final)]
 
 
-def light_response(final, swing):
-    return [(LIGHT_ON_S, final), (LIGHT_ON_S + 20e-9, final + swing),
+def light_response(final, swing, lead=0.0):
+    return [(LIGHT_ON_S - lead, final), (LIGHT_ON_S + 20e-9, final + swing),
             (LIGHT_OFF_S, final + swing), (LIGHT_OFF_S + 50e-9, final)]
 
 
@@ -36,7 +36,7 @@ def piecewise(time, corners):
 
 
 def startup_record(path, tia_settle=1.5e-6, ref_settle=1.3e-6, idd_settle=1.2e-6,
-                   dout_edges=None):
+                   dout_edges=None, lead=0.0):
     dout_edges = [(LIGHT_ON_S + 6e-9, True), (LIGHT_OFF_S + 5e-9, False)] \
         if dout_edges is None else dout_edges
 
@@ -45,7 +45,7 @@ def startup_record(path, tia_settle=1.5e-6, ref_settle=1.3e-6, idd_settle=1.2e-6
     stim = [(0.0, 0.0), (LIGHT_ON_S - ramp, 0.0), (LIGHT_ON_S + ramp, 1.0),
             (LIGHT_OFF_S - ramp, 1.0), (LIGHT_OFF_S + ramp, 0.0), (END_S, 0.0)]
     supply_node = [(0.0, 0.0), (1.0e-6, VDD), (END_S, VDD)]
-    tia_out = band_edge(0.5, 2e-3, tia_settle) + light_response(0.5, 0.1)
+    tia_out = band_edge(0.5, 2e-3, tia_settle) + light_response(0.5, 0.1, lead)
     ref_out = band_edge(0.55, 2e-3, ref_settle)
     supply = band_edge(2.9e-3, 0.05 * 2.9e-3, idd_settle)
     dout = [(0.0, 0.0)]
@@ -100,6 +100,22 @@ def test_level_settling_order(tmp_path, tia, ref, idd):
     assert result.returncode == 0
     assert figures["tia_settle_us"] == pytest.approx(after_supply(max(tia, ref)), abs=0.002)
     assert figures["idd_settle_us"] == pytest.approx(after_supply(idd), abs=0.002)
+
+
+def test_fast_response_to_the_light(tmp_path):
+    # tia_out starts to rise with the light, 0.6 ns before its 50 % point,
+    # and is 3 mV up there; it settled at 1.5 us all the same
+    path = startup_record(tmp_path / "startup.dat", lead=0.6e-9)
+    result, figures = measure(path)
+    assert result.returncode == 0
+    assert figures["tia_settle_us"] == pytest.approx(after_supply(1.5e-6), abs=0.002)
+
+
+def test_level_that_moves_before_the_light(tmp_path):
+    # A tia_out that leaves its band 5 ns before the light starts is not settled
+    path = startup_record(tmp_path / "startup.dat", lead=5e-9)
+    result, figures = measure(path)
+    assert "startup: tia_settle never happened" in result.stdout
 
 
 def test_level_that_never_settles(tmp_path):
