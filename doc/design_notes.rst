@@ -149,3 +149,87 @@ The noisy threshold bench reads the input-referred spectrum that the noise bench
 its plots in the order in which it makes them, over every kind of analysis, so after an operating point,
 a transient, an AC run and two noise runs the spectrum of the second noise run is noise4, not noise3.
 The bench names noise4 with a comment, and the noisy threshold bench fails when the file is missing.
+
+A filtered output boost let the input collapse
+----------------------------------------------
+
+Stage 3 now keeps a small fixed PMOS load (M6, about 300 uA) and adds a PMOS boost (M12) that sources the
+light current under strong light. The first boost compared M5's current with a reference and drove an
+extra PMOS load through a 40 kOhm filter. It kept 62 degrees of margin or more, but it turned on too
+slowly for a 500 uA light edge, so the input node fell to -0.7 V at ss_hot and the falling crossing came
+6.5 ns after the light (scratch PRBS runs of the amplifier). The boost is now driven from the stage-1
+current through one diode node (M9 copies a sixth of the stage-1 current, M10 sinks a little more, and
+the difference flows in the diode M11, which M12 mirrors 48 times), so it turns on within a nanosecond.
+
+An output boost that starts from zero current lost phase margin
+---------------------------------------------------------------
+
+With the boost fully off in the dark, the boost diode node was a slow pole just as it turned on, and the
+phase margin fell below zero at ss_cold from 100 to 250 uA (loop bench). M10 is now a little larger than
+M9's copy of the stage-1 current, so the boost idles at a few microamperes in M11 and its node stays
+fast. The loop bench then gives 68.6 degrees or more at every corner, both supplies and the twelve
+currents of the range rows (schematic netlists).
+
+Bias noise dominated the input-referred noise
+---------------------------------------------
+
+A breakdown of the noise bench by device showed that the bias reference diode and mirror made about 80 %
+of the 40 nA of input-referred noise, because M4 mirrors them 22 times. An RC of 50 kOhm (RB) and 1.4 pF
+(CB) on the sink gate line, now the node sink_gate inside tia, takes the input-referred noise to 20.6 nA
+and the noise of tia_out against ref_out to 100 MHz from 1.6 to 0.83 mV at tt (noise bench and a scratch
+copy of it, schematic netlists).
+
+The MAGC2 current starved stage 1 at strong light
+-------------------------------------------------
+
+At 500 uA, MAGC2 and R1 carry up to 280 uA into n2, and that current comes out of M3's share of M4. The
+input level fell to 0.12 to 0.17 V at ff_hot. M4 now carries about 600 uA and M1 is 24 um wide, which
+keeps the input at 0.234 V or more (loop bench, every corner and both supplies).
+
+The gain-control onset moved with the stage-1 current density
+--------------------------------------------------------------
+
+After M1 was made narrower and given more current, the replica of stage 1 in the bias cell no longer
+matched it, MAGC leaked in the dark and zt at ff_hot fell to 13.5 kOhm. The replicas MR1M and MR1D are now
+0.7 um wide and R_F is 21 kOhm, which gives 15.8 kOhm or more (ac_0u, every corner and both supplies,
+schematic netlists).
+
+Earlier onset and an AC-coupled MAGC2 did not help
+--------------------------------------------------
+
+Moving the gain-control onset to 60 mV (a 6 kOhm replica resistor) cut zt at ff_hot to 12 kOhm and
+shortened the amplifier's fall by less than 0.3 ns. A cmim in series with MAGC2 removed its DC current, but
+the margin at 500 uA fell to 16 to 28 degrees. Neither change was kept.
+
+Stale generated cells shorted the rails to the substrate
+--------------------------------------------------------
+
+The second build of the layout matched nothing in LVS: vdd, vss and ib all came out as the substrate
+node. Magic had read generated rppd cells left in build/layout by the previous run under the same
+generated names, and its extraction then joined the well and the rails. The layout script now empties
+build/layout before it draws.
+
+Magic leaves the EXTBlock hint out of tia.mag
+---------------------------------------------
+
+Magic writes rppd without EXTBlock, so the layout script adds it over each resistor as a mask hint. The
+GDS carried it, but tia.mag held only the property's name, so a GDS written again from the .mag lost the
+layer and failed the resistor rules. The script now writes the values into tia.mag itself.
+
+Small metal 2 pieces broke the minimum area
+-------------------------------------------
+
+The first layout had 20 Magic DRC errors, all metal 2 minimum area (0.144 um2), on the gate straps of the
+single-finger devices and the unjoined end pads of the resistors. Gate bars and straps are now at least
+0.6 um long, and end pads 0.36 um by 0.5 um.
+
+The drawn amplifier had less phase margin than its schematic
+------------------------------------------------------------
+
+The first extracted core put 57.5 fF on out, 32.2 fF on n2 and 13.9 fF on n1, against the schematic's
+20 fF estimate on out and none on n1 or n2. With the first amplifier this took the loop phase margin at
+50 and 70 uA from 50.4 to 48.2 degrees at ff_cold and from 50.8 to 48.6 degrees at ss_cold (loop bench on
+the extracted core). Most of it is Magic's fringe capacitance from the metal 1 source and drain columns to
+the gates of the large multi-finger devices. Each segment of R_F and R1 also brings its own contacts, so
+the drawn R_F simulates 2.1 % above one body of the same length. The fix went into the amplifier, which
+now keeps more than 65 degrees with 30 fF added on each of n1, n2, out and fb (scratch loop runs).
