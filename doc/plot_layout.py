@@ -7,6 +7,9 @@ import klayout.lay as lay
 
 LAYERS = [
     # GDS layer, colour, stipple index
+    ((67, 0), 0xc0c0c0, 0),   # Metal5
+    ((36, 0), 0xffd080, 3),   # MIM
+    ((126, 0), 0xa08000, 9),  # TopMetal1
     ((31, 0), 0x40ff40, 1),   # NWell
     ((1, 0), 0x00a000, 0),    # Activ
     ((5, 0), 0xff0000, 0),    # GatPoly
@@ -38,7 +41,7 @@ def main():
     for layer_index in layout.layer_indexes():
         for shape in layout.top_cell().shapes(layer_index).each():
             if shape.is_text():
-                shape.text_size = int(0.9 / layout.dbu)
+                shape.text_size = int(1.2 / layout.dbu)
     view.show_layout(layout, True)
 
     # Draw the main layers only, in fixed colours
@@ -56,7 +59,7 @@ def main():
     # Leave room for the port names at the edges
     box = layout.top_cell().dbbox().enlarged(2.0, 1.0)
     view.zoom_box(box)
-    width = 1000
+    width = 1400
     height = int(width * box.height() / box.width())
     view.save_image(png, width, height)
     print(f"wrote {png}, {width} x {height} pixels")

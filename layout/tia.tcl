@@ -5,23 +5,31 @@
 array set device {
     MB    {nmos   2.0  1  0.5   1  0}
     M7    {nmos   4.0  1  0.5   1  0}
-    M1    {nmos  40.0  8  0.25  1  1}
-    M4    {nmos  45.0  8  0.5   1  0}
-    M5    {nmos 190.0 16  0.25  1  0}
+    M1    {nmos  24.0  4  0.25  1  1}
+    M10   {nmos   6.7  1  0.5   1  0}
+    M4    {nmos  80.0  8  0.5   1  0}
+    M5    {nmos  64.0  8  0.25  1  0}
     M8    {pmos   4.0  1  0.5   1  0}
     M2    {pmos  24.0  4  0.25  1  1}
     M3    {pmos  48.0  8  0.25  1  1}
-    M6    {pmos 190.0 16  0.5   1  0}
+    M9    {pmos   4.0  1  0.25  1  0}
+    M11   {pmos   2.0  1  0.25  1  0}
+    M12   {pmos  96.0 12  0.25  1  0}
+    M6    {pmos  48.0  6  0.5   1  0}
     MAGC  {pmos  40.0  8  0.13  1  0}
-    MAGC2 {pmos  13.0  2  0.13  1  0}
+    MAGC2 {pmos  24.0  4  0.13  1  0}
 }
 
 # Schematic resistors, w = 0.5 um: total length, segments in series
 set res_width 0.5
 array set resistor {
-    RF {39.0 4}
+    RB {100.0 10}
     R1 {10.0 2}
+    RF {41.0 4}
 }
+
+# Sink filter capacitor, cmim side (um)
+set cap_side 30.0
 
 # Row and ring geometry (um)
 set contact 0.16
@@ -197,7 +205,7 @@ proc finger_row {name type width length fingers x ygate} {
 # Lay a metal 2 strap over the drains of one device in a row
 # The strap ends at the outer drains, or at the points in reach, to keep its load small.
 proc strap {name letter dy1 dy2 reach} {
-    global row column
+    global row column strap_x
     set fingers $row($name,fingers)
     set count [string length $fingers]
     set active 0
@@ -216,13 +224,16 @@ proc strap {name letter dy1 dy2 reach} {
     set left [expr {[lindex $ends 0] - 0.15}]
     set right [expr {max([lindex $ends end] + 0.15, $left + 0.60)}]
     rrect $name metal2 $left $dy1 $right $dy2
+    set strap_x($name) [list $left $right]
     return [list [ry $name $dy1] [ry $name $dy2]]
 }
 
 # Run metal 3 up or down, with a via 2 at each listed height range
-proc riser {x y1 y2 ranges {width 0.20}} {
+proc riser {net x y1 y2 ranges {width 0.20}} {
+    global risers
     set half [expr {$width / 2}]
     rect metal3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    lappend risers [list $net [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]]
     foreach range $ranges {
         lassign $range bottom top
         rect via2 [expr {$x - $half}] [expr {$bottom + 0.05}] [expr {$x + $half}] [expr {$top - 0.05}]
@@ -271,34 +282,86 @@ proc mirror_pattern {} {
 }
 
 # Stack the metal 2 tracks of the channel between the NMOS and PMOS rows
-set nmos_height [expr {[finger_width M5] + $rail_gap + $band}]
-foreach name {MB M7 M1 M4 M5} {
+set nmos_names {MB M7 M1 M10 M4 M5}
+set pmos_names {M8 MIRROR M9 M11 M12 M6}
+set nmos_height 0
+foreach name $nmos_names {
     set height [expr {[finger_width $name] + $rail_gap + $band}]
     if {$height > $nmos_height} {set nmos_height $height}
 }
 set channel_bottom [expr {$nmos_height + $gate_gap + $band}]
-set track_list {ib 0.38 n1 0.38 n2 0.38 out 1.00 pb 0.38}
+# Channel tracks: net, width and space above
+# Leave twice the space on both sides of out, to keep its coupling to n2 and boost small.
+set track_list {ib 0.38 0.30 sink_gate 0.38 0.30 n1 0.38 0.30 n2 0.38 0.60 out 1.00 0.60 boost 0.38 0.30 pb 0.38 0.30}
 set level [expr {$channel_bottom + 0.50}]
-foreach {net width} $track_list {
+foreach {net width space} $track_list {
     set track($net) [list $level [expr {$level + $width}]]
-    set level [expr {$level + $width + 0.30}]
+    set level [expr {$level + $width + $space}]
 }
 set channel_top [expr {$level + 0.20}]
 set nmos_gate [expr {$channel_bottom - $gate_gap - $band}]
 set pmos_gate [expr {$channel_top + $gate_gap + $band}]
+set res_top [expr {$channel_bottom - 0.30}]
+
+# Place a resistor and join its segments at alternate ends
+# Pad positions follow the kit's rppd cell, whose heads add 0.43 um at each end.
+proc place_resistor {name left top} {
+    global resistor res_width ends extblock
+    lassign $resistor($name) total segments
+    set length [expr {$total / $segments}]
+    set height [expr {$length + 0.86}]
+    box [snap $left]um [snap [expr {$top - $height}]]um [snap $left]um [snap [expr {$top - $height}]]um
+    magic::gencell sg13g2::rppd $name w $res_width l $length nx $segments bar 0 guard 0 doports 0
+    select cell $name
+    lassign [box values] llx lly urx ury
+    select clear
+    set pitch [expr {$segments > 1 ? ($urx - $llx - $res_width) / ($segments - 1) : 0}]
+    set pad_top [expr {$ury - 0.19}]
+    set pad_bottom [expr {$lly + 0.19}]
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set pad_y [expr {$k % 2 == 0 ? $pad_bottom : $pad_top}]
+        set left [expr {$llx + 0.25 + $k * $pitch}]
+        rect metal2 [expr {$left - 0.18}] [expr {$pad_y - 0.185}] [expr {$left + $pitch + 0.18}] [expr {$pad_y + 0.185}]
+    }
+    set last_y [expr {($segments - 1) % 2 == 1 ? $pad_top : $pad_bottom}]
+    set ends($name) [list [expr {$llx + 0.25}] $pad_top [expr {$llx + 0.25 + ($segments - 1) * $pitch}] $last_y]
+    lappend extblock [snap [expr {$llx - 0.18}]] [snap [expr {$lly - 0.18}]] [snap [expr {$urx + 0.18}]] [snap [expr {$ury + 0.18}]]
+
+    # Grow the end pads to the metal 2 minimum area
+    foreach {x y} $ends($name) {
+        rect metal2 [expr {$x - 0.18}] [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.25}]
+    }
+    return $urx
+}
+
+# Find the height range of a resistor end pad
+proc pad_range {y} {
+    return [list [expr {$y - 0.25}] [expr {$y + 0.25}]]
+}
+
+# Place the sink filter capacitor at the left edge, with RB beside it
+box 0um 0um 0um 0um
+magic::gencell sg13g2::cap_cmim CB w $cap_side l $cap_side doports 0
+select cell CB
+lassign [box values] cap_left cap_bottom cap_right cap_top
+select clear
+set extblock {}
+set rb_right [place_resistor RB [expr {$cap_right + 1.0}] $res_top]
 
 # Place the NMOS row
-set cursor [expr {$side_gap + $band}]
-foreach name {MB M7 M1 M4 M5} {
+set row_start [expr {$rb_right + 1.0 + $side_gap + $band}]
+set cursor $row_start
+foreach name $nmos_names {
     set row($name,fingers) [pattern $name]
     lassign [finger_row $name nmos [finger_width $name] [gate_length $name] $row($name,fingers) $cursor $nmos_gate] left right
+    set ring_of($name) [list $left $right]
     set cursor [expr {$right + $side_gap}]
 }
 set nmos_right [expr {$cursor - $side_gap}]
 
 # Place the PMOS row
-set cursor [expr {$side_gap + $band}]
-foreach name {M8 MIRROR M6} {
+set cursor $row_start
+foreach name $pmos_names {
     set source [expr {$name eq "MIRROR" ? "M2" : $name}]
     set row($name,fingers) [expr {$name eq "MIRROR" ? [mirror_pattern] : [pattern $name]}]
     lassign [finger_row $name pmos [finger_width $source] [gate_length $source] $row($name,fingers) $cursor $pmos_gate] left right
@@ -308,7 +371,7 @@ set pmos_right [expr {$cursor - $side_gap}]
 
 # Place the gain-control PMOS in a well of their own on out
 set cursor [expr {$pmos_right + 1.5 + $side_gap + $band}]
-foreach name {MAGC MAGC2} {
+foreach name {MAGC2 MAGC} {
     set row($name,fingers) [pattern $name]
     lassign [finger_row $name pmos [finger_width $name] [gate_length $name] $row($name,fingers) $cursor $pmos_gate] left right
     set cursor [expr {$right + $side_gap}]
@@ -331,16 +394,16 @@ proc strap_set {name letter width centers {reach {}}} {
 }
 
 # Strap the drains
-foreach name {MB M8} {
+foreach name {MB M8 M11} {
     set strap_of($name) [strap_set $name a 0.40 [list [expr {[finger_width $name] / 2}]] [gate_x $name]]
 }
-foreach name {M7 M1 M4 MAGC} {
+foreach name {M7 M1 M10 M4 M9 MAGC} {
     set strap_of($name) [strap_set $name a 0.40 [list [expr {[finger_width $name] / 2}]]]
 }
 set strap_of(MAGC2) [strap_set MAGC2 a 0.40 [list [expr {[finger_width MAGC2] / 2}]] [middle MAGC2 0.15]]
-foreach name {M5 M6} {
+foreach name {M5 M6 M12} {
     set w [finger_width $name]
-    set strap_of($name) [strap_set $name a 1.00 [list [expr {0.2 * $w}] [expr {0.5 * $w}] [expr {0.8 * $w}]]]
+    set strap_of($name) [strap_set $name a 0.80 [list [expr {0.3 * $w}] [expr {0.7 * $w}]]]
 }
 set mirror_width [finger_width M2]
 set strap_of(M3) [strap_set MIRROR b 0.60 [list [expr {0.3 * $mirror_width}]]]
@@ -356,99 +419,137 @@ proc link {net x ranges {width 0.20}} {
         set bottom [expr {min($bottom, [lindex $range 0])}]
         set top [expr {max($top, [lindex $range 1])}]
     }
-    riser $x $bottom $top $ranges $width
+    riser $net $x $bottom $top $ranges $width
     lappend taps($net) $x
 }
 
-# Wire the amplifier
+# Wire the bias
 link ib [gate_x MB] [concat $strap_of(MB) [list [gate_range MB]]]
-link ib [gate_x M7] [list [gate_range M7]]
+link sink_gate [gate_x M7] [list [gate_range M7]]
 link pb $column(M7,1) $strap_of(M7)
 link pb [gate_x M8] [concat $strap_of(M8) [list [gate_range M8]]]
+link sink_gate [gate_x M10] [list [gate_range M10]]
+link sink_gate [middle M4 0.3] [list [gate_range M4]]
+link pb [middle M6 0.5] [list [gate_range M6]]
+
+# Wire the input stage and the mirror
 link n1 [middle M1 0.5] $strap_of(M1)
-link ib [middle M4 0.3] [list [gate_range M4]]
-link n2 [middle M4 0.7] $strap_of(M4)
-link n2 [middle M5 0.45] [list [gate_range M5]]
-# Share the 1.2 mA of the output stage among four wide risers on each device
-foreach fraction {0.1 0.3 0.6 0.8} {
-    link out [middle M5 $fraction] $strap_of(M5) 0.40
-}
 link n1 [middle MIRROR 0.4] $strap_of(M2)
 link n1 [middle MIRROR 0.5] [list [gate_range MIRROR]]
 link n2 [middle MIRROR 0.7] $strap_of(M3)
-link pb [middle M6 0.5] [list [gate_range M6]]
-foreach fraction {0.1 0.3 0.7 0.9} {
+link n2 [middle M4 0.7] $strap_of(M4)
+
+# Wire the boost mirror
+# The M9 drain riser sits off the drain column to clear the gate riser.
+link n1 [gate_x M9] [list [gate_range M9]]
+link boost [expr {$column(M9,1) + 0.25}] $strap_of(M9)
+link boost $column(M10,1) $strap_of(M10)
+link boost [gate_x M11] [concat $strap_of(M11) [list [gate_range M11]]]
+link boost [middle M12 0.5] [list [gate_range M12]]
+
+# Wire the output stage
+# Wide risers share the output current, and where M12 lies over M5 one riser serves both rows.
+foreach fraction {0.15 0.3 0.7 0.85} {
+    set x [middle M12 $fraction]
+    lassign $strap_x(M5) left right
+    set ranges $strap_of(M12)
+    if {$x > $left + 0.2 && $x < $right - 0.2} {
+        set ranges [concat $ranges $strap_of(M5)]
+    }
+    link out $x $ranges 0.40
+}
+link out [middle M5 0.8] $strap_of(M5) 0.40
+link n2 [middle M5 0.65] [list [gate_range M5]]
+foreach fraction {0.2 0.35 0.65 0.8} {
     link out [middle M6 $fraction] $strap_of(M6) 0.40
 }
 link n2 [middle MAGC2 0.15] $strap_of(MAGC2)
 
 # Join the gain-control gates
-lassign $gate_strip(MAGC) x1 y x2
-lassign $gate_strip(MAGC2) x3 y x4
+lassign $gate_strip(MAGC2) x1 y x2
+lassign $gate_strip(MAGC) x3 y x4
 rect metal2 $x2 [expr {$y - 0.15}] $x3 [expr {$y + 0.15}]
 
-# Tie the gain-control ring to out
-lassign $row(MAGC) x y width
+# Tie the gain-control ring to out at its corner
+lassign $row(MAGC2) x y width
 set ring_edge [expr {$channel_top + $band / 2}]
-set ring_x [expr {$x + 0.6}]
+set ring_x [expr {$x - $side_gap - $band / 2}]
 rect via1 [expr {$ring_x - 0.10}] [expr {$ring_edge - 0.10}] [expr {$ring_x + 0.10}] [expr {$ring_edge + 0.10}]
 rect metal2 [expr {$ring_x - 0.30}] [expr {$ring_edge - 0.15}] [expr {$ring_x + 0.30}] [expr {$ring_edge + 0.15}]
 link out $ring_x [list [list [expr {$ring_edge - 0.15}] [expr {$ring_edge + 0.15}]]]
 
-# Place the resistors and join their segments at alternate ends
-# Pad positions follow the kit's rppd cell, whose heads add 0.43 um at each end.
-set res_left [expr {$nmos_right + 1.0}]
-set res_top [expr {$channel_bottom - 0.30}]
-foreach name {RF R1} {
-    lassign $resistor($name) total segments
-    set length [expr {$total / $segments}]
-    set height [expr {$length + 0.86}]
-    box [snap $res_left]um [snap [expr {$res_top - $height}]]um [snap $res_left]um [snap [expr {$res_top - $height}]]um
-    magic::gencell sg13g2::rppd $name w $res_width l $length nx $segments bar 0 guard 0 doports 0
-    select cell $name
-    lassign [box values] llx lly urx ury
-    set pitch [expr {$segments > 1 ? ($urx - $llx - $res_width) / ($segments - 1) : 0}]
-    set pad_top [expr {$ury - 0.19}]
-    set pad_bottom [expr {$lly + 0.19}]
-    for {set k 0} {$k < $segments - 1} {incr k} {
-        set pad_y [expr {$k % 2 == 0 ? $pad_bottom : $pad_top}]
-        set left [expr {$llx + 0.25 + $k * $pitch}]
-        rect metal2 [expr {$left - 0.18}] [expr {$pad_y - 0.185}] [expr {$left + $pitch + 0.18}] [expr {$pad_y + 0.185}]
-    }
-    set last_y [expr {($segments - 1) % 2 == 1 ? $pad_top : $pad_bottom}]
-    set ends($name) [list [expr {$llx + 0.25}] $pad_top [expr {$llx + 0.25 + ($segments - 1) * $pitch}] $last_y]
-    lappend extblock [snap [expr {$llx - 0.18}]] [snap [expr {$lly - 0.18}]] [snap [expr {$urx + 0.18}]] [snap [expr {$ury + 0.18}]]
-    set res_left [expr {$urx + 1.0}]
+# Place R_F under the drains of MAGC, with R1 to its left
+# The kit's rppd cell steps its segments by 0.98 um at w = 0.5 um.
+set rf_left [expr {$column(MAGC,1) - 0.25}]
+lassign $resistor(R1) total segments
+set r1_left [expr {$rf_left - 1.0 - $res_width - ($segments - 1) * 0.98}]
+if {$r1_left < $nmos_right + 1.0} {
+    error "R1 overlaps the NMOS row"
 }
-select clear
+place_resistor R1 $r1_left $res_top
+place_resistor RF $rf_left $res_top
 
 # Magic writes rppd without EXTBlock, so it goes in as a mask hint
 property MASKHINTS_EXTBLOCK $extblock
 
-# Grow the end pads to the metal 2 minimum area
-proc pad_range {y} {
-    return [list [expr {$y - 0.25}] [expr {$y + 0.25}]]
-}
-foreach name {RF R1} {
-    foreach {x y} $ends($name) {
-        rect metal2 [expr {$x - 0.18}] [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.25}]
-    }
-}
-
 # Wire the resistors
 lassign $ends(RF) fb_x fb_y out_x out_y
 lassign $strap_of(MAGC) fb_strap
-riser $fb_x [lindex [pad_range $fb_y] 0] [lindex $fb_strap 1] [list [pad_range $fb_y] $fb_strap]
+riser fb $fb_x [lindex [pad_range $fb_y] 0] [lindex $fb_strap 1] [list [pad_range $fb_y] $fb_strap]
 link out $out_x [list [pad_range $out_y]]
 lassign $ends(R1) n2_x n2_y r1_out_x r1_out_y
 link n2 $n2_x [list [pad_range $n2_y]]
 link out $r1_out_x [list [pad_range $r1_out_y]]
+lassign $ends(RB) gate_end_x gate_end_y ib_end_x ib_end_y
+link sink_gate $gate_end_x [list [pad_range $gate_end_y]]
+link ib $ib_end_x [list [pad_range $ib_end_y]]
+
+# Bring the top plate of CB down to the sink_gate track
+# The stack lies outside the bottom plate, which needs 0.6 um of metal 5 space.
+lassign $track(sink_gate) bottom top
+set stack_y [expr {($bottom + $top) / 2}]
+set stack_x [expr {$cap_right + 1.2}]
+rect metal6 [expr {$cap_right - 2.5}] [expr {$stack_y - 0.82}] [expr {$stack_x + 0.82}] [expr {$stack_y + 0.82}]
+rect via5 [expr {$stack_x - 0.31}] [expr {$stack_y - 0.31}] [expr {$stack_x + 0.31}] [expr {$stack_y + 0.31}]
+rect via4 [expr {$stack_x - 0.25}] [expr {$stack_y - 0.25}] [expr {$stack_x + 0.25}] [expr {$stack_y + 0.25}]
+rect via3 [expr {$stack_x - 0.25}] [expr {$stack_y - 0.25}] [expr {$stack_x + 0.25}] [expr {$stack_y + 0.25}]
+rect via2 [expr {$stack_x - 0.15}] [expr {$stack_y - 0.15}] [expr {$stack_x + 0.15}] [expr {$stack_y + 0.15}]
+foreach layer {metal3 metal4} {
+    rect $layer [expr {$stack_x - 0.35}] [expr {$stack_y - 0.35}] [expr {$stack_x + 0.35}] [expr {$stack_y + 0.35}]
+}
+lappend taps(sink_gate) $stack_x
+
+# Tie the bottom plate of CB to the guard ring of MB
+lassign $ring_of(MB) ring_left
+set tie_x [expr {$ring_left + $band / 2}]
+set tie_y [expr {$nmos_gate - 1.0}]
+rect metal5 [expr {$cap_right - 0.5}] [expr {$tie_y - 0.50}] [expr {$tie_x + 0.25}] [expr {$tie_y + 0.50}]
+foreach via {via1 via2 via3 via4} {
+    rect $via [expr {$tie_x - 0.13}] [expr {$tie_y - 0.40}] [expr {$tie_x + 0.13}] [expr {$tie_y + 0.40}]
+}
+foreach layer {metal2 metal3 metal4} {
+    rect $layer [expr {$tie_x - 0.18}] [expr {$tie_y - 0.45}] [expr {$tie_x + 0.18}] [expr {$tie_y + 0.45}]
+}
 
 # Draw the channel tracks
-foreach {net width} $track_list {
+foreach {net width space} $track_list {
     set xs [lsort -real $taps($net)]
     lassign $track($net) bottom top
     rect metal2 [expr {[lindex $xs 0] - 0.20}] $bottom [expr {[lindex $xs end] + 0.20}] $top
+}
+
+# Check that no two risers come closer than the metal 3 space, unless they are one net and touch
+set count [llength $risers]
+for {set i 0} {$i < $count} {incr i} {
+    lassign [lindex $risers $i] net1 left1 bottom1 right1 top1
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $risers $j] net2 left2 bottom2 right2 top2
+        set near [expr {$left2 < $right1 + 0.21 && $left1 < $right2 + 0.21 && $bottom2 < $top1 + 0.21 && $bottom1 < $top2 + 0.21}]
+        set touch [expr {$left2 <= $right1 && $left1 <= $right2 && $bottom2 <= $top1 && $bottom1 <= $top2}]
+        if {$near && ($net1 ne $net2 || !$touch)} {
+            error "risers of $net1 and $net2 clash: [lindex $risers $i] [lindex $risers $j]"
+        }
+    }
 }
 
 # Label the ports

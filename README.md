@@ -91,11 +91,11 @@ make test    # installs pytest if it is missing, runs the measurement tests, the
 
 ## Layout of the amplifier core
 
-The amplifier core is drawn by a Magic script, layout/tia.tcl, which places every device from a table at its top. `make layout` writes build/layout/tia.gds and tia.mag, and `signoff run signoff/tia.toml` checks the cell with the kit's KLayout DRC deck, matches it against the schematic and simulates the extracted netlist. The cell is 40 um by 33.15 um.
+The amplifier core is drawn by a Magic script, layout/tia.tcl, which places every device from a table at its top. `make layout` writes build/layout/tia.gds and tia.mag, and `signoff run signoff/tia.toml` checks the cell with the kit's KLayout DRC deck, matches it against the schematic and simulates the extracted netlist. The cell is 86.58 um by 31.2 um, and the sink filter capacitor CB takes about a third of it.
 
 ![Layout of the amplifier core](doc/img/tia_layout.png)
 
-The NMOS devices lie in a row below a metal 2 channel and the PMOS devices in a row above it. Every device sits in its own guard ring. Stage 1 (M1) has a dummy gate at each end, and the stage-2 mirror is one row of finger pairs in the order M3 M2 M3 M3 M2 M3, with a dummy gate at each end. R_F is four rppd segments of 9.75 um and R1 two of 5 um, joined on metal 2. The gain-control PMOS share a well tied to out, above R_F, so the feedback path stays short. The plot is drawn by `$PYTHON_EXE doc/plot_layout.py`.
+The NMOS devices lie in a row below a metal 2 channel and the PMOS devices in a row above it, with the bias devices at the left and the output stage at the right. Every device sits in its own guard ring. Stage 1 (M1) has a dummy gate at each end, and the stage-2 mirror is one row of finger pairs in the order M3 M2 M3 M3 M2 M3, with a dummy gate at each end. The boost diode M11 sits beside the twelve fingers of M12, and M12 lies partly over M5, so that two metal 3 risers carry the output current of both rows. R_F is four rppd segments of 10.25 um, R1 two of 5 um and RB ten of 10 um, joined on metal 2. The gain-control PMOS share a well tied to out, with R_F directly below MAGC, so the feedback path stays short. CB is a 30 um by 30 um cmim at the left edge, with RB beside it. Its top plate comes down to the sink_gate track through a via stack beside the plate, and its bottom plate is tied to the guard ring of MB on metal 5. The plot is drawn by `$PYTHON_EXE doc/plot_layout.py`.
 
 | Port | Layer |
 |---|---|
@@ -106,13 +106,34 @@ The NMOS devices lie in a row below a metal 2 channel and the PMOS devices in a 
 | out, ib | metal 2, channel tracks |
 | vagc | metal 2, gate strap of MAGC |
 
-signoff/tia.toml holds one row on the amplifier alone, benches/tia_alone.sp, with fb tied to in, the photodiode model on the input, ib fed with 10 uA behind 10 MOhm and vagc set at each corner to the level that the receiver's bias gives it, behind 40 kOhm and 2.5 pF.
+The extracted netlist (`signoff extract signoff/tia.toml tia`, build/extracted/tia.spice) holds 137.5 fF of wiring capacitance. The loop's phase margin depends on the nets of the signal path, whose totals, coupling included, are listed below.
+
+| Net | Wiring capacitance |
+|---|---|
+| out | 41.1 fF |
+| n2 | 26.4 fF |
+| n1 | 15.1 fF |
+| fb | 6.0 fF |
+
+signoff/tia.toml holds one row on the amplifier alone, benches/tia_alone.sp, with fb tied to in, the photodiode model on the input, ib fed with 10 uA behind 10 MOhm and vagc set at each corner to the level that the receiver's bias gives it, behind 40 kOhm and 2.5 pF. The levels come from the operating point of the ac_0u bench in the receiver.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| zt_alone: transimpedance, dark, extracted | at least 15 kOhm | 18.49 kOhm | 19.87 kOhm | 16.94 kOhm |
+| zt_alone: transimpedance, dark, extracted | at least 15 kOhm | 19.47 kOhm | 20.82 kOhm | 17.85 kOhm |
 
-Each resistor segment carries its own contacts, so the drawn R_F simulates 2.1 % above a single 39 um body (20.36 against 19.94 kOhm at tt), and R1 2.7 % above a single 10 um body.
+Each resistor segment carries its own contacts, so the drawn resistors simulate above a single body of the same length: R_F by 2.0 % (21.38 against 20.96 kOhm at tt), R1 by 2.7 % and RB by 2.5 %.
+
+The receiver's configuration names this layout, so its benches simulate the extracted core for both amplifiers. The table gives the worst point of each corner from `signoff sim signoff/photorx.toml loop --corner CORNER --at iph=0,5u,20u,35u,50u,70u,150u,500u --at vdd=1.08,1.32` and `signoff sim signoff/photorx.toml ac_0u --corner CORNER --at vdd=1.08,1.32`.
+
+| Corner | Phase margin, lowest | zt_0u, lowest | bw_0u, lowest |
+|---|---|---|---|
+| tt | 68.6 deg (20 uA, 1.08 V) | 19.10 kOhm (1.08 V) | 99.1 MHz (1.08 V) |
+| ss_cold | 68.3 deg (20 uA, 1.08 V) | 22.02 kOhm (1.08 V) | 100.5 MHz (1.08 V) |
+| ss_hot | 66.6 deg (35 uA, 1.08 V) | 20.89 kOhm (1.08 V) | 78.7 MHz (1.08 V) |
+| ff_cold | 69.8 deg (20 uA, 1.08 V) | 17.31 kOhm (1.08 V) | 118.1 MHz (1.08 V) |
+| ff_hot | 69.5 deg (20 uA, 1.08 V) | 16.09 kOhm (1.08 V) | 89.5 MHz (1.08 V) |
+
+Simulated from the schematic instead (the receiver's configuration without the layout key of tia), the same sweep at ss_hot gives 69.1 degrees at that point, so the drawn core costs about 2.5 degrees there.
 
 ## Testbenches
 
