@@ -233,3 +233,34 @@ the extracted core). Most of it is Magic's fringe capacitance from the metal 1 s
 the gates of the large multi-finger devices. Each segment of R_F and R1 also brings its own contacts, so
 the drawn R_F simulates 2.1 % above one body of the same length. The fix went into the amplifier, which
 now keeps more than 65 degrees with 30 fF added on each of n1, n2, out and fb (scratch loop runs).
+
+Output risers of M5 and M12 came too close on metal 3
+-----------------------------------------------------
+
+The first draw of the new core gave each output device its own set of out risers. Where M12 lies over M5,
+a riser of each stopped 0.07 um from the other, so KLayout reported M3.b, although both are out. The
+layout script's riser check compared only different nets and let it through. Where M12 lies over M5, one
+riser now runs through both rows with a via at each strap, and the check also refuses risers of the same
+net that come within 0.21 um without touching.
+
+The gain-control well tie met the n2 riser of MAGC2
+---------------------------------------------------
+
+MAGC2 moved to the first place in the gain-control well to shorten n2. The well's tie to out, 0.6 um into
+that device, then fell 0.25 um from MAGC2's n2 riser, and the script's check stopped the build. The tie
+now sits on the ring's corner, 0.9 um away.
+
+The vagc levels of the core's sign-off were stale
+-------------------------------------------------
+
+The new bias replica raised the gain-control bias by about 80 mV at every corner (0.171 to 0.2545 V at
+tt, from an operating point of the ac_0u deck in the receiver). With the old levels the core-alone row
+would have run its gain-control PMOS far harder than the receiver does. The corners of signoff/tia.toml
+now carry the measured levels, and must be measured again when the bias cell or the amplifier changes.
+
+Magic flagged via enclosures that KLayout accepts
+-------------------------------------------------
+
+The via stacks at CB had no metal beyond the contact areas, and one riser on M5 overhung its strap end.
+Magic's own DRC reported enclosure errors there, while the GDS that it writes passed the kit's KLayout
+deck. Metal pads now surround the stacks and the M5 risers sit inside the straps, so both counts are 0.
