@@ -2,7 +2,7 @@
 
 .include ../spice/photorx_afe.spice
 
-.param step_on=1 ramp_on=0
+.param step_on=0 ramp_on=1 trip=0
 .param source_ohm=250 wire_cap=20f
 .param dark=-50m od1=5m od2=40m od3=400m
 .param t1=10n t2=110n t3=210n hold=50n edge=1n
@@ -24,18 +24,18 @@ vhigh high 0 {vdd}
 xrx vdd 0 iin iin din din itest iref 0 0 0 high 0 high rx_dout rx_tia rx_ref photorx_core
 crx rx_dout 0 0.5p
 
-* Copy ref_out as the base of both inputs
-eref base 0 rx_ref 0 1
+* Base of both inputs, set to the receiver's ref_out from an operating point
+vbase base 0 0.4
 
-* Step from the dark level to each overdrive and back, 50 ns each
-vstep base_step base dc 0 ac 1 pwl(
+* Step from the dark level to each overdrive beyond the rising trip and back
+vstep base_step base dc 0 pwl(
 + 0 {step_on*dark}
-+ {t1} {step_on*dark} {t1+edge} {step_on*od1}
-+ {t1+hold} {step_on*od1} {t1+hold+edge} {step_on*dark}
-+ {t2} {step_on*dark} {t2+edge} {step_on*od2}
-+ {t2+hold} {step_on*od2} {t2+hold+edge} {step_on*dark}
-+ {t3} {step_on*dark} {t3+edge} {step_on*od3}
-+ {t3+hold} {step_on*od3} {t3+hold+edge} {step_on*dark})
++ {t1} {step_on*dark} {t1+edge} {step_on*(trip+od1)}
++ {t1+hold} {step_on*(trip+od1)} {t1+hold+edge} {step_on*dark}
++ {t2} {step_on*dark} {t2+edge} {step_on*(trip+od2)}
++ {t2+hold} {step_on*(trip+od2)} {t2+hold+edge} {step_on*dark}
++ {t3} {step_on*dark} {t3+edge} {step_on*(trip+od3)}
++ {t3+hold} {step_on*(trip+od3)} {t3+hold+edge} {step_on*dark})
 
 * Ramp slowly up and down for the static trip points
 vramp base_ramp base_step dc 0 pwl(
@@ -62,101 +62,80 @@ cdout dout 0 0.5p
 
 .control
 
-* Measure stage 1 at balance
+* Hold the base at the operating point of ref_out. With a source that
+* followed ref_out through the transient, ngspice stopped at the
+* comparator's flip at 1.32 V.
 op
-echo inn_v = $&v(inn)
-ac dec 40 1meg 10g
-let stage_gain = mag(v(xcmp.xp, xcmp.xn) / v(inp, inn))
-let gain_3db = stage_gain[0] / sqrt(2)
-meas ac stage_bw when stage_gain=gain_3db fall=1
-let stage1_gain = stage_gain[0]
-let stage1_bw_mhz = stage_bw / 1e6
-print stage1_gain stage1_bw_mhz
+let level = v(rx_ref)
+set level = "$&level"
+alter vbase dc = $level
 
-* Start 50 mV below inn, where the comparator's state is unique
-save v(inp) v(inn) v(out) v(dout) v(vdd) i(vmeter)
+* Take the static trip points from a ramp of 10 mV per us. Every measure
+* goes to /dev/null, so that only the figures below are printed.
+save v(inp) v(inn) v(out) v(vdd)
+tran 10n 10u
+let vd = v(inp) - v(inn)
+let vh = 0.5 * v(vdd)[0]
+meas tran trip_time_up when v(out)=vh rise=1 > /dev/null
+meas tran trip_time_down when v(out)=vh fall=1 > /dev/null
+meas tran trip_up find vd at=trip_time_up > /dev/null
+meas tran trip_down find vd at=trip_time_down > /dev/null
+set trip_up = "$&trip_up"
+set trip_down = "$&trip_down"
+
+* Step from 50 mV below inn, where the comparator's state is unique
+alterparam step_on=1
+alterparam ramp_on=0
+alterparam trip=$trip_up
+reset
+alter vbase dc = $level
+save v(inp) v(inn) v(dout) v(vdd) i(vmeter)
 tran 0.05n 310n
 let vd = v(inp) - v(inn)
 let vh = 0.5 * v(vdd)[0]
 
-* Find the crossings of each step, -1 where a measure fails
+* Delay of each edge from inp crossing that edge's trip point
 let worst = 0
 let fastest = 1
 let slowest = 0
 let missing = 0
-let rise_from = 10n
+let rise_from = 5n
 foreach od 5 40 400
   let fall_from = rise_from + 50n
   let fall_to = rise_from + 100n
-  foreach name in_r in_f cmp_r cmp_f out_r out_f
+  foreach name in_r in_f out_r out_f
     let $name = -1
   end
-  meas tran in_r when vd=0 rise=1 from=$&rise_from to=$&fall_from
-  meas tran in_f when vd=0 fall=1 from=$&fall_from to=$&fall_to
-  meas tran cmp_r when v(out)=vh rise=1 from=$&rise_from to=$&fall_from
-  meas tran cmp_f when v(out)=vh fall=1 from=$&fall_from to=$&fall_to
-  meas tran out_r when v(dout)=vh rise=1 from=$&rise_from to=$&fall_from
-  meas tran out_f when v(dout)=vh fall=1 from=$&fall_from to=$&fall_to
-
-  * Print the delays from inp crossing inn
-  if in_r > 0
-    if cmp_r > 0
-      let cmp_tr_{$od}mv_ns = (cmp_r - in_r) * 1e9
-      print cmp_tr_{$od}mv_ns
-    end
-    if out_r > 0
-      let tr_{$od}mv_ns = (out_r - in_r) * 1e9
-      print tr_{$od}mv_ns
-    end
-  end
-  if in_f > 0
-    if cmp_f > 0
-      let cmp_tf_{$od}mv_ns = (cmp_f - in_f) * 1e9
-      print cmp_tf_{$od}mv_ns
-    end
-    if out_f > 0
-      let tf_{$od}mv_ns = (out_f - in_f) * 1e9
-      print tf_{$od}mv_ns
-    end
-  end
-
-  * Collect skew and spread
+  meas tran in_r when vd=$trip_up rise=1 from=$&rise_from to=$&fall_from > /dev/null
+  meas tran in_f when vd=$trip_down fall=1 from=$&fall_from to=$&fall_to > /dev/null
+  meas tran out_r when v(dout)=vh rise=1 from=$&rise_from to=$&fall_from > /dev/null
+  meas tran out_f when v(dout)=vh fall=1 from=$&fall_from to=$&fall_to > /dev/null
   if (in_r > 0) & (out_r > 0) & (in_f > 0) & (out_f > 0)
-    let rise_ns = (out_r - in_r) * 1e9
-    let fall_ns = (out_f - in_f) * 1e9
-    let worst = max(worst, abs(rise_ns - fall_ns))
-    let fastest = min(fastest, min(rise_ns, fall_ns))
-    let slowest = max(slowest, max(rise_ns, fall_ns))
+    let tr_{$od}mv_ns = (out_r - in_r) * 1e9
+    let tf_{$od}mv_ns = (out_f - in_f) * 1e9
+    print tr_{$od}mv_ns tf_{$od}mv_ns
+    let worst = max(worst, abs(tr_{$od}mv_ns - tf_{$od}mv_ns))
+    let fastest = min(fastest, min(tr_{$od}mv_ns, tf_{$od}mv_ns))
+    let slowest = max(slowest, max(tr_{$od}mv_ns, tf_{$od}mv_ns))
   else
     let missing = missing + 1
   end
   let rise_from = rise_from + 100n
 end
+
+* Skew and spread only when every edge was found
 if missing = 0
   let skew_ns = worst
   let spread_ns = slowest - fastest
   print skew_ns spread_ns
 end
+let hyst_mv = ($trip_up - $trip_down) * 1e3
+let offset_mv = 0.5 * ($trip_up + $trip_down) * 1e3
+print hyst_mv offset_mv
 
 * Average the comparator's current in both states
-meas tran idd_high avg i(vmeter) from=140n to=159n
-meas tran idd_low avg i(vmeter) from=190n to=209n
+meas tran idd_high avg i(vmeter) from=140n to=159n > /dev/null
+meas tran idd_low avg i(vmeter) from=190n to=209n > /dev/null
 let idd_cmp_ua = 1e6 * max(idd_high, idd_low)
 print idd_cmp_ua
-
-* Take the static trip points from a ramp of 10 mV per us
-alterparam step_on=0
-alterparam ramp_on=1
-reset
-save v(inp) v(inn) v(out) v(vdd)
-tran 10n 10u
-let vd = v(inp) - v(inn)
-let vh = 0.5 * v(vdd)[0]
-meas tran trip_time_up when v(out)=vh rise=1
-meas tran trip_time_down when v(out)=vh fall=1
-meas tran trip_up find vd at=trip_time_up
-meas tran trip_down find vd at=trip_time_down
-let hyst_mv = (trip_up - trip_down) * 1e3
-let offset_mv = 0.5 * (trip_up + trip_down) * 1e3
-print hyst_mv offset_mv
 .endc
