@@ -21,7 +21,7 @@ rpd iin pd 100
 cpd pd 0 2p
 ritest itest 0 1meg
 vhigh high 0 {vdd}
-xrx vdd 0 iin iin din din itest iref 0 0 0 high 0 high rx_dout rx_tia rx_ref photorx_core
+xrx vdd 0 iin iin din din itest iref 0 0 0 high 0 high rx_dout rx_tia rx_ref rx_ibdac rx_ibdac photorx_core
 crx rx_dout 0 0.5p
 
 * Base of both inputs, set to the receiver's ref_out from an operating point

@@ -6,7 +6,8 @@ vvdd vsupply 0 {vdd}
 vstim stim 0 0
 iac pd 0 dc 0 ac 1
 
-* comparator copy for its hysteresis and its response at balance, inputs at
+* comparator copy for its hysteresis and its response at balance, on the
+* supply ahead of its 1 Ohm so that its flip does not stall the solver, inputs at
 * the dark level of ref_out through the amplifiers' output resistance
 vprobe_ref probe_ref 0 0.4
 vprobe_diff probe_mid probe_ref dc 0 ac 0
@@ -17,8 +18,8 @@ rprobe_p probe_src probe_inp 300
 iprobe_bias vsupply probe_ib 10u
 rprobe_bias probe_ib 0 10meg
 cprobe_bias probe_ib 0 1p
-xprobe vdd 0 probe_inp probe_inn probe_ib probe_out cmp_hyst
-xprobe_buf vdd 0 probe_out probe_dout outbuf
+xprobe vsupply 0 probe_inp probe_inn probe_ib probe_out cmp_hyst
+xprobe_buf vsupply 0 probe_out probe_dout outbuf
 cprobe_out probe_dout 0 0.5p
 
 .control
