@@ -57,6 +57,10 @@ xbten ten ten_in vsupply 0 sg13g2_buf_1
 xafe vdd 0 iin itest iref ten dac0 dac1 dac2 dac3 dac4 dout photorx_afe
 cdout dout 0 0.5p
 
+* A tighter truncation-error bound keeps the step from collapsing at the
+* comparator's flip on the slow ramps at -40 C (default 7)
+.options trtol=3
+
 .control
 set num_threads=1
 

@@ -5,6 +5,10 @@
 * testbenches open one of them.
 .subckt photorx_core vdd vss iin iin_fb din din_fb itest iref ten dac0 dac1 dac2 dac3 dac4 dout tia_out ref_out ib_dac dac_follow
 
+* supply decoupling, 3.7 pF of cmim, so that the comparator's flip and the
+* output buffer's edges draw their charge locally rather than through the supply pin
+xdecap vdd vss cap_cmim w=50u l=50u m=1
+
 * bias
 xbias vdd vss iref ib_m ib_d ib_cmp ib_dac vagc_m vagc_d bias
 
