@@ -264,3 +264,73 @@ Magic flagged via enclosures that KLayout accepts
 The via stacks at CB had no metal beyond the contact areas, and one riser on M5 overhung its strap end.
 Magic's own DRC reported enclosure errors there, while the GDS that it writes passed the kit's KLayout
 deck. Metal pads now surround the stacks and the M5 risers sit inside the straps, so both counts are 0.
+
+The comparator's third stage could not pull its output high at ff_hot
+---------------------------------------------------------------------
+
+The first cut of the three-stage comparator ended in a mirror-loaded PMOS pair whose high level is bounded
+by its tail node. At ff_hot and 1.32 V the tail sat at 0.75 V and o3 stopped at 0.63 V, at the threshold of
+the first inverter, so the comparator's offset read 11.5 mV (a scratch testbench with the dark level of
+ref_out held fixed). Both sides of the pair now feed NMOS diodes. One mirror pulls o3 down and an NMOS and
+PMOS mirror pair pulls it up, so o3 swings rail to rail and the offset stays within -1.5 to +0.6 mV at every
+corner and supply (comparator testbench).
+
+The degenerated input stage recovered slowly from 400 mV
+--------------------------------------------------------
+
+The hysteresis is set by RS between the sources of the input pair, and that degeneration widens the
+stage's linear range past 100 mV. With the band-limiting capacitor on its outputs, a 400 mV step drove
+them 0.64 V apart, and the fall after it took 5.2 ns against 2.5 ns for the rise (tt, scratch testbench).
+The input pair is now a wide stage of low gain, followed by an undegenerated pair that limits at a few tens
+of millivolts referred to the input and carries CX on its outputs xp and xn. The fall after 400 mV is then
+3.7 ns and the rise 2.7 ns in the same testbench.
+
+The comparator's tails ran out of headroom at ss_cold
+-----------------------------------------------------
+
+With the first amplifier, the inputs sat at 0.52 V at ss_cold, the sources of the PMOS pair near 0.97 V, and
+1 um tails at 1.25 uA per square left the steering source MH with 13.2 uA instead of 20 uA, so the
+hysteresis read 6.9 mV at 1.08 V against 12.6 mV at 1.32 V. Every tail and the reference are now 0.5 um long
+at half that density. The present amplifier raised the dark level at ss_cold to 0.55 V (tia_out) and 0.60 V
+(ref_out), because its stage 1 now carries about 300 uA in 24 um. The sources of the pair then sit at
+1.04 V with 1.077 V on vdd, and the hysteresis of the noise bench's comparator copy falls to 2.6 mV at
+ss_cold and 1.08 V (9.5 mV or more at every other corner and supply). Twice the input pair and twice the
+tails gave 4.1 mV (comparator testbench, ss_cold, 1.08 V), not enough. The dark level of the amplifier must
+come down at ss_cold, or the comparator needs an input stage that works from 0.3 to 0.6 V at 1.08 V. The
+row comparator_noise stays open with this figure.
+
+ngspice stopped at the comparator's flip
+----------------------------------------
+
+At several corners at 1.32 V the slow trip ramp of the comparator testbench stopped with "Timestep too
+small" at the comparator's flip. The testbench now holds its base at the operating point of ref_out, the
+steering switches MS1 and MS2 are 0.3 um long, and o3 and ob carry 10 fF and 5 fF of wire load. In the
+receiver the same stall stopped the noise bench at tt and 4 of the 160 threshold runs at -40 C, each time
+reported at the node vdd. The noise bench's comparator copy now hangs on the supply ahead of the 1 Ohm,
+the receiver has 3.7 pF of cmim across its supply, every simulation carries a 1 TOhm shunt on each node
+(rshunt), and the threshold decks a truncation-error bound of 3 instead of 7. In scratch runs of the
+failing samples each of the shunt and the tighter bound let the runs finish; the decoupling alone did not.
+
+The noise bandwidth keeps small overdrives slow
+-----------------------------------------------
+
+The hysteresis must stay at most about 12 mV, because the two trim searches land about the hysteresis
+apart in DAC codes, and at least six times the rms noise of tia_out against ref_out over the comparator's
+noise bandwidth. With the first amplifier this bounded the bandwidth near 120 MHz (hyst_to_noise 6.39 at
+119 MHz, noise bench at tt). The time constant at xp and xn is then about 1.9 ns, so a 5 mV overdrive takes
+7 to 9 ns at tt. The present amplifier halves that noise, and a smaller CX (3 um instead of 4.4 um, about
+160 MHz) shortened the distortion of the 5 uA record at code 23 by only 0.15 ns (3.63 ns at ss_hot), so CX
+was kept.
+
+A delay line that tracks process cannot centre the receiver everywhere
+----------------------------------------------------------------------
+
+The receiver's remaining pulse-width distortion comes from the amplifier's falling tail at high light,
+which grows most at ff_hot, and from the comparator's slow rise at small overdrive, which is worst at the
+ss corners. outbuf's rising-edge delay line lengthens with the ss corners, where the 5 uA records need it
+shortest. A rising delay set by a constant current from ibias was worse, because it does not grow with
+temperature (3.34 ns at 20 uA and ff_hot, 3.05 ns at ss_hot, with the first amplifier). With the present
+amplifier and comparator the line at 0.76 um left pwd_5u at 3.06 ns (ss_cold); at 0.68 um it gives
+2.82 ns there against 2.75 ns for 150 uA at ff_hot, so the two ends are balanced and the line cannot
+centre them further (scratch runs of the receiver records, extracted core). The 5 uA record at code 23
+stays at 3.8 ns (ss_cold), and the row pwd_5u_code23 stays open.
