@@ -47,17 +47,18 @@ test: tools netlists layout
 	signoff run signoff/tia.toml
 
 # Main job: 20 uA PRBS7 at the typical corner
-main: netlists
+main: netlists layout
 	signoff sim signoff/photorx.toml prbs_20u --corner tt
 
 # Shortest bench of each block at the passives-against-transistors crossings
 CROSSING_CORNERS := ff_wcs_cold,ff_wcs_hot,ss_bcs_cold,ss_bcs_hot
-CROSSING_BENCHES := loop loop_dummy loop_dac startup ac_0u prbs_500u
+CROSSING_JOBS ?= 4
+CROSSING_BENCHES := loop loop_dummy loop_dac cmp startup ac_0u prbs_500u
 crossings: netlists
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --at vdd=1.08,1.32 \
-	    -j 4 --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
+	    -j $(CROSSING_JOBS) --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
 	  status=$$?; cat build/crossings/$$bench.log; [ $$status -eq 0 ] || exit 1; \
 	done
 	python3 doc/crossings_table.py build/crossings $(CROSSING_BENCHES) > build/crossings/table.rst

@@ -1,11 +1,11 @@
 # dalen-photorx
 
-dalen-photorx is an optical receiver macro in IHP SG13G2 that recovers 50 Mb/s NRZ data from an integrated photodiode. It serves the opto-isolated digital inputs of an industrial I/O or fieldbus chip, runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 125 C, and is trimmed once in production. This release is a first cut on transistors: every block is a schematic, the amplifier core (tia) is also drawn, and the trim logic and the real-number model are still to come.
+dalen-photorx is an optical receiver macro in IHP SG13G2 that recovers 50 Mb/s NRZ data from an integrated photodiode. It serves the opto-isolated digital inputs of an industrial I/O or fieldbus chip, runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 125 C, and is trimmed once in production. In this release every block is on transistors, the amplifier core (tia) is drawn in Magic and extracted, and both amplifiers of the receiver are simulated from that extracted core. The trim logic and the real-number model are still to come.
 
 ## Block diagram
 
 ```
-                     RF 20k rppd, AGC PMOS across it
+                     RF 21k rppd, AGC PMOS across it
                     +-----/\/\/-----+
                     |               |
  iin  --+-----------+---[ tia ]-----+--- tia_out --+
@@ -17,9 +17,11 @@ dalen-photorx is an optical receiver macro in IHP SG13G2 that recovers 50 Mb/s N
  iref 10 uA --> bias --> each amplifier's current and AGC gate bias, comparator, DAC
 ```
 
-The main amplifier turns the photocurrent into a voltage. Its dummy copy, the same cell, is fed by the 5-bit DAC, so ref_out is the level that a photocurrent equal to the DAC current would give. The comparator therefore switches at a photocurrent equal to the DAC current, whatever the transimpedance. Mismatch between the two amplifiers and the comparator's offset are trimmed away with the DAC code at 27 C and 1.2 V.
+The main amplifier turns the photocurrent into a voltage. Its dummy copy, the same cell, is fed by the 5-bit DAC, so ref_out is the level that a photocurrent equal to the DAC current would give. The comparator therefore switches at a photocurrent equal to the DAC current, whatever the transimpedance. Mismatch between the two amplifiers and the comparator's offset are trimmed away with the DAC code at 27 C and 1.2 V. The receiver carries 3.7 pF of cmim across its supply.
 
-The amplifier has three stages: an NMOS common-source input stage, a 1:2 PMOS current mirror, and an NMOS common-source stage with 5 kOhm of local feedback (R1). R_F is a 20 kOhm rppd resistor. A subthreshold PMOS across R_F takes over the feedback current from about 100 mV of output swing, which gives the 40 dB of input range, and a second PMOS across R1, on the same gate bias, lowers the amplifier's gain as the output rises so that the loop stays stable at high light.
+The amplifier has three stages: an NMOS common-source input stage (M1), a 1:2 PMOS current mirror (M2, M3), and an NMOS common-source stage (M5) with 5 kOhm of local feedback (R1). R_F is a 21 kOhm rppd resistor. A subthreshold PMOS across R_F (MAGC) takes over the feedback current from about 100 mV of output swing, which gives the 40 dB of input range, and a second PMOS across R1 (MAGC2), on the same gate bias, lowers the amplifier's gain as the output rises, so that the loop gain stays flat over the gain-control region. Stage 3 has a small fixed load (M6, about 300 uA) and a PMOS boost (M12) that sources the light current under strong light: M9 copies a sixth of the stage-1 current, M10 sinks a little more than that, and the difference flows in the diode M11, which M12 mirrors 48 times. In the dark the boost idles near 200 uA, and at 500 uA it sources up to 1.2 mA. The sink bias of M4, M7 and M10 comes through 50 kOhm and 1.4 pF inside the cell, which keeps the bias mirror's noise out of the amplifier.
+
+The comparator has three stages. A PMOS input pair with its own tails and 560 Ohm between their sources forms a wide stage of low gain, and 17 uA steered into one source by the output sets the hysteresis (about 10 mV). An undegenerated PMOS pair limits the signal, and the cmim across its outputs xp and xn sets the comparator's noise bandwidth (about 120 MHz). A third PMOS pair with mirrors on both sides pulls o3 from rail to rail. outbuf is a tapered inverter chain with a rising-edge delay line of four 0.68 um inverters, which centres the distortion of the 5 uA and the 150 to 500 uA records.
 
 ## Ports
 
@@ -35,59 +37,32 @@ The amplifier has three stages: an NMOS common-source input stage, a 1:2 PMOS cu
 
 ## Results
 
-Figures are from the CI run of this release (`signoff run signoff/photorx.toml` in a fresh clone, 15.6 minutes on 8 cores), on schematic netlists with estimated wire loads. No figure comes from an extracted layout or from a model yet. The tt column is the typical corner, and the worst corner of each row is given.
-
-| Row | Limit | tt | Worst, corner | Netlist | Status |
-|---|---|---|---|---|---|
-| function_tt: bit errors, 20 uA PRBS7 | 0 | 0 | 0, tt | schematic | met |
-| ber_5u: bit errors, 5 uA | 0 | 0 | 0, every corner | schematic | met |
-| ber_500u: bit errors, 500 uA | 0 | 0 | 0, every corner | schematic | met |
-| pwd_5u: pulse-width distortion, 5 uA | at most 3 ns | 1.63 ns | 2.27 ns, ss_hot | schematic | met |
-| pwd_500u: pulse-width distortion, 500 uA | at most 3 ns | 2.62 ns | 2.92 ns, ff_cold | schematic | met |
-| tpd_20u: propagation delay, 20 uA | at most 12 ns | 7.34 ns | 9.32 ns, ss_hot | schematic | met |
-| zt_0u: transimpedance, dark | at least 15 kOhm | 18.1 kOhm | 15.7 kOhm, ff_hot | schematic | met |
-| bw_0u: -3 dB bandwidth, dark | at least 40 MHz | 89.5 MHz | 66.4 MHz, ss_hot | schematic | met |
-| pm_tia: loop phase margin, 0 to 500 uA | at least 50 deg | 52.9 deg (50 uA) | 50.0 deg, ff_cold 50 uA | schematic | met |
-| pm_dummy: dummy loop phase margin, code 20 | at least 50 deg | 77.4 deg | 74.2 deg, ff_cold | schematic | met |
-| startup: settled after VDD reaches 90 % | at most 2 us | 1.31 us | 1.31 us, ss_hot | schematic | met |
-| threshold: error after trim, 40 samples | at most 15 % | | 7.9 %, 125 C and 1.08 V (sample 21) | schematic | met |
-| offset_before_trim: 3 sigma at code 20, 27 C and 1.2 V (stretch) | none | | 35 %, 40 samples | schematic | measured |
-| idd: supply current, 5 uA PRBS7 | at most 3.5 mA | 3.45 mA | 3.45 mA, tt | schematic | met |
-| pwd_100m_5u: 100 Mb/s, 5 uA (stretch) | at most 2 ns | 1.66 ns | tt only | schematic | met |
-| pwd_100m_500u: 100 Mb/s, 500 uA (stretch) | at most 2 ns | 2.62 ns | tt only | schematic | missed |
-| ber_100m_5u, ber_100m_500u (stretch) | 0 | 0, 0 | tt only | schematic | met |
-| noise: input-referred, to 50 MHz (stretch) | at most 20 nA | 40.2 nA | tt only | schematic | missed |
-| model_tpd, trim_model, trim_cosim | | | | | not built |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | not built |
-
-The worst corner of the pm_tia row lies 0.01 degree above its limit, and pwd_500u at ff_cold 0.08 ns below its limit. Both are met, but with no margin to spare; the design notes say why.
-
-The supply current includes the 10 uA bias reference and the testbench's input buffers, and at tt it is within 2 % of its limit, because the output stage of each amplifier must be able to source the 500 uA of light at ss_hot. The 100 Mb/s rows, the input-referred noise and the untrimmed offset are stretch figures and gate nothing.
+RESULTS_TEXT
 
 ## Curves
 
-![Loop phase margin against DC photocurrent at the five corners](doc/img/phase_margin.png)
+![Loop phase margin against DC photocurrent at the five corners and both supplies](doc/img/phase_margin.png)
 
-The loop phase margin is lowest near 50 uA, where the gain control across R_F has taken over. By 500 uA the gain control across R1 has brought the low-frequency loop gain down to 6.4 at tt (loop bench), and the margin recovers.
+![Pulse-width distortion against photocurrent at the five corners](doc/img/pulse_width_distortion.png)
 
 ![A stretch of the 20 uA PRBS7 record at tt](doc/img/prbs_20u_tt.png)
 
-Both plots are drawn by `python3 doc/plots.py RUN_FOLDER` (it needs matplotlib) from the CI run named above: the phase margins of the loop bench at every corner, and a stretch of the prbs_20u record at tt with the light and dout.
+The plots are drawn by `python3 doc/plots.py RUN_FOLDER/spec` (it needs matplotlib) from the CI run named above: the phase margin of the range row at every corner and both supplies, the pulse-width distortion rows at every corner, and a stretch of the prbs_20u record at tt with the light and dout.
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, GNU make, Python 3 with numpy, and `signoff`, the project's sign-off command (see below). Two commands set everything up on a fresh machine and run it:
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, GNU make, Python 3 with the packages of requirements.txt, and `signoff`, the project's sign-off command (see below). Two commands set everything up on a fresh machine and run it:
 
 ```
-make main    # builds the netlists and runs the 20 uA PRBS7 record at tt: errors, delays, pulse-width distortion
-make test    # installs pytest if it is missing, runs the measurement tests, then signoff run signoff/photorx.toml
+make main    # builds the netlists and the layout, then runs the 20 uA PRBS7 record at tt
+make test    # installs the Python packages, runs the measurement tests, then signoff run on both configurations
 ```
 
-`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` takes about 16 minutes on 8 cores.
+`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` takes about CI_MINUTES minutes on 8 cores. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes).
 
 ## Sign-off
 
-`signoff` is a tool that this project needs but does not contain. It runs every testbench of signoff/photorx.toml at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), runs the threshold trim on 40 fixed-seed mismatch samples at the four extremes of supply and temperature, and holds each figure to the limits in signoff/photorx.limits.toml, a copy of the locked limits. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints at the end of every run.
+`signoff` is a tool that this project needs but does not contain. It runs every testbench of signoff/photorx.toml at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), runs the threshold trim on 40 fixed-seed mismatch samples at the four extremes of supply and temperature, and holds each figure to the limits in signoff/photorx.limits.toml, a copy of the locked limits, and to the project's own rows in signoff/photorx.toml. signoff/tia.toml checks the drawn amplifier core alone: DRC, LVS, extraction and one row. The last line of each run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints at the end of every run.
 
 ## Layout of the amplifier core
 
@@ -140,17 +115,26 @@ Simulated from the schematic instead (the receiver's configuration without the l
 | Bench | What it does | Figures |
 |---|---|---|
 | prbs_5u, prbs_20u, prbs_500u | 127 bits of PRBS7 at 50 Mb/s after 1 us of dark, one lone pulse and 15 dark bits, photocurrent with 1 ns edges | errors, tplh_ns, tphl_ns, pwd_ns, pwd_mean_ns, tpd_ns, idd_ma, ref_excursion_mv |
-| prbs100_5u, prbs100_500u | the same at 100 Mb/s | errors, pwd_ns |
+| prbs_50u, prbs_150u | the first 40 bits of PRBS7 (its runs of seven ones and six zeros) after 0.3 us of dark, one lone pulse and 10 dark bits, code 20 | the same |
+| prbs_5u_c17, prbs_5u_c23 | the short record at 5 uA with the DAC at codes 17 and 23, 15 % below and above 2.5 uA | the same |
+| prbs100_5u, prbs100_500u | the 127-bit record at 100 Mb/s | errors, pwd_ns |
 | ac_0u | transimpedance and -3 dB bandwidth in the dark | zt_kohm, bw_mhz |
-| loop | main loop gain by Tian's method, broken between fb and in, at 0, 5, 20, 50 and 500 uA | pm_deg, crossover_mhz, out_level, load_headroom |
+| loop | main loop gain by Tian's method, broken between fb and in, at the DC light of the row | vdc, pm_deg, crossover_mhz, loop_dc, out_level, load_headroom |
 | loop_dummy | dummy loop gain at code 20 | pm_deg |
+| loop_dac | loop gain of the DAC's gate-line helper, broken at the follower's gate | pm_deg, loop_dc |
+| cmp | comparator and outbuf on steps from the dark level to 5, 40 and 400 mV beyond the rising trip, inputs through 250 Ohm, reference from a receiver in the dark | tr_5mv_ns to tf_400mv_ns, skew_ns, spread_ns, hyst_mv, offset_mv |
 | startup | VDD ramp of 1 us with 2.5 uA forced on itest and ten low, 5 uA of light at 2 us | settle_us |
 | threshold | both trim searches at 27 C and 1.2 V, then trip points at the run's own supply and temperature | error_pct, offset_pct, code |
-| noise | .noise of tia_out against ref_out, referred to the photocurrent | irn_na, vn_cmp_uv |
+| threshold_noise | the trim at tt with a seeded noise current at the photodiode, three seeds | error_pct (the worst), noise_rms_na |
+| noise | .noise of tia_out against ref_out, referred to the photocurrent; a copy of the comparator for its hysteresis and its noise bandwidth | irn_na, hyst_mv, band_mhz, vn_cmp_uv, hyst_to_noise |
 
 Every testbench feeds the receiver through real source impedances: VDD through 1 Ohm, iref from 10 uA with 10 MOhm and 1 pF, the digital inputs through the kit's sg13g2_buf_1, and the photodiode as 2 pF behind 100 Ohm. dout drives 0.5 pF.
 
-The pulse-width distortion pwd_ns is the largest |tPLH - tPHL| over every pair of adjacent edges, so a single pulse that misses shows even when the means agree. Delays run from the 50 % point of the light to dout crossing vdd/2. The threshold is the mean of the rising and falling trip points. The searches run as short transients from a preset code, and the trip points come from a slow ramp of light up and down, whose equal delays on both slopes cancel in the mean.
+The pulse-width distortion pwd_ns is the largest |tPLH - tPHL| over every pair of adjacent edges, so a single pulse that misses shows even when the means agree. Delays run from the 50 % point of the light to dout crossing vdd/2. The threshold is the mean of the rising and falling trip points. The searches run as short transients from a preset code, and the trip points come from a ramp of light up and down, 0.5 us each way, whose equal delays on both slopes cancel in the mean.
+
+The noise bench takes the comparator's hysteresis from a copy of the comparator ramped through both trips at 20 and 10 mV per microsecond, extrapolated to zero slope. Its noise bandwidth is the integral of the squared response of v(xp) - v(xn) at the balance point over its low-frequency value, and the noise of tia_out against ref_out is integrated up to that bandwidth. The noisy threshold bench shapes a seeded current from the input-referred spectrum of the same noise run up to the comparator's noise bandwidth (benches/noise_source.py) and adds it at the photodiode.
+
+The loop benches and loop_dac open one loop of photorx_core, the receiver with the feedback points of both amplifiers and the DAC's helper on ports, and close the others.
 
 ## Trim procedure
 
@@ -162,8 +146,8 @@ In production, set ten high and draw 2.5 uA out of itest. The search runs twice.
 |---|---|
 | xschem | leaf cells: tia, idac5, tsw, cmp_hyst, outbuf, bias |
 | spice | photorx_afe, the receiver above the leaf cells |
-| benches | ngspice testbenches, the PRBS stimulus generator and the measurement scripts |
-| signoff | the sign-off configuration, the locked limits and the list of open items |
 | layout | the Magic script of the amplifier core |
+| benches | ngspice testbenches, the PRBS stimulus generator, the shaped noise source, the measurement scripts and the crossings configuration |
+| signoff | the sign-off configurations, the locked limits and the list of open items |
 | tests | tests of the measurement scripts, with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc | design review and design notes |
+| doc | design review, design notes, and the scripts that draw the plots and the results table |
