@@ -54,7 +54,7 @@ main: netlists layout
 CROSSING_CORNERS := ff_wcs_cold,ff_wcs_hot,ss_bcs_cold,ss_bcs_hot
 CROSSING_JOBS ?= 4
 CROSSING_BENCHES := loop loop_dummy loop_dac cmp startup ac_0u prbs_500u
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --at vdd=1.08,1.32 \

@@ -295,7 +295,10 @@ at half that density. The present amplifier raised the dark level at ss_cold to 
 (ref_out), because its stage 1 now carries about 300 uA in 24 um. The sources of the pair then sit at
 1.04 V with 1.077 V on vdd, and the hysteresis of the noise bench's comparator copy falls to 2.6 mV at
 ss_cold and 1.08 V (9.5 mV or more at every other corner and supply). Twice the input pair and twice the
-tails gave 4.1 mV (comparator testbench, ss_cold, 1.08 V), not enough. The dark level of the amplifier must
+tails gave 4.1 mV (comparator testbench, ss_cold, 1.08 V), and a 0.25 um input pair gave a ratio of 3.63
+in the noise bench. Half the tail currents with twice the source and load resistors reached 6.86, with
+4.3 mV of hysteresis and a narrower noise bandwidth, but made the comparator slower, and pwd_150u rose to
+3.03 ns at ff_hot (scratch runs of the receiver records), so it was not kept. The dark level of the amplifier must
 come down at ss_cold, or the comparator needs an input stage that works from 0.3 to 0.6 V at 1.08 V. The
 row comparator_noise stays open with this figure.
 
