@@ -53,7 +53,7 @@ main: netlists layout
 # Shortest bench of each block at the passives-against-transistors crossings
 CROSSING_CORNERS := ff_wcs_cold,ff_wcs_hot,ss_bcs_cold,ss_bcs_hot
 CROSSING_JOBS ?= 4
-CROSSING_BENCHES := loop loop_dummy loop_dac cmp startup ac_0u prbs_500u
+CROSSING_BENCHES := loop loop_dummy loop_dac startup ac_0u prbs_500u
 crossings: netlists layout
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
@@ -63,3 +63,6 @@ crossings: netlists layout
 	done
 	python3 doc/crossings_table.py build/crossings $(CROSSING_BENCHES) > build/crossings/table.rst
 	@echo "crossings: table in build/crossings/table.rst"
+	signoff sim benches/crossings.toml cmp --corner $(CROSSING_CORNERS) --at vdd=1.08,1.32 \
+	  -j $(CROSSING_JOBS) --out build/crossings/cmp > build/crossings/cmp.log 2>&1; \
+	  status=$$?; grep '^cmp ' build/crossings/cmp.log; exit $$status

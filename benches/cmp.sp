@@ -60,6 +60,9 @@ xcmp vdd_cmp 0 inp inn ibias out cmp_hyst
 xbuf vdd 0 out dout outbuf
 cdout dout 0 0.5p
 
+* A tighter truncation-error bound keeps the step from collapsing at the flip (default 7)
+.options trtol=3
+
 .control
 
 * Hold the base at the operating point of ref_out. With a source that
