@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by passes that saw only the specification, the plan and the
 locked limits, and later by a second reading of the plan. Each finding below names its failing case, its
-severity, the fix that went into the design and the run or test that covers it. Outcomes are from the
-CI run named in the README (schematic netlists, no drawn core yet).
+severity, the fix that went into the design and the run or test that covers it. The outcomes of the
+first review and the second reading are those of the first receiver on transistors (schematic netlists);
+the outcomes of the later review are from the CI run named in the README, on the extracted amplifier core.
 
 Findings of the first review
 ----------------------------
@@ -121,3 +122,121 @@ Findings of the second reading
        instantiates tia simulates the extracted netlist, and the README's table names the netlist of each
        figure.
      - Not built yet, listed in signoff/pending.
+
+Findings of the review of the first receiver on transistors
+------------------------------------------------------------
+
+The first receiver on transistors was reviewed by reading its netlists, benches and configuration, by a
+clean-clone run of its CI, and by single runs of its benches between and beyond the rows' points. Its
+findings and their outcome on the extracted core follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, outcome
+   * - D1
+     - high
+     - Pulse-width distortion is met only at 5 and 500 uA: 3.79 ns at 20 uA, 4.5 and 4.6 ns at 50 and
+       150 uA (ff_hot). The comparator falls far more slowly than it rises, and outbuf's delay line
+       centres the two sampled currents only.
+     - A three-stage comparator whose delay depends little on overdrive: a degenerated PMOS input stage with
+       hysteresis from a steered current, a limiting pair whose cmim sets the noise bandwidth, and a
+       rail-to-rail third stage. The amplifier's falling tail is shorter with its output boost, and
+       outbuf's delay line is re-centred at 0.68 um. The ref_out disturbance was traced to the
+       comparator's input pair, whose tail follows tia_out and kicks ref_out through the gate
+       capacitance; supply, bias-line and gain-control gate movements were each under 1 mV.
+     - Rows pwd_20u, pwd_50u, pwd_150u, pwd_5u_code17 met at every corner, worst 2.75 ns (150 uA,
+       ff_hot); pwd_5u 2.82 ns (ss_cold) and pwd_500u 2.56 ns (ff_hot). pwd_5u_code23 missed,
+       3.80 ns at ss_cold, open after four recorded attempts. ref_excursion_mv at 500 uA is still
+       4 to 6 mV. The comparator bench prints both edges at 5, 40 and 400 mV beyond the trip
+       (tr_40mv_ns 5.25 ns, tf_40mv_ns 3.40 ns at tt, delay line included), but carries no row.
+   * - D2
+     - high
+     - Loop phase margin below 50 degrees between the sampled currents and at the supply crossings, no
+       regulation at 500 uA at ff, 125 C and 1.08 V, and the input node down to 0.05 V at ff_hot.
+     - A PMOS output boost (M12) mirrored from the stage-1 current sources the light current, so stage 3
+       keeps only a 300 uA fixed load; M4 carries about 600 uA so that stage 1 keeps its gain at
+       500 uA; MAGC2 is 24 um.
+     - Rows pm_tia_range, loop_gain_500u and input_level at twelve currents and both supplies, every
+       corner: met on the extracted core, worst 69.4 degrees (ss_hot, 20 uA, 1.08 V), loop gain 9.4 at
+       500 uA (ss_hot, 1.08 V) and 0.234 V at the input (ff_hot, 500 uA, 1.08 V).
+   * - D3
+     - medium
+     - Supply current 3.45 mA at tt against 3.5 mA, from the fixed 1.17 mA load of each stage 3.
+     - The output boost of D2, which draws its extra current only under strong light.
+     - Row idd: 3.19 mA at tt. The stretch row idd_corners records 2.77 to 3.74 mA over the corners
+       (ff_cold highest).
+   * - D4
+     - medium
+     - The comparator-noise goal bounded a printout, not a figure, and the trim ran without noise.
+     - The noise bench measures the comparator's hysteresis and its noise bandwidth on a copy of the
+       comparator at its balance point, and integrates the noise of tia_out against ref_out over that
+       bandwidth. A second command bench runs the trim with a seeded noise current at the photodiode,
+       shaped from the input-referred spectrum of the same noise deck up to the comparator's noise
+       bandwidth (benches/noise_source.py, with tests).
+     - Rows comparator_noise and threshold_noise. threshold_noise met, 0.91 % at tt. comparator_noise
+       met at every corner and supply but ss_cold at 1.08 V, where the comparator's hysteresis falls to
+       2.6 mV (3.39 against 6), open after three recorded attempts. tests/test_noise_source.py.
+   * - D5
+     - medium
+     - The DAC's gate-line helper loop had no stability bench.
+     - The follower's gate is a port of idac5, tied to ibias at the level above, so that benches/loop_dac.sp
+       can break the loop there and take its loop gain by Tian's method.
+     - Row pm_dac at every corner and both supplies: met, worst 55.5 degrees (ff_hot, 1.32 V).
+   * - D6
+     - medium
+     - The crossings were not run, and zt_0u at ff, 125 C and 1.08 V was 1.7 % above its limit.
+     - The short benches carry project rows at 1.08 and 1.32 V at every corner, and `make crossings` runs
+       each block's shortest bench at the passives-against-transistors crossings.
+     - Rows zt_0u_supply, bw_0u_supply, pm_dummy_supply, startup_supply and pm_dac met at every corner
+       and both supplies, zt worst 16.09 kOhm (ff_hot, 1.08 V). The crossings table is in the design
+       notes.
+   * - D7
+     - low
+     - .ci/run did not install numpy.
+     - .ci/run installs requirements.txt, which lists every Python package that the project imports, and
+       the system tools that the flow calls.
+     - .ci/run in a clean clone with an empty HOME: passed (SIGNOFF OPEN for photorx, SIGNOFF PASS for tia).
+
+Findings on the verification plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, outcome
+   * - V3
+     - high
+     - 127-bit records at four more conditions and five corners, a doubled loop sweep and the extracted
+       core would leave no room in 30 minutes for the model and the flow.
+     - The range rows use a short record of the first 40 bits of PRBS7 after a lone pulse, which holds
+       its runs of seven ones and six zeros (benches/prbs.py), and cost about a third of a full record.
+     - A short record costs about 45 s against about 160 s for a 127-bit record on the extracted core
+       (CI run). The CI run took 29 minutes, not the 20 minutes aimed at; 93 of its 190 CPU minutes are
+       the threshold row.
+   * - V4
+     - medium
+     - The crossings left out the dummy loop, the DAC helper loop, the comparator and start-up, and only
+       recorded failures.
+     - `make crossings` runs loop, loop_dummy, loop_dac, the comparator bench, startup, ac_0u and
+       prbs_500u at four crossings and both supplies, and its table is kept in the design notes.
+     - Run once outside CI; every row met at the four crossings and both supplies. The comparator bench
+       stopped at ss_bcs_cold on the first run and was run again with a tighter truncation bound.
+   * - V5
+     - medium
+     - A comparator-noise row without a bound passes anything, and white noise sized from the
+       input-referred figure reaches the comparator four times too small.
+     - The row comparator_noise holds the hysteresis to at least six times the noise at every corner and
+       both supplies, and the injected noise follows the input-referred spectrum up to the comparator's
+       noise bandwidth. The row threshold_noise holds the noisy trim to 15 %.
+     - See D4.
