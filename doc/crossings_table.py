@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Crossings table from the sign-off tables of make crossings"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -11,7 +12,8 @@ def rows(table):
         raise ValueError(f"{table} holds no rows")
     names = [cell.strip() for cell in lines[0].strip("|").split("|")]
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        # A row's name may hold an escaped bar, as in |tPLH - tPHL|
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
         if len(cells) != len(names):
             raise ValueError(f"{table} has a row of {len(cells)} cells under {len(names)} headings")
         yield dict(zip(names, cells))

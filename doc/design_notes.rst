@@ -337,3 +337,120 @@ amplifier and comparator the line at 0.76 um left pwd_5u at 3.06 ns (ss_cold); a
 2.82 ns there against 2.75 ns for 150 uA at ff_hot, so the two ends are balanced and the line cannot
 centre them further (scratch runs of the receiver records, extracted core). The 5 uA record at code 23
 stays at 3.8 ns (ss_cold), and the row pwd_5u_code23 stays open.
+
+Crossings of passives against transistors
+-----------------------------------------
+
+`make crossings` runs the shortest testbench of each block at four crossings that the corners of the
+specification do not reach: MOS ff with resistors and capacitors wcs, and MOS ss with resistors and
+capacitors bcs, each at -40 and 125 C, and each at 1.08 and 1.32 V through `--at vdd=1.08,1.32`. The
+corners are defined in benches/crossings.toml, and the amplifier is the extracted core. The table below
+is the output of `python3 doc/crossings_table.py build/crossings loop loop_dummy loop_dac startup ac_0u
+prbs_500u` after that run, and every row is met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - loop
+     - Loop phase margin at 0, 5 and 500 uA DC, and at 20 and 50 uA where the gain control takes over
+     - at least 50
+     - 68.989 deg
+     - ff_wcs_hot iph=20u vdd=1.08
+     - met on the schematic
+   * - loop
+     - Loop phase margin from 0 to 500 uA DC at both ends of the supply range
+     - at least 50
+     - 68.989 deg
+     - ff_wcs_hot iph=20u vdd=1.08
+     - met on the schematic
+   * - loop
+     - Low-frequency loop gain at 500 uA DC, so that the amplifier stays in regulation
+     - at least 3
+     - 9.4162 
+     - ss_bcs_hot iph=500u vdd=1.08
+     - met on the schematic
+   * - loop
+     - DC level of the amplifier input, the photodiode's reverse bias, from 0 to 500 uA
+     - at least 0.2
+     - 0.2371 V
+     - ff_wcs_hot iph=500u vdd=1.08
+     - met on the schematic
+   * - loop_dummy
+     - Loop phase margin of the dummy amplifier, DAC at code 20
+     - at least 50
+     - 76.251 deg
+     - ss_bcs_hot vdd=1.08
+     - met on the schematic
+   * - loop_dummy
+     - Dummy loop phase margin at both ends of the supply range
+     - at least 50
+     - 76.251 deg
+     - ss_bcs_hot vdd=1.08
+     - met on the schematic
+   * - loop_dac
+     - Phase margin of the DAC's gate-line helper loop
+     - at least 50
+     - 58.672 deg
+     - ss_bcs_hot vdd=1.32
+     - met on the schematic
+   * - startup
+     - Output settled at its dark level after VDD reaches 90%
+     - at most 2
+     - 1.3077 us
+     - ss_bcs_hot vdd=1.08
+     - met on the schematic
+   * - startup
+     - Settled after VDD reaches 90 %, at both ends of the supply range
+     - at most 2
+     - 1.3077 us
+     - ss_bcs_hot vdd=1.08
+     - met on the schematic
+   * - ac_0u
+     - Transimpedance at 0 uA DC
+     - at least 15
+     - 16.74 kOhm
+     - ss_bcs_hot vdd=1.08
+     - met on the schematic
+   * - ac_0u
+     - -3 dB bandwidth at 0 uA DC
+     - at least 40
+     - 81.367 MHz
+     - ss_bcs_hot vdd=1.08
+     - met on the schematic
+   * - ac_0u
+     - Transimpedance at 0 uA DC at both ends of the supply range
+     - at least 15
+     - 16.74 kOhm
+     - ss_bcs_hot vdd=1.08
+     - met on the schematic
+   * - ac_0u
+     - -3 dB bandwidth at 0 uA DC at both ends of the supply range
+     - at least 40
+     - 81.367 MHz
+     - ss_bcs_hot vdd=1.08
+     - met on the schematic
+   * - prbs_500u
+     - Bit errors, 127 bits of PRBS7 at 50 Mb/s, 500 uA
+     - at most 0
+     - 0 
+     - ff_wcs_cold vdd=1.08
+     - met on the schematic
+   * - prbs_500u
+     - Pulse-width distortion |tPLH - tPHL|, 500 uA
+     - at most 3
+     - 2.3979 ns
+     - ss_bcs_hot vdd=1.32
+     - met on the schematic
+
+The comparator bench has no row, so its crossings are printed apart (build/crossings/cmp.log of the same
+run). Its delays at 40 mV beyond the trip lie between 4.15 and 6.31 ns on the rise (the delay line
+included) and 3.02 and 3.73 ns on the fall, its offset within -1.0 and +1.0 mV, and its hysteresis between
+8.1 and 12.9 mV, but 2.8 mV at ss_bcs_cold and 1.08 V, for the same lack of headroom as at ss_cold (see
+above). The first run of the comparator bench at ss_bcs_cold stopped with "Timestep too small" at the
+flip; it finished with the truncation-error bound of 3 that the threshold bench already used.

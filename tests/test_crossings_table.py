@@ -28,6 +28,13 @@ def test_rows_in_bench_order(tmp_path):
     assert "48.1 deg" in result.stdout and "missed on the schematic" in result.stdout
 
 
+def test_escaped_bar_in_a_row_name(tmp_path):
+    table(tmp_path, "prbs_500u", HEADER + "| Pulse-width distortion \\|tPLH - tPHL\\|, 500 uA | at most 3 | 2.4 | ns | ss_bcs_hot vdd=1.32 | 0.3 | 2.4 | met on the schematic |\n")
+    result = run(tmp_path, "prbs_500u")
+    assert result.returncode == 0
+    assert "|tPLH - tPHL|, 500 uA" in result.stdout and "2.4 ns" in result.stdout
+
+
 def test_missing_table_fails(tmp_path):
     result = run(tmp_path, "loop")
     assert result.returncode != 0 and "no table for loop" in result.stderr
