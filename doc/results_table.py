@@ -66,7 +66,8 @@ def main(schematic, extracted):
     print("|---|---|---|---|---|---|")
     for name, about, low, high, stretch in rows():
         limit, tt_schematic, worst_schematic = cell(schematic, name, about, low, high)
-        _, tt_extracted, worst_extracted = cell(extracted, name, about, low, high)
+        other_limit, tt_extracted, worst_extracted = cell(extracted, name, about, low, high)
+        limit = limit or other_limit
         label = f"{name} (stretch)" if stretch else name
         print(f"| {label} | {limit} | {tt_schematic} | {worst_schematic} | {tt_extracted} | {worst_extracted} |")
     return 0

@@ -37,7 +37,61 @@ The comparator has three stages. A PMOS input pair with its own tails and 560 Oh
 
 ## Results
 
-RESULTS_TEXT
+The extracted columns come from the CI run of this release: `.ci/run` in a fresh clone with an empty HOME, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 29.3 minutes on 8 cores, with 181 CPU minutes in all (a run of `make crossings` at the lowest priority shared the machine for part of it). In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic". The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 4` on the same commit, with tia simulated from its schematic, which has no wire loads now that the core is drawn. The threshold rows were not run on the schematic for this release. No figure comes from a model. The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
+
+| Row | Limit | tt, schematic | Worst, schematic | tt, extracted | Worst, extracted |
+|---|---|---|---|---|---|
+| function_tt | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
+| ber_5u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
+| ber_500u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
+| pwd_5u | at most 3 | 1.644 | 2.7818 ns, ss_cold, met | 1.655 | 2.8204 ns, ss_cold, met |
+| pwd_500u | at most 3 | 2.095 | 2.7953 ns, ff_hot, met | 1.862 | 2.5564 ns, ff_hot, met |
+| tpd_20u | at most 12 | 6.478 | 8.1903 ns, ss_hot, met | 6.49 | 8.1928 ns, ss_hot, met |
+| zt_0u | at least 15 | 19.07 | 16.419 kOhm, ff_hot, met | 19.44 | 16.726 kOhm, ff_hot, met |
+| bw_0u | at least 40 | 103 | 78.151 MHz, ss_hot, met | 101.5 | 77.457 MHz, ss_hot, met |
+| pm_tia | at least 50 | 72.84 (iph=20u) | 71.653 deg, ss_hot iph=20u, met | 70.6 (iph=20u) | 69.404 deg, ss_hot iph=20u, met |
+| pm_dummy | at least 50 | 77.18 | 76.501 deg, ff_cold, met | 77.02 | 76.61 deg, ff_cold, met |
+| startup | at most 2 | 1.306 | 1.3082 us, ss_hot, met | 1.306 | 1.3083 us, ss_hot, met |
+| threshold | at most 15 |  | not run | 7.456 (temp=125 vdd=1.08 sample 13) | 7.4564 %, tt temp=125 vdd=1.08 sample 13, met |
+| offset_before_trim (stretch) | no limit |  | not run | 45.31 (temp=125 vdd=1.32, 3sigma of 40 samples) | -44.293 %, tt temp=-40 vdd=1.08, 3sigma of 40 samples, measured |
+| trim_model | at most 1 |  | not run |  | not measured |
+| trim_cosim | at most 1 |  | not run |  | not measured |
+| idd | at most 3.5 | 3.187 | 3.1868 mA, tt, met | 3.186 | 3.1862 mA, tt, met |
+| model_tpd | at most 1.5 |  | not run |  | not measured |
+| logic_bench | at most 0 |  | not run |  | not measured |
+| logic_reset | at most 0 |  | not run |  | not measured |
+| flow_setup | at least 0 |  | not run |  | not measured |
+| flow_hold | at least 0 |  | not run |  | not measured |
+| flow_route | at most 0 |  | not run |  | not measured |
+| pwd_100m_5u (stretch) | at most 2 | 1.663 | 1.6626 ns, tt, met | 1.672 | 1.6719 ns, tt, met |
+| pwd_100m_500u (stretch) | at most 2 | 2.092 | 2.0919 ns, tt, missed | 1.842 | 1.842 ns, tt, met |
+| ber_100m_5u (stretch) | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
+| ber_100m_500u (stretch) | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
+| noise (stretch) | at most 20 | 20.5 | 20.502 nA, tt, missed | 20.41 | 20.413 nA, tt, missed |
+| pwd_20u | at most 3 | 1.433 | 2.0353 ns, ff_hot, met | 1.386 | 1.9829 ns, ff_hot, met |
+| pwd_50u | at most 3 | 1.977 | 2.6584 ns, ff_hot, met | 1.924 | 2.5852 ns, ff_hot, met |
+| pwd_150u | at most 3 | 2.175 | 2.8887 ns, ff_hot, met | 2.014 | 2.7464 ns, ff_hot, met |
+| pwd_5u_code17 | at most 3 | 0.8125 | 1.8003 ns, ss_cold, met | 0.8276 | 1.8361 ns, ss_cold, met |
+| pwd_5u_code23 | at most 3 | 2.464 | 3.7548 ns, ss_cold, missed | 2.476 | 3.8033 ns, ss_cold, missed |
+| ber_50u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
+| ber_150u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
+| ber_5u_code17 | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
+| ber_5u_code23 | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
+| pm_tia_range | at least 50 | 72.74 (iph=20u vdd=1.08) | 71.653 deg, ss_hot iph=20u vdd=1.08, met | 70.57 (iph=20u vdd=1.08) | 69.404 deg, ss_hot iph=20u vdd=1.08, met |
+| loop_gain_500u | at least 3 | 14.81 (iph=500u vdd=1.08) | 9.322, ss_hot iph=500u vdd=1.08, met | 14.92 (iph=500u vdd=1.08) | 9.4111, ss_hot iph=500u vdd=1.08, met |
+| input_level | at least 0.2 | 0.3756 (iph=500u vdd=1.08) | 0.23351 V, ff_hot iph=500u vdd=1.08, met | 0.3761 (iph=500u vdd=1.08) | 0.2343 V, ff_hot iph=500u vdd=1.08, met |
+| pm_dummy_supply | at least 50 | 76.83 (vdd=1.08) | 75.562 deg, ff_cold vdd=1.08, met | 76.58 (vdd=1.08) | 75.461 deg, ff_cold vdd=1.08, met |
+| pm_dac | at least 50 | 65.4 (vdd=1.32) | 55.472 deg, ff_hot vdd=1.32, met | 65.4 (vdd=1.32) | 55.472 deg, ff_hot vdd=1.32, met |
+| zt_0u_supply | at least 15 | 18.74 (vdd=1.08) | 15.806 kOhm, ff_hot vdd=1.08, met | 19.1 (vdd=1.08) | 16.091 kOhm, ff_hot vdd=1.08, met |
+| bw_0u_supply | at least 40 | 98.62 (vdd=1.08) | 78.151 MHz, ss_hot vdd=1.08, met | 97.37 (vdd=1.08) | 77.457 MHz, ss_hot vdd=1.08, met |
+| startup_supply | at most 2 | 1.307 (vdd=1.08) | 1.3082 us, ss_hot vdd=1.08, met | 1.307 (vdd=1.08) | 1.3083 us, ss_hot vdd=1.08, met |
+| comparator_noise | at least 6 | 10.92 (vdd=1.08) | 3.4935, ss_cold vdd=1.08, missed | 10.73 (vdd=1.08) | 3.3878, ss_cold vdd=1.08, missed |
+| threshold_noise | at most 15 |  | not run | 0.9073 | 0.90728 %, tt, met |
+| idd_corners (stretch) | no limit | 3.187 | 3.1868 mA, tt, measured | 3.186 | 3.1862 mA, tt, measured |
+
+Two project rows are still missed and stand in signoff/pending with their attempts. pwd_5u_code23 reads 3.80 ns at ss_cold: at code 23 the 5 uA record leaves the comparator about 35 mV of overdrive at its rising edge, whose delay is set by the comparator's noise bandwidth, and the delay line that centres the falls at high light adds to it. comparator_noise reads 3.39 at ss_cold and 1.08 V: the dark level of ref_out is 0.60 V there, the tails of the comparator's PMOS input stage keep about 35 mV, and its hysteresis falls to 2.6 mV. Elsewhere that ratio is 9.5 or more. The stretch row on input-referred noise is missed by 0.4 nA, and the 100 Mb/s record at 500 uA meets its stretch limit on the extracted core (1.84 ns) but not on the schematic (2.09 ns). The aims beyond the rows land at 2.82 ns of pulse-width distortion (above the 2.5 ns aimed at), 69.4 degrees of phase margin and 3.19 mA of supply current at tt.
+
+The untrimmed offset (3 sigma, 40 samples) is 45 % of 2.5 uA, 10 points more than with the first amplifier. The trim still leaves at most 7.5 %.
 
 ## Curves
 
@@ -58,7 +112,7 @@ make main    # builds the netlists and the layout, then runs the 20 uA PRBS7 rec
 make test    # installs the Python packages, runs the measurement tests, then signoff run on both configurations
 ```
 
-`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` takes about CI_MINUTES minutes on 8 cores. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes).
+`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` took 29 minutes on 8 cores in the CI run named below. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes).
 
 ## Sign-off
 
