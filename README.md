@@ -37,7 +37,7 @@ The comparator has three stages. A PMOS input pair with its own tails and 560 Oh
 
 ## Results
 
-The extracted columns come from the CI run of this release: `.ci/run` in a fresh clone with an empty HOME, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 29.3 minutes on 8 cores, with 181 CPU minutes in all (a run of `make crossings` at the lowest priority shared the machine for part of it). In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic". The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 4` on the same commit, with tia simulated from its schematic, which has no wire loads now that the core is drawn. The threshold rows were not run on the schematic for this release. No figure comes from a model. The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
+The extracted columns come from the CI run of this release's circuits and benches (commit 3834519; later commits changed only documents, plotting and crossings scripts and the comparator bench, which no CI row reads): `.ci/run` in a fresh clone with an empty HOME, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 29.3 minutes on 8 cores, with 181 CPU minutes in all (a run of `make crossings` at the lowest priority shared the machine for part of it). In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic". The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 4` on the same commit, with tia simulated from its schematic, which has no wire loads now that the core is drawn. The threshold rows were not run on the schematic for this release. No figure comes from a model. The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
 
 | Row | Limit | tt, schematic | Worst, schematic | tt, extracted | Worst, extracted |
 |---|---|---|---|---|---|
