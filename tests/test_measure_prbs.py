@@ -21,9 +21,9 @@ HEADER = "time v(stim) v(dout) v(xafe.ref_out) i(vvdd)"
 DOUT_RAMP_S = 0.1e-9
 
 
-def clean_edges(rise, fall):
+def clean_edges(rise, fall, plan=PLAN):
     return [(edge + (rise if rising else fall), bool(rising))
-            for edge, rising in zip(PLAN.edges, PLAN.rising)]
+            for edge, rising in zip(plan.edges, plan.rising)]
 
 
 def dout_corners(edges, start_high=False):
@@ -144,9 +144,13 @@ def test_pure_delay(tmp_path):
     assert figures["errors"] == 0 and figures["missing_edges"] == 0
 
 
+@pytest.mark.parametrize("pattern", ["prbs7", "short"])
 @pytest.mark.parametrize("rise, fall", [(3e-9, 5e-9), (5e-9, 3e-9)])
-def test_unequal_delays(tmp_path, rise, fall):
-    result, figures = measure(delayed_record(tmp_path / "prbs.dat", rise, fall))
+def test_unequal_delays(tmp_path, rise, fall, pattern):
+    if pattern == "short":
+        result, figures = measure_short(short_record(tmp_path / "prbs.dat", rise, fall))
+    else:
+        result, figures = measure(delayed_record(tmp_path / "prbs.dat", rise, fall))
     assert result.returncode == 0
     assert figures["tplh_ns"] == pytest.approx(rise * 1e9, abs=0.01)
     assert figures["tphl_ns"] == pytest.approx(fall * 1e9, abs=0.01)
@@ -241,9 +245,7 @@ def test_reference_excursion(tmp_path):
 
 def short_record(path, rise, fall):
     plan = prbs.schedule(RATE, "short")
-    edges = [(edge + (rise if rising else fall), bool(rising))
-             for edge, rising in zip(plan.edges, plan.rising)]
-    corner_times, corner_values = dout_corners(edges)
+    corner_times, corner_values = dout_corners(clean_edges(rise, fall, plan))
     time = np.unique(np.concatenate([np.arange(0.0, plan.end, 1e-9), [plan.end],
                                      prbs.pwl_points(RATE, "short")[0], corner_times]))
     stim = prbs.light(time, RATE, "short")
@@ -255,16 +257,6 @@ def short_record(path, rise, fall):
 
 def measure_short(path):
     return run("--rate", f"{RATE:g}", "--pattern", "short", "--data", str(path), "--vdd", f"{VDD:g}")
-
-
-@pytest.mark.parametrize("rise, fall", [(3e-9, 6e-9), (6e-9, 3e-9)])
-def test_short_record_delays(tmp_path, rise, fall):
-    result, figures = measure_short(short_record(tmp_path / "prbs.dat", rise, fall))
-    assert result.returncode == 0
-    assert figures["tplh_ns"] == pytest.approx(rise * 1e9, abs=0.01)
-    assert figures["tphl_ns"] == pytest.approx(fall * 1e9, abs=0.01)
-    assert figures["pwd_ns"] == pytest.approx(3, abs=0.01)
-    assert figures["errors"] == 0 and figures["missing_edges"] == 0
 
 
 def test_short_record_read_as_prbs7_fails(tmp_path):
