@@ -73,9 +73,9 @@ C {lab_pin.sym} 1100 -170 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1060 -140 0 0 {name=l18 lab=s}
 C {lab_pin.sym} 1100 -110 0 1 {name=l19 lab=d1}
 C {lab_pin.sym} 1100 -140 0 1 {name=l20 lab=vdd}
-T {long-channel inverters set the 1.6 ns
-that tPLH lags tPHL, and track process
-because they are the same devices} 1140 -160 0 0 0.2 0.2 {}
+T {0.68 um inverters delay the rising edge
+to centre 5 uA against the high currents,
+and track process as the same devices} 1140 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=M6
 l=0.68u
 w=0.15u
