@@ -48,8 +48,9 @@ let balance = ($trip_up + $trip_down) / 2 + 40m
 set hyst = "$&hyst_mv"
 print hyst_mv
 
-* first-stage response at the balance point, whose noise bandwidth is
-* the integral of the squared response over its low-frequency value
+* response of the band-limiting stage (xp, xn) with the input at the balance
+* point; the noise bandwidth is the integral of the squared response over its
+* low-frequency value
 alter vprobe_diff dc = $&balance
 op
 let balance_mv = (v(xprobe.xp) - v(xprobe.xn)) * 1e3

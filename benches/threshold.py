@@ -216,8 +216,9 @@ def nodesets(log):
 
 
 def with_nodesets(text, lines):
-    # Each analysis of the search starts from a new operating point, which
-    # takes 0.45 s of gmin stepping from nothing and 15 ms from these guesses
+    # Start each operating point of the search from the trim-mode solution,
+    # because from nothing every one needs gmin stepping. Analyses whose
+    # comparator state differs from it can still need stepping.
     return text.replace("\n.control", "\n" + lines + "\n.control", 1)
 
 

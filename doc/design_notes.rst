@@ -311,8 +311,11 @@ steering switches MS1 and MS2 are 0.3 um long, and o3 and ob carry 10 fF and 5 f
 receiver the same stall stopped the noise bench at tt and 4 of the 160 threshold runs at -40 C, each time
 reported at the node vdd. The noise bench's comparator copy now hangs on the supply ahead of the 1 Ohm,
 the receiver has 3.7 pF of cmim across its supply, every simulation carries a 1 TOhm shunt on each node
-(rshunt), and the threshold decks a truncation-error bound of 3 instead of 7. In scratch runs of the
-failing samples each of the shunt and the tighter bound let the runs finish; the decoupling alone did not.
+(rshunt), and the threshold decks a truncation-error bound of 3 instead of 7. The decoupling alone did not
+help (3 of 48 runs at -40 C still stopped). In scratch copies of the failing decks a bound of 3 let sample 21
+at -40 C and 1.32 V finish but not sample 38, which finished once the shunt was added, and also with a
+bound of 1 or with tighter abstol and chgtol. The shunt alone was not tried. In the CI run with both, none
+of the 160 threshold runs stopped.
 
 The noise bandwidth keeps small overdrives slow
 -----------------------------------------------
@@ -454,3 +457,16 @@ included) and 3.02 and 3.73 ns on the fall, its offset within -1.0 and +1.0 mV, 
 8.1 and 12.9 mV, but 2.8 mV at ss_bcs_cold and 1.08 V, for the same lack of headroom as at ss_cold (see
 above). The first run of the comparator bench at ss_bcs_cold stopped with "Timestep too small" at the
 flip; it finished with the truncation-error bound of 3 that the threshold bench already used.
+
+The extracted core and the new comparator made the benches slower
+-----------------------------------------------------------------
+
+A threshold run took 18 s on the first receiver's schematic netlists, 24 to 28 s once tia was extracted
+(a scratch profile of one run put every one of its twelve analyses 30 to 60 % above the schematic's), and
+35 s in the CI run with the present comparator. A 127-bit record took about 55 s and now takes about
+160 s, and a short record 19 s against 45 s (CPU time a run, from a sign-off run of the first receiver in
+a clean clone and from the CI run). Each operating point of a threshold run needed 0.45 s of gmin
+stepping; started from the solution of a first trim-mode operating point it took 15 ms on the schematic,
+but on the extracted core 7 of the 12 still stepped.
+The whole CI run took 29 minutes, with 93 of its 181 CPU minutes in the threshold row, against the
+20 minutes aimed at. Where the time goes inside the transients was not broken down.

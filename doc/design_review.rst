@@ -152,8 +152,9 @@ findings and their outcome on the extracted core follow.
        capacitance; supply, bias-line and gain-control gate movements were each under 1 mV.
      - Rows pwd_20u, pwd_50u, pwd_150u, pwd_5u_code17 met at every corner, worst 2.75 ns (150 uA,
        ff_hot); pwd_5u 2.82 ns (ss_cold) and pwd_500u 2.56 ns (ff_hot). pwd_5u_code23 missed,
-       3.80 ns at ss_cold, open after four recorded attempts. ref_excursion_mv at 500 uA is still
-       4 to 6 mV. The comparator bench prints both edges at 5, 40 and 400 mV beyond the trip
+       3.80 ns at ss_cold, open after four recorded attempts. ref_excursion_mv at 500 uA is 4.2 to
+       9.3 mV (9.3 mV at tt), up from 5.0 mV, so the path was found but not cut; it stays open in
+       signoff/pending. The comparator bench prints both edges at 5, 40 and 400 mV beyond the trip
        (tr_40mv_ns 5.25 ns, tf_40mv_ns 3.40 ns at tt, delay line included), but carries no row.
    * - D2
      - high

@@ -152,7 +152,7 @@ signoff/tia.toml holds one row on the amplifier alone, benches/tia_alone.sp, wit
 
 Each resistor segment carries its own contacts, so the drawn resistors simulate above a single body of the same length: R_F by 2.0 % (21.38 against 20.96 kOhm at tt), R1 by 2.7 % and RB by 2.5 %.
 
-The receiver's configuration names this layout, so its benches simulate the extracted core for both amplifiers. The table gives the worst point of each corner from `signoff sim signoff/photorx.toml loop --corner CORNER --at iph=0,5u,20u,35u,50u,70u,150u,500u --at vdd=1.08,1.32` and `signoff sim signoff/photorx.toml ac_0u --corner CORNER --at vdd=1.08,1.32`.
+The receiver's configuration names this layout, so its benches simulate the extracted core for both amplifiers. The table gives the worst point of each corner from runs made before the present comparator and the supply decoupling were added (the results table above has the CI run's figures) of `signoff sim signoff/photorx.toml loop --corner CORNER --at iph=0,5u,20u,35u,50u,70u,150u,500u --at vdd=1.08,1.32` and `signoff sim signoff/photorx.toml ac_0u --corner CORNER --at vdd=1.08,1.32`.
 
 | Corner | Phase margin, lowest | zt_0u, lowest | bw_0u, lowest |
 |---|---|---|---|
