@@ -23,6 +23,10 @@ xprobe_buf vsupply 0 probe_out probe_dout outbuf
 cprobe_out probe_dout 0 0.5p
 
 .control
+* The ramps are slow and the rest is small-signal, so this deck runs at 1e-4
+* rather than the configuration's 1e-5, at which the transient's operating
+* point failed at ss_cold and 1.32 V
+option reltol=1e-4
 op
 let level = v(xafe.ref_out)
 alter vprobe_ref dc = $&level

@@ -23,7 +23,7 @@ class Pattern(NamedTuple):
 # The short pattern keeps the first 40 bits of PRBS7, which hold its runs of
 # seven ones and six zeros and a lone pulse after them
 PATTERNS = {
-    "prbs7": Pattern(idle_s=1.0e-6, lead_dark_bits=15, prbs_bits=PRBS_BITS, tail_dark_bits=4),
+    "prbs7": Pattern(idle_s=0.3e-6, lead_dark_bits=15, prbs_bits=PRBS_BITS, tail_dark_bits=4),
     "short": Pattern(idle_s=0.3e-6, lead_dark_bits=10, prbs_bits=40, tail_dark_bits=4),
 }
 INCLUDES = [("prbs7", "50m"), ("prbs7", "100m"), ("short", "50m")]

@@ -7,8 +7,12 @@ vvdd vsupply 0 {vdd}
 .include stimulus/short_50m.inc
 
 .control
+* The falling edge after strong light converges only with a tight truncation
+* bound: at 500 uA and ff_hot, reltol 1e-5 with trtol 1 gave the falling delay
+* within 0.02 ns of reltol 1e-7 (design notes, solver tolerance)
+option trtol=1
 save v(stim) v(dout) v(xafe.ref_out) i(vvdd)
-tran 0.5n 1.45u
+tran 0.5n 1.45u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata prbs.dat v(stim) v(dout) v(xafe.ref_out) i(vvdd)

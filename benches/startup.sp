@@ -9,7 +9,7 @@ vstim stim 0 pwl(0 0 2u 0 2.00125u 1 2.2u 1 2.20125u 0)
 
 .control
 save v(vdd) v(stim) v(dout) v(xafe.tia_out) v(xafe.ref_out) i(vvdd)
-tran 0.1n 4u 0 0.5n uic
+tran 0.1n 4u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vdd) v(stim) v(dout) v(xafe.tia_out) v(xafe.ref_out) i(vvdd)

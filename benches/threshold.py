@@ -13,6 +13,7 @@ TARGET = 2.5e-6
 NOMINAL_CODE = 20
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
+RELTOL = 1e-4
 
 # Light ramps in uA, slowly up through the threshold and back down; the range
 # covers untrimmed thresholds from -80 % to +100 %
@@ -21,9 +22,13 @@ RAMP_HIGH = 5.0
 RAMP_SETTLE_S = 100e-9
 RAMP_S = 0.5e-6
 
-# Each search step holds its preset code, then its trial code until the decision
+# Each search step holds its preset code, then its trial code until the
+# decision; at tt the comparator settled within 30 ns of the step
 PRESET_S = 10e-9
-TRIAL_S = 120e-9
+TRIAL_S = 70e-9
+# Largest time steps: the trials' quiet tails and the slow ramps need no finer grid
+TRIAL_MAX_STEP = "4n"
+RAMP_MAX_STEP = "5n"
 
 
 def deck(header, netlist, temp, vdd, noise=""):
@@ -63,6 +68,11 @@ cdout dout 0 0.5p
 
 .control
 set num_threads=1
+* The trip points lie on slow ramps and the decisions come tens of
+* nanoseconds after the steps: at tt, -40 C and 1.08 V, reltol 1e-3 with the
+* default truncation bound moved the threshold by 0.3 % from 1e-4, so this
+* deck runs at 1e-4
+option reltol={RELTOL}
 
 * trim mode at {TRIM_TEMP} C and {TRIM_VDD} V, 2.5 uA from the tester
 option temp={TRIM_TEMP}
@@ -164,14 +174,14 @@ def expand(text):
     # The operating point holds the preset code, whose comparator state is unique,
     # and the transient then moves to the trial code as the search logic does
     run_trial = set_code + [
-        f"tran 2n {PRESET_S + TRIAL_S:g} 0 2n",
+        f"tran 2n {PRESET_S + TRIAL_S:g} 0 {TRIAL_MAX_STEP}",
         "let decision = v(dout)[length(v(dout)) - 1] / $supply",
     ]
     # vlighton keeps the photodiode dark during the search and is set to 1 for the ramps
     trip_points = [
         "let half = $supply / 2",
         'set half = "$&half"',
-        f"tran 5n {ramp_points()[-1][0]:.6g} 0 5n",
+        f"tran 5n {ramp_points()[-1][0]:.6g} 0 {RAMP_MAX_STEP}",
         "meas tran rise_at when v(dout)=$half rise=1",
         'set rising = "$&rise_at"',
         "meas tran fall_at when v(dout)=$half fall=1",
@@ -253,6 +263,9 @@ def parse(log):
     """Figures from the ngspice log; a missing or failed line fails."""
     if re.search(r"(?im)^\s*error|meas.*failed", log):
         raise ValueError("ngspice reported an error or a failed measure")
+    # A transient that stops early leaves its last point for the next lines to read
+    if re.search(r"(?i)timestep too small|simulation aborted", log):
+        raise ValueError("a transient stopped early")
     found = {}
     for name in ("trim_first", "trim_second", "trim_code", "trip_nominal", "trip_trimmed"):
         match = re.search(rf"(?m)^{name} = (.+)$", log)

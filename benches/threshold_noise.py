@@ -12,7 +12,8 @@ import noise_source
 import threshold
 
 ROOT = Path(__file__).resolve().parent.parent
-SEEDS = (1, 2, 3)
+# The row runs the search once for each noise seed, in parallel, through
+# at = {noise_seed = [...]}, which signoff hands over as SIGNOFF_NOISE_SEED
 OVERSAMPLE = 8
 
 
@@ -42,10 +43,24 @@ def noise_source_line(samples, step):
     return f"* amplifier noise referred to the light current\ninoise pd 0 {noise_source.pwl_text(samples, step)}"
 
 
+def noise_seed(text):
+    """The seed from signoff's parameter text ("2" or "2.0"), or None."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        return None
+    return int(value) if value.is_integer() and value >= 0 else None
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    seed = noise_seed(os.environ.get("SIGNOFF_NOISE_SEED"))
+    if seed is None:
+        print("threshold_noise: SIGNOFF_NOISE_SEED is not a whole number; run it with --at noise_seed=N",
+              file=sys.stderr)
+        return 1
 
     try:
         # Measure the spectrum and the comparator's noise bandwidth
@@ -56,31 +71,26 @@ def main():
         expected = noise_source.expected_rms(frequency, density, band)
         progress(f"noise bandwidth {band / 1e6:.4g} MHz, input-referred {expected * 1e9:.4g} nA rms")
 
-        # Run the search once a seed
+        # Run the search with this seed's noise
         step = 1 / (OVERSAMPLE * band)
         duration = threshold.ramp_points()[-1][0]
         count = 1 << int(np.ceil(np.log2(duration / step + 1)))
-        errors = []
-        for seed in SEEDS:
-            samples = noise_source.shaped_noise(frequency, density, band, step, count, seed)
-            samples[0] = 0.0
-            progress(f"seed {seed}: {np.std(samples) * 1e9:.4g} nA rms, {count} points")
-            text = threshold.expand(threshold.deck(header, netlist, temp, vdd,
-                                                   noise_source_line(samples, step))) + ".end\n"
-            if seed == SEEDS[0]:
-                guesses = threshold.nodesets(threshold.run_deck(folder, "guess", threshold.guess_deck(text)))
-            text = threshold.with_nodesets(text, guesses)
-            figures = threshold.parse(threshold.run_deck(folder, f"threshold_seed{seed}", text))
-            progress(f"seed {seed}: code {figures['code']}, threshold {figures['threshold_ua']:.4g} uA")
-            print(f"error_pct_seed{seed} = {figures['error_pct']:.6g}")
-            errors.append(figures["error_pct"])
+        samples = noise_source.shaped_noise(frequency, density, band, step, count, seed)
+        samples[0] = 0.0
+        progress(f"seed {seed}: {np.std(samples) * 1e9:.4g} nA rms, {count} points")
+        text = threshold.expand(threshold.deck(header, netlist, temp, vdd,
+                                               noise_source_line(samples, step))) + ".end\n"
+        guesses = threshold.nodesets(threshold.run_deck(folder, "guess", threshold.guess_deck(text)))
+        figures = threshold.parse(threshold.run_deck(folder, "threshold", threshold.with_nodesets(text, guesses)))
+        progress(f"seed {seed}: code {figures['code']}, threshold {figures['threshold_ua']:.4g} uA")
     except (RuntimeError, ValueError, noise_source.SpectrumError) as error:
         print(f"threshold_noise: {error}", file=sys.stderr)
         return 1
 
     print(f"band_mhz = {band / 1e6:.6g}")
     print(f"noise_rms_na = {expected * 1e9:.6g}")
-    print(f"error_pct = {max(errors):.6g}")
+    print(f"code = {figures['code']}")
+    print(f"error_pct = {figures['error_pct']:.6g}")
     return 0
 
 

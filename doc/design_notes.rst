@@ -470,3 +470,85 @@ stepping; started from the solution of a first trim-mode operating point it took
 but on the extracted core 7 of the 12 still stepped.
 The whole CI run took 29 minutes, with 93 of its 181 CPU minutes in the threshold row, against the
 20 minutes aimed at. Where the time goes inside the transients was not broken down.
+
+Solver tolerance and the strong-light falling edge
+--------------------------------------------------
+
+At strong light the receiver's falling delay kept growing as ngspice's relative tolerance tightened.
+prbs_500u on the extracted core at ff_hot read tPHL 5.17, 5.95, 6.32 and 6.40 ns, and pulse-width
+distortion 1.80, 2.56, 2.92 and 3.00 ns, at reltol 1e-3, 1e-4, 1e-5 and 1e-6 (scratch ``signoff sim``
+runs of one record each; the 1e-5 run read 2.92 ns with both the old and the shortened record). At tt it
+read 1.86, 2.21 and 2.30 ns at 1e-4, 1e-5 and 1e-6. From 1e-4 to 1e-5, prbs_150u at ff_hot went from
+2.79 to 2.95 ns, prbs_50u from 2.60 to 2.69 ns and prbs_20u from 2.00 to 2.05 ns, while prbs_5u at
+ss_cold stayed at 2.81 and 2.80 ns. The rising delays moved by less than 0.03 ns. Cause: the falling
+edge after strong light is the amplifier's recovery from gain compression, a slow tail that the looser
+tolerances cut short; whether the time step or the Newton tolerance cut it was not broken down. So the
+figures of every CI run before this one, and the crossings table above (all at 1e-4), read strong-light
+distortion 0.3 to 0.4 ns low. Fix of the measurement: signoff/photorx.toml now runs every bench at
+reltol 1e-5. The step from 1e-5 to 1e-6 still added 0.08 ns at 500 uA and ff_hot, so pwd_500u there has
+no margin left on the extracted core, and pwd_150u little.
+
+Scratch decks of the first 1.2 us of the same record (prbs_500u, ff_hot) put the first falling edge of dout
+6.43 ns after the light at reltol 1e-7, 6.42 ns at 1e-6, 6.34 ns at 1e-5 and 5.95 ns at 1e-4. At 1e-5 with
+the truncation bound trtol at 1 rather than 7 it came at 6.41 ns, and at 1e-4 with trtol 1 at 6.31 ns, while
+a 0.2 ns largest step at 1e-4 gave 6.17 ns and tighter abstol and vntol at 1e-4 gave 5.95 ns. So the
+truncation bound, not the Newton tolerance, cut the tail short. The PRBS decks now set trtol 1 on top of
+the configuration's reltol 1e-5 (1.2 us took 55 s against 63 s at 1e-6 and 101 s at 1e-7, one run at a
+time). The threshold bench keeps 1e-4 in its own deck: at tt, -40 C and 1.08 V, reltol 1e-3 with the
+default truncation bound moved its threshold by 0.3 % from 1e-4 (scratch run of one threshold deck). The
+noise bench also runs at 1e-4, since at 1e-5 the operating point of its comparator copy's transient
+failed at ss_cold and 1.32 V (sign-off run at 1e-5); at 1e-4 that point gave 13.6 (scratch run).
+
+In those decks the light's falling edge at 500 uA and ff_hot (reltol 1e-7) took 3.15 ns to bring tia_out
+back through ref_out, 2.0 ns more to bring the comparator's second stage (xp - xn) through zero, and 1.3 ns
+through the third stage and the buffer. The rising edge crossed ref_out at once, and took 1.1 ns and then
+2.4 ns, the delay line included. The first stage (an - ap) sat at -265 mV under the light against +70 mV in
+the dark, and the second at +500 mV against -233 mV. Two diode-connected PMOS across xp and xn, 2 um by
+0.13 um, held the second stage to 363 mV, but the falling edge came 0.05 ns later: the second stage's delay
+follows the slope of tia_out through the threshold, not the depth of its saturation. They were not kept.
+The circuit fix is open (signoff/pending).
+
+Shorter benches
+---------------
+
+A 127-bit record held 1 us of dark before its first pulse, which the operating point makes needless, and
+ran with the largest time step at the 0.5 ns print step, so a record took at least 7900 steps. The
+records now start their pattern after 0.3 us, as the short records do, and take steps of up to 2 ns
+between edges; the start-up bench also takes steps of up to 2 ns. On the extracted core at reltol 1e-4,
+prbs_500u read 1.89 against 1.86 ns at tt and 2.57 against 2.56 ns at ff_hot, prbs_5u 2.81 against
+2.82 ns at ss_cold, prbs_50u 1.94 against 1.92 ns at tt, and start-up settled at 1.306 us in both
+(scratch ``signoff sim`` runs); with eight runs at once a record took about 97 s against 160 to 190 s,
+and the start-up bench's three supply points at tt 24 s against 56 s in one ``signoff sim`` call.
+
+In the threshold bench each trial now holds its code for 70 ns, not 120 ns: in a scratch run at tt the
+comparator settled within 30 ns of every step, and tia_out against ref_out within 20 ns. The trials take
+steps of up to 4 ns and the ramps up to 10 ns; one threshold run took 20.5 s against 23.7 s and gave the
+same codes and trip points to 0.01 ns. Most of a threshold run goes into the comparator's flips: a trial
+that flips the comparator took about 190 time points against 80 for one that does not, at about 9 ms a
+point on the extracted receiver.
+
+Running both searches in one transient, stopped at each decision and resumed with the DAC's next code,
+was tried and dropped. At reltol 1e-4 it was slower (42 s against 27 s), because the trials and the
+returns to the preset code make twice as many DAC edges. At reltol 1e-3 and the default truncation bound
+it took 13 s, but in the threshold row (160 runs) 85 runs stopped with "Timestep too small" at a DAC
+edge. Only 5 of them failed, on a later measure; in the others ngspice went on with the script, the later
+decisions read the last point of the stopped run, and 40 runs ended a search at code 0 or 31. benches/threshold.py now fails a run whose log says that a transient
+stopped early, with a test.
+
+The ramps were also given steps of up to 10 ns; in the sign-off run one of the 160 threshold runs (sample
+16, -40 C and 1.08 V) then stopped with "Timestep too small" on a ramp, and passed with the former 5 ns,
+which the ramps keep. threshold_noise ran its three seeds one after the other in one command, about 6
+minutes at the end of the sign-off run; its row now gives each seed its own run through
+``at = {noise_seed = [...]}``, so the three run side by side.
+
+An RC filter on the reference lengthened the ref_out kick
+---------------------------------------------------------
+
+On the 500 uA record at tt (scratch run), ref_out jumps by +6.8 mV for about 1 ns when the light comes
+on, as tia_out swings up, turns the comparator's M1 off and the tail current through RS doubles the
+current in M2, whose source then kicks ref_out through its gate capacitance; and by -4.5 mV when the
+comparator flips back, as the hysteresis current is steered from one source to the other. Both come back
+within about 5 ns. A filter of 5 kOhm of rppd and 3 pF of cmim between the dummy's output and the
+comparator halved the peak (4.8 mV) but held it for 15 ns, since the kick's charge, about 13 fC, now sat
+on the filter capacitor; it was not kept. Cutting the kick needs an input stage whose reference-side
+source does not move, which is open (signoff/pending).

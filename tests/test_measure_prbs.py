@@ -85,10 +85,10 @@ def test_prbs7_sequence():
 
 def test_schedule_matches_pattern():
     assert PLAN.period == pytest.approx(20e-9)
-    assert PLAN.prbs_start == pytest.approx(1.0e-6 + 16 * 20e-9)
-    assert PLAN.end == pytest.approx(1.0e-6 + 147 * 20e-9)
-    assert PLAN.edges[0] == pytest.approx(1.0e-6) and PLAN.rising[0]
-    assert PLAN.edges[1] == pytest.approx(1.02e-6) and not PLAN.rising[1]
+    assert PLAN.prbs_start == pytest.approx(0.3e-6 + 16 * 20e-9)
+    assert PLAN.end == pytest.approx(0.3e-6 + 147 * 20e-9)
+    assert PLAN.edges[0] == pytest.approx(0.3e-6) and PLAN.rising[0]
+    assert PLAN.edges[1] == pytest.approx(0.32e-6) and not PLAN.rising[1]
     assert np.array_equal(PLAN.values, prbs.prbs7())
     assert np.all(prbs.light(PLAN.centres, RATE) == PLAN.values)
 
@@ -117,7 +117,7 @@ def test_short_pattern():
     assert plan.prbs_start == pytest.approx(0.3e-6 + 11 * 20e-9)
     assert plan.end == pytest.approx(0.3e-6 + 55 * 20e-9)
     assert plan.edges[0] == pytest.approx(0.3e-6) and plan.rising[0] and not plan.rising[1]
-    assert plan.end < PLAN.end / 2.5
+    assert plan.prbs_end - plan.prbs_start < (PLAN.prbs_end - PLAN.prbs_start) / 3
     assert np.all(prbs.light(plan.centres, RATE, "short") == plan.values)
 
 

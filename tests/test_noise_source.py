@@ -107,3 +107,11 @@ def test_noisy_threshold_source_line():
     import threshold_noise
     line = threshold_noise.noise_source_line(np.array([0.0, 2e-9]), 1e-9)
     assert "\ninoise pd 0 pwl(" in line and "1e-09 2e-09" in line
+
+
+def test_noise_seed_from_the_parameter():
+    import threshold_noise
+    assert threshold_noise.noise_seed("2") == 2
+    assert threshold_noise.noise_seed("3.0") == 3
+    for text in (None, "", "x", "2.5", "-1"):
+        assert threshold_noise.noise_seed(text) is None

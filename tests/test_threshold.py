@@ -87,6 +87,14 @@ def test_missing_trip_value_fails():
         threshold.parse(text)
 
 
+def test_transient_stopped_early_fails(tmp_path):
+    stalled = 'doAnalyses: TRAN:  Timestep too small; time = 7.88e-07, timestep = 2.5e-21: trouble with node "vdd"'
+    for text in (stalled, "simulation aborted"):
+        done = run_script(tmp_path, log_text() + "\n" + text + "\n")
+        assert done.returncode != 0
+        assert "error_pct" not in done.stdout
+
+
 def test_failed_measure_fails(tmp_path):
     done = run_script(tmp_path, log_text() + "\nmeas tran fall_at when v(dout)=0.6 fall=1 failed!\n")
     assert done.returncode != 0
