@@ -7,10 +7,10 @@ vvdd vsupply 0 {vdd}
 .include stimulus/prbs7_100m.inc
 
 .control
-* The falling edge after strong light converges only with a tight truncation
-* bound: at 500 uA and ff_hot, reltol 1e-5 with trtol 1 gave the falling delay
-* within 0.02 ns of reltol 1e-7 (design notes, solver tolerance)
-option trtol=1
+* At 5 uA the amplifier stays out of gain compression, and the record has
+* converged at reltol 1e-4: prbs_5u at ss_cold read 2.81, 2.80 and 2.80 ns at
+* 1e-4, 1e-5 and 1e-5 with trtol 1 (design notes, solver tolerance)
+option reltol=1e-4
 save v(stim) v(dout) v(xafe.ref_out) i(vvdd)
 tran 0.5n 1.78u 0 2n
 set wr_singlescale

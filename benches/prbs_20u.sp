@@ -7,10 +7,9 @@ vvdd vsupply 0 {vdd}
 .include stimulus/prbs7_50m.inc
 
 .control
-* The falling edge after strong light converges only with a tight truncation
-* bound: at 500 uA and ff_hot, reltol 1e-5 with trtol 1 gave the falling delay
-* within 0.02 ns of reltol 1e-7 (design notes, solver tolerance)
-option trtol=1
+* At 20 uA the record has converged at the configuration's reltol of 1e-5:
+* at ff_hot it read 2.00, 2.05 and 2.05 ns at 1e-4, 1e-5 and 1e-5 with trtol 1
+* (design notes, solver tolerance)
 save v(stim) v(dout) v(xafe.ref_out) i(vvdd)
 tran 0.5n 3.25u 0 2n
 set wr_singlescale

@@ -26,9 +26,15 @@ RAMP_S = 0.5e-6
 # decision; at tt the comparator settled within 30 ns of the step
 PRESET_S = 10e-9
 TRIAL_S = 70e-9
-# Largest time steps: the trials' quiet tails and the slow ramps need no finer grid
+# Largest time steps. The trials' quiet tails need no finer grid than 4 ns.
+# At -40 C about one run in 160 stops a ramp with "Timestep too small" at the
+# comparator's flip, at 2, 5 or 10 ns alike, and each such run finished with
+# another step or truncation bound (design notes): a transient that stops early
+# runs once more with a finer step, and the log must show every one complete.
 TRIAL_MAX_STEP = "4n"
 RAMP_MAX_STEP = "5n"
+RETRY_MAX_STEP = "1n"
+TRANSIENTS = 12
 
 
 def deck(header, netlist, temp, vdd, noise=""):
@@ -159,6 +165,35 @@ def search():
     return "\n".join(lines)
 
 
+def transient(step, stop, max_step):
+    """A transient that runs once more with a finer step if it stopped early, and
+    echoes how far it came and where it should have ended."""
+    return [
+        f"tran {step} {stop:.6g} 0 {max_step}",
+        "let reached = time[length(time) - 1]",
+        f"if reached < {stop * (1 - 1e-6):.9g}",
+        "  echo transient_retry",
+        f"  tran {step} {stop:.6g} 0 {RETRY_MAX_STEP}",
+        "  let reached = time[length(time) - 1]",
+        "end",
+        f'echo transient_end = "$&reached" {stop:.6g}',
+    ]
+
+
+def check_transients(log):
+    """Every transient reached its end, and every early stop was run again."""
+    ends = re.findall(r"(?m)^transient_end = (\S+) (\S+)\s*$", log)
+    if len(ends) != TRANSIENTS:
+        raise ValueError(f"the log reports {len(ends)} transients, not {TRANSIENTS}")
+    for reached, stop in ends:
+        if float(reached) < float(stop) * (1 - 1e-6):
+            raise ValueError(f"a transient stopped at {reached} s before its end at {stop} s")
+    stops = len(re.findall(r"(?i)timestep too small", log))
+    retries = len(re.findall(r"(?m)^transient_retry\s*$", log))
+    if stops > retries:
+        raise ValueError(f"{stops} transients stopped early and {retries} were run again")
+
+
 def expand(text):
     """Inline the small procedures, since ngspice scripts take no arguments.
     Control values live in variables, because each analysis starts a new plot.
@@ -173,15 +208,14 @@ def expand(text):
         ]
     # The operating point holds the preset code, whose comparator state is unique,
     # and the transient then moves to the trial code as the search logic does
-    run_trial = set_code + [
-        f"tran 2n {PRESET_S + TRIAL_S:g} 0 {TRIAL_MAX_STEP}",
+    run_trial = set_code + transient("2n", PRESET_S + TRIAL_S, TRIAL_MAX_STEP) + [
         "let decision = v(dout)[length(v(dout)) - 1] / $supply",
     ]
     # vlighton keeps the photodiode dark during the search and is set to 1 for the ramps
     trip_points = [
         "let half = $supply / 2",
         'set half = "$&half"',
-        f"tran 5n {ramp_points()[-1][0]:.6g} 0 {RAMP_MAX_STEP}",
+    ] + transient("5n", ramp_points()[-1][0], RAMP_MAX_STEP) + [
         "meas tran rise_at when v(dout)=$half rise=1",
         'set rising = "$&rise_at"',
         "meas tran fall_at when v(dout)=$half fall=1",
@@ -264,8 +298,7 @@ def parse(log):
     if re.search(r"(?im)^\s*error|meas.*failed", log):
         raise ValueError("ngspice reported an error or a failed measure")
     # A transient that stops early leaves its last point for the next lines to read
-    if re.search(r"(?i)timestep too small|simulation aborted", log):
-        raise ValueError("a transient stopped early")
+    check_transients(log)
     found = {}
     for name in ("trim_first", "trim_second", "trim_code", "trip_nominal", "trip_trimmed"):
         match = re.search(rf"(?m)^{name} = (.+)$", log)

@@ -492,9 +492,13 @@ Scratch decks of the first 1.2 us of the same record (prbs_500u, ff_hot) put the
 6.43 ns after the light at reltol 1e-7, 6.42 ns at 1e-6, 6.34 ns at 1e-5 and 5.95 ns at 1e-4. At 1e-5 with
 the truncation bound trtol at 1 rather than 7 it came at 6.41 ns, and at 1e-4 with trtol 1 at 6.31 ns, while
 a 0.2 ns largest step at 1e-4 gave 6.17 ns and tighter abstol and vntol at 1e-4 gave 5.95 ns. So the
-truncation bound, not the Newton tolerance, cut the tail short. The PRBS decks now set trtol 1 on top of
-the configuration's reltol 1e-5 (1.2 us took 55 s against 63 s at 1e-6 and 101 s at 1e-7, one run at a
-time). The threshold bench keeps 1e-4 in its own deck: at tt, -40 C and 1.08 V, reltol 1e-3 with the
+truncation bound, not the Newton tolerance, cut the tail short. The records at 50, 150 and 500 uA now set
+trtol 1 on top of the configuration's reltol 1e-5 (1.2 us took 55 s against 63 s at 1e-6 and 101 s at
+1e-7, one run at a time). In a sign-off run with those settings on every record, a 127-bit record took
+about 290 s, pwd_500u read 2.994 ns at ff_hot and pwd_150u 2.984 ns: both rows are met with no margin.
+The 5 uA records had already converged at 1e-4 (prbs_5u at ss_cold 2.81, 2.80 and 2.80 ns at 1e-4, 1e-5
+and 1e-5 with trtol 1; at tt 1.655, 1.658 and 1.661 ns) and run at 1e-4, and the 20 uA record at 1e-5
+(2.00, 2.05 and 2.05 ns at ff_hot) runs at the configuration's tolerance. The threshold bench keeps 1e-4 in its own deck: at tt, -40 C and 1.08 V, reltol 1e-3 with the
 default truncation bound moved its threshold by 0.3 % from 1e-4 (scratch run of one threshold deck). The
 noise bench also runs at 1e-4, since at 1e-5 the operating point of its comparator copy's transient
 failed at ss_cold and 1.32 V (sign-off run at 1e-5); at 1e-4 that point gave 13.6 (scratch run).
@@ -535,9 +539,18 @@ edge. Only 5 of them failed, on a later measure; in the others ngspice went on w
 decisions read the last point of the stopped run, and 40 runs ended a search at code 0 or 31. benches/threshold.py now fails a run whose log says that a transient
 stopped early, with a test.
 
-The ramps were also given steps of up to 10 ns; in the sign-off run one of the 160 threshold runs (sample
-16, -40 C and 1.08 V) then stopped with "Timestep too small" on a ramp, and passed with the former 5 ns,
-which the ramps keep. threshold_noise ran its three seeds one after the other in one command, about 6
+The ramps were also given steps of up to 10 ns; in a sign-off run one of the 160 threshold runs (sample
+16, -40 C and 1.08 V) then stopped with "Timestep too small" on a ramp, and passed with the former 5 ns.
+In the next sign-off run, with the 70 ns trials, sample 37 at -40 C and 1.32 V stopped on a ramp at 5 ns
+as well; it passed with steps of up to 2 ns, and with the truncation bound at 2 instead of 3. With steps
+of up to 2 ns, a run of the whole row (``signoff sim`` with 40 samples) stopped sample 1 at -40 C and
+1.32 V instead, which passed at 5 ns and at 1 ns, and with truncation bounds of 1, 2 and 7. So the stop
+at the comparator's flip at -40 C comes about once in 160 runs at any of these settings, and moves from
+sample to sample. Every transient of the threshold bench now checks where it ended and, if it stopped
+early, runs once more with steps of up to 1 ns; it echoes how far it came, and benches/threshold.py
+fails a run in which a transient ended early or a stop was not run again (tests/test_threshold.py).
+Sample 37's deck stopped on its trimmed ramp, ran it again and gave the same threshold to 0.01 % as the
+runs that had not stopped (scratch run). threshold_noise ran its three seeds one after the other in one command, about 6
 minutes at the end of the sign-off run; its row now gives each seed its own run through
 ``at = {noise_seed = [...]}``, so the three run side by side.
 

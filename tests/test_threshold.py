@@ -23,8 +23,11 @@ def time_on_fall(light):
     return RISE_END + (threshold.RAMP_HIGH - light) / SPAN * (FALL_END - RISE_END)
 
 
-def log_text(code=20, nominal=(2.6, 2.4), trimmed=(2.55, 2.45), first=21, second=19):
-    return "\n".join([
+COMPLETE = ["transient_end = 8E-08 8e-08"] * 10 + ["transient_end = 1.1E-06 1.1e-06"] * 2
+
+
+def log_text(code=20, nominal=(2.6, 2.4), trimmed=(2.55, 2.45), first=21, second=19, transients=COMPLETE):
+    return "\n".join(transients + [
         f"trim_first = {first}", f"trim_second = {second}", f"trim_code = {code}",
         f"trip_nominal = {time_on_rise(nominal[0]):.9g} {time_on_fall(nominal[1]):.9g}",
         f"trip_trimmed = {time_on_rise(trimmed[0]):.9g} {time_on_fall(trimmed[1]):.9g}",
@@ -87,10 +90,21 @@ def test_missing_trip_value_fails():
         threshold.parse(text)
 
 
+STALLED = 'doAnalyses: TRAN:  Timestep too small; time = 3.82e-07, timestep = 6.25e-21: trouble with node "vdd"'
+
+
+def test_transient_stopped_early_and_run_again_passes():
+    transients = COMPLETE[:-1] + [STALLED, "transient_retry", COMPLETE[-1]]
+    assert threshold.parse(log_text(transients=transients))["error_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
 def test_transient_stopped_early_fails(tmp_path):
-    stalled = 'doAnalyses: TRAN:  Timestep too small; time = 7.88e-07, timestep = 2.5e-21: trouble with node "vdd"'
-    for text in (stalled, "simulation aborted"):
-        done = run_script(tmp_path, log_text() + "\n" + text + "\n")
+    # a stop that was not run again, a retry that stopped short too, and a missing transient
+    cases = [COMPLETE[:-1] + [STALLED, COMPLETE[-1]],
+             COMPLETE[:-1] + [STALLED, "transient_retry", "transient_end = 3.82E-07 1.1e-06"],
+             COMPLETE[:-1]]
+    for transients in cases:
+        done = run_script(tmp_path, log_text(transients=transients))
         assert done.returncode != 0
         assert "error_pct" not in done.stdout
 
