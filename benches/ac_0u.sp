@@ -7,6 +7,10 @@ vstim stim 0 0
 iac pd 0 dc 0 ac 1
 
 .control
+* A small-signal bench needs its operating point to no more than 1e-4; at the
+* configuration's 1e-5 the operating point of the loop bench failed on the
+* schematic at ss_cold, 70 uA and 1.32 V (design notes, solver tolerance)
+option reltol=1e-4
 op
 ac dec 40 100k 2g
 let zt = mag(v(xafe.tia_out))

@@ -10,6 +10,10 @@ vbreak dac_follow dac_bias dc 0 ac 1
 ibreak 0 dac_follow dc 0 ac 0
 
 .control
+* A small-signal bench needs its operating point to no more than 1e-4; at the
+* configuration's 1e-5 the operating point of the loop bench failed on the
+* schematic at ss_cold, 70 uA and 1.32 V (design notes, solver tolerance)
+option reltol=1e-4
 op
 echo ibias_v = $&v(dac_bias)
 ac dec 40 1k 10g

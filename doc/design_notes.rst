@@ -501,7 +501,11 @@ and 1e-5 with trtol 1; at tt 1.655, 1.658 and 1.661 ns) and run at 1e-4, and the
 (2.00, 2.05 and 2.05 ns at ff_hot) runs at the configuration's tolerance. The threshold bench keeps 1e-4 in its own deck: at tt, -40 C and 1.08 V, reltol 1e-3 with the
 default truncation bound moved its threshold by 0.3 % from 1e-4 (scratch run of one threshold deck). The
 noise bench also runs at 1e-4, since at 1e-5 the operating point of its comparator copy's transient
-failed at ss_cold and 1.32 V (sign-off run at 1e-5); at 1e-4 that point gave 13.6 (scratch run).
+failed at ss_cold and 1.32 V (sign-off run at 1e-5); at 1e-4 that point gave 13.6 (scratch run). The
+small-signal benches (ac_0u, loop, loop_dummy, loop_dac) take their operating point at 1e-4 too: at 1e-5
+the loop bench's operating point failed on the schematic at ss_cold, 70 uA and 1.32 V (``signoff sim
+--schematic`` run of the results table), and at 1e-4 that point and its neighbours at 50 and 100 uA gave
+76 to 79 degrees (scratch run).
 
 In those decks the light's falling edge at 500 uA and ff_hot (reltol 1e-7) took 3.15 ns to bring tia_out
 back through ref_out, 2.0 ns more to bring the comparator's second stage (xp - xn) through zero, and 1.3 ns

@@ -150,11 +150,14 @@ findings and their outcome on the extracted core follow.
        outbuf's delay line is re-centred at 0.68 um. The ref_out disturbance was traced to the
        comparator's input pair, whose tail follows tia_out and kicks ref_out through the gate
        capacitance; supply, bias-line and gain-control gate movements were each under 1 mV.
-     - Rows pwd_20u, pwd_50u, pwd_150u, pwd_5u_code17 met at every corner, worst 2.75 ns (150 uA,
-       ff_hot); pwd_5u 2.82 ns (ss_cold) and pwd_500u 2.56 ns (ff_hot). pwd_5u_code23 missed,
-       3.80 ns at ss_cold, open after four recorded attempts. ref_excursion_mv at 500 uA is 4.2 to
-       9.3 mV (9.3 mV at tt), up from 5.0 mV, so the path was found but not cut; it stays open in
-       signoff/pending. The comparator bench prints both edges at 5, 40 and 400 mV beyond the trip
+     - Rows pwd_20u, pwd_50u, pwd_150u, pwd_5u_code17 met at every corner, worst 2.98 ns (150 uA,
+       ff_hot); pwd_5u 2.81 ns (ss_cold) and pwd_500u 2.99 ns (ff_hot), at the solver tolerance at
+       which the falling edge after strong light converges (the earlier 2.75 and 2.56 ns were read at
+       reltol 1e-4, which cut that edge short; design notes). The strong-light rows are met with no
+       margin. pwd_5u_code23 missed, 3.80 ns at ss_cold, open after four recorded attempts.
+       ref_excursion_mv at 500 uA is 4.5 to 9.7 mV (9.7 mV at tt), up from 5.0 mV, so the path was
+       found but not cut; an RC filter between the dummy and the comparator was tried and lengthened
+       the kick, and it stays open in signoff/pending. The comparator bench prints both edges at 5, 40 and 400 mV beyond the trip
        (tr_40mv_ns 5.25 ns, tf_40mv_ns 3.40 ns at tt, delay line included), but carries no row.
    * - D2
      - high
@@ -222,9 +225,13 @@ Findings on the verification plan
        core would leave no room in 30 minutes for the model and the flow.
      - The range rows use a short record of the first 40 bits of PRBS7 after a lone pulse, which holds
        its runs of seven ones and six zeros (benches/prbs.py), and cost about a third of a full record.
-     - A short record costs about 45 s against about 160 s for a 127-bit record on the extracted core
-       (CI run). The CI run took 29 minutes, not the 20 minutes aimed at; 93 of its 190 CPU minutes are
-       the threshold row.
+     - A short record at 50 or 150 uA costs about 70 s against about 330 s for a 127-bit record at
+       500 uA, both at the converged tolerance, on the extracted core (CI run of commit 929bde2). That
+       CI run took 26 minutes, not the 20 minutes aimed at; 93 of its 195 CPU minutes in benches are
+       the threshold row (160 runs of about 35 s), and 51 the three 127-bit records. The records
+       start after 0.3 us of dark instead of 1 us and take steps of up to 2 ns, and the threshold
+       trials are 70 ns long, but the tighter tolerance that the strong-light records need took back
+       what those changes saved.
    * - V4
      - medium
      - The crossings left out the dummy loop, the DAC helper loop, the comparator and start-up, and only

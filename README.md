@@ -168,7 +168,7 @@ Simulated from the schematic instead (the receiver's configuration without the l
 
 | Bench | What it does | Figures |
 |---|---|---|
-| prbs_5u, prbs_20u, prbs_500u | 127 bits of PRBS7 at 50 Mb/s after 1 us of dark, one lone pulse and 15 dark bits, photocurrent with 1 ns edges | errors, tplh_ns, tphl_ns, pwd_ns, pwd_mean_ns, tpd_ns, idd_ma, ref_excursion_mv |
+| prbs_5u, prbs_20u, prbs_500u | 127 bits of PRBS7 at 50 Mb/s after 0.3 us of dark, one lone pulse and 15 dark bits, photocurrent with 1 ns edges | errors, tplh_ns, tphl_ns, pwd_ns, pwd_mean_ns, tpd_ns, idd_ma, ref_excursion_mv |
 | prbs_50u, prbs_150u | the first 40 bits of PRBS7 (its runs of seven ones and six zeros) after 0.3 us of dark, one lone pulse and 10 dark bits, code 20 | the same |
 | prbs_5u_c17, prbs_5u_c23 | the short record at 5 uA with the DAC at codes 17 and 23, 15 % below and above 2.5 uA | the same |
 | prbs100_5u, prbs100_500u | the 127-bit record at 100 Mb/s | errors, pwd_ns |
@@ -179,12 +179,14 @@ Simulated from the schematic instead (the receiver's configuration without the l
 | cmp | comparator and outbuf on steps from the dark level to 5, 40 and 400 mV beyond the rising trip, inputs through 250 Ohm, reference from a receiver in the dark | tr_5mv_ns to tf_400mv_ns, skew_ns, spread_ns, hyst_mv, offset_mv |
 | startup | VDD ramp of 1 us with 2.5 uA forced on itest and ten low, 5 uA of light at 2 us | settle_us |
 | threshold | both trim searches at 27 C and 1.2 V, then trip points at the run's own supply and temperature | error_pct, offset_pct, code |
-| threshold_noise | the trim at tt with a seeded noise current at the photodiode, three seeds | error_pct (the worst), noise_rms_na |
+| threshold_noise | the trim at tt with a seeded noise current at the photodiode, one run for each of three seeds (`at = {noise_seed = [...]}`) | error_pct, code, noise_rms_na |
 | noise | .noise of tia_out against ref_out, referred to the photocurrent; a copy of the comparator for its hysteresis and its noise bandwidth | irn_na, hyst_mv, band_mhz, vn_cmp_uv, hyst_to_noise |
 
 Every testbench feeds the receiver through real source impedances: VDD through 1 Ohm, iref from 10 uA with 10 MOhm and 1 pF, the digital inputs through the kit's sg13g2_buf_1, and the photodiode as 2 pF behind 100 Ohm. dout drives 0.5 pF.
 
-The pulse-width distortion pwd_ns is the largest |tPLH - tPHL| over every pair of adjacent edges, so a single pulse that misses shows even when the means agree. Delays run from the 50 % point of the light to dout crossing vdd/2. The threshold is the mean of the rising and falling trip points. The searches run as short transients from a preset code, and the trip points come from a ramp of light up and down, 0.5 us each way, whose equal delays on both slopes cancel in the mean.
+The pulse-width distortion pwd_ns is the largest |tPLH - tPHL| over every pair of adjacent edges, so a single pulse that misses shows even when the means agree. Delays run from the 50 % point of the light to dout crossing vdd/2. The threshold is the mean of the rising and falling trip points. The searches run as short transients from a preset code, each trial held for 70 ns, and the trip points come from a ramp of light up and down, 0.5 us each way, whose equal delays on both slopes cancel in the mean. A transient of the threshold bench that stops early runs once more with a finer step, and a run fails unless every transient reached its end.
+
+The benches run at the solver tolerance at which their figures have converged (design notes, "Solver tolerance and the strong-light falling edge"): reltol 1e-5 from signoff/photorx.toml, with the truncation bound trtol at 1 in the records at 50, 150 and 500 uA, whose falling edge after strong light came up to 0.5 ns early at reltol 1e-4 and 0.1 ns early at 1e-5 with the default bound; the 5 uA records, the threshold bench and the noise bench run at 1e-4.
 
 The noise bench takes the comparator's hysteresis from a copy of the comparator ramped through both trips at 20 and 10 mV per microsecond, extrapolated to zero slope. Its noise bandwidth is the integral of the squared response of v(xp) - v(xn) at the balance point over its low-frequency value, and the noise of tia_out against ref_out is integrated up to that bandwidth. The noisy threshold bench shapes a seeded current from the input-referred spectrum of the same noise run up to the comparator's noise bandwidth (benches/noise_source.py) and adds it at the photodiode.
 
