@@ -349,7 +349,9 @@ specification do not reach: MOS ff with resistors and capacitors wcs, and MOS ss
 capacitors bcs, each at -40 and 125 C, and each at 1.08 and 1.32 V through `--at vdd=1.08,1.32`. The
 corners are defined in benches/crossings.toml, and the amplifier is the extracted core. The table below
 is the output of `python3 doc/crossings_table.py build/crossings loop loop_dummy loop_dac startup ac_0u
-prbs_500u` after that run, and every row is met at every crossing.
+prbs_500u` after `make crossings CROSSING_JOBS=8` on commit 333a7e9, with the solver tolerances of that
+commit, and every row is met at every crossing. The 500 uA record reads 2.92 ns at ss_bcs_hot and 1.32 V,
+where the earlier run of the crossings, at reltol 1e-4, read 2.40 ns.
 
 .. list-table::
    :header-rows: 1
@@ -405,13 +407,13 @@ prbs_500u` after that run, and every row is met at every crossing.
    * - startup
      - Output settled at its dark level after VDD reaches 90%
      - at most 2
-     - 1.3077 us
+     - 1.3076 us
      - ss_bcs_hot vdd=1.08
      - met on the schematic
    * - startup
      - Settled after VDD reaches 90 %, at both ends of the supply range
      - at most 2
-     - 1.3077 us
+     - 1.3076 us
      - ss_bcs_hot vdd=1.08
      - met on the schematic
    * - ac_0u
@@ -447,16 +449,16 @@ prbs_500u` after that run, and every row is met at every crossing.
    * - prbs_500u
      - Pulse-width distortion |tPLH - tPHL|, 500 uA
      - at most 3
-     - 2.3979 ns
+     - 2.9247 ns
      - ss_bcs_hot vdd=1.32
      - met on the schematic
 
 The comparator bench has no row, so its crossings are printed apart (build/crossings/cmp.log of the same
-run). Its delays at 40 mV beyond the trip lie between 4.15 and 6.31 ns on the rise (the delay line
+run). Its delays at 40 mV beyond the trip lie between 4.15 and 6.30 ns on the rise (the delay line
 included) and 3.02 and 3.73 ns on the fall, its offset within -1.0 and +1.0 mV, and its hysteresis between
 8.1 and 12.9 mV, but 2.8 mV at ss_bcs_cold and 1.08 V, for the same lack of headroom as at ss_cold (see
-above). The first run of the comparator bench at ss_bcs_cold stopped with "Timestep too small" at the
-flip; it finished with the truncation-error bound of 3 that the threshold bench already used.
+above). In the first run of the crossings, the comparator bench at ss_bcs_cold stopped with "Timestep too
+small" at the flip; it finished with the truncation-error bound of 3 that the threshold bench already used.
 
 The extracted core and the new comparator made the benches slower
 -----------------------------------------------------------------

@@ -225,10 +225,10 @@ Findings on the verification plan
        core would leave no room in 30 minutes for the model and the flow.
      - The range rows use a short record of the first 40 bits of PRBS7 after a lone pulse, which holds
        its runs of seven ones and six zeros (benches/prbs.py), and cost about a third of a full record.
-     - A short record at 50 or 150 uA costs about 70 s against about 330 s for a 127-bit record at
-       500 uA, both at the converged tolerance, on the extracted core (CI run of commit 929bde2). That
-       CI run took 26 minutes, not the 20 minutes aimed at; 93 of its 195 CPU minutes in benches are
-       the threshold row (160 runs of about 35 s), and 51 the three 127-bit records. The records
+     - A short record at 50 or 150 uA costs about 65 s against about 300 s for a 127-bit record at
+       500 uA, both at the converged tolerance, on the extracted core (CI run of commit 333a7e9). That
+       CI run took 26 minutes, not the 20 minutes aimed at; 95 of the 192 minutes that its benches
+       ran are the threshold row (160 runs of about 35 s), and 47 the three 127-bit records. The records
        start after 0.3 us of dark instead of 1 us and take steps of up to 2 ns, and the threshold
        trials are 70 ns long, but the tighter tolerance that the strong-light records need took back
        what those changes saved.
@@ -238,7 +238,8 @@ Findings on the verification plan
        recorded failures.
      - `make crossings` runs loop, loop_dummy, loop_dac, the comparator bench, startup, ac_0u and
        prbs_500u at four crossings and both supplies, and its table is kept in the design notes.
-     - Run once outside CI; every row met at the four crossings and both supplies. The comparator bench
+     - Run outside CI on commit 333a7e9; every row met at the four crossings and both supplies, the
+       500 uA record at 2.92 ns (ss_bcs_hot, 1.32 V) with the tolerance that its falling edge needs. The comparator bench
        stopped at ss_bcs_cold on the first run and was run again with a tighter truncation bound.
    * - V5
      - medium

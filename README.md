@@ -37,16 +37,16 @@ The comparator has three stages. A PMOS input pair with its own tails and 560 Oh
 
 ## Results
 
-The extracted columns come from the CI run of this release's circuits and benches (commit 3834519; later commits changed only documents, plotting and crossings scripts and the comparator bench, which no CI row reads): `.ci/run` in a fresh clone with an empty HOME, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 29.3 minutes on 8 cores, with 181 CPU minutes in all (a run of `make crossings` at the lowest priority shared the machine for part of it). In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic". The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 4` on the same commit, with tia simulated from its schematic, which has no wire loads now that the core is drawn. The threshold rows were not run on the schematic for this release. No figure comes from a model. The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
+The extracted columns come from the CI run of this release's circuits and benches (commit 333a7e9; later commits changed only documents, plots and the reasons written in signoff/pending): `.ci/run` in a fresh clone with an empty HOME, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 25.8 minutes on 8 cores; the receiver's runs, one thread each, took 192 minutes in all (each run's time from its folder's file times), 95 of them the threshold row. The schematic run and `make crossings` below ran at the lowest priority at the same time. In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic". The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 8` on the same commit, with tia simulated from its schematic, which has no wire loads now that the core is drawn. The threshold row (160 runs) was not run on the schematic for this release. No figure comes from a model. Every bench runs at the solver tolerance at which its figures converged (see Testbenches): figures of earlier releases, read at reltol 1e-4, gave the distortion after strong light up to 0.5 ns low. The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
 
 | Row | Limit | tt, schematic | Worst, schematic | tt, extracted | Worst, extracted |
 |---|---|---|---|---|---|
 | function_tt | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
 | ber_5u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
 | ber_500u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| pwd_5u | at most 3 | 1.644 | 2.7818 ns, ss_cold, met | 1.655 | 2.8204 ns, ss_cold, met |
-| pwd_500u | at most 3 | 2.095 | 2.7953 ns, ff_hot, met | 1.862 | 2.5564 ns, ff_hot, met |
-| tpd_20u | at most 12 | 6.478 | 8.1903 ns, ss_hot, met | 6.49 | 8.1928 ns, ss_hot, met |
+| pwd_5u | at most 3 | 1.641 | 2.7771 ns, ss_cold, met | 1.666 | 2.8115 ns, ss_cold, met |
+| pwd_500u | at most 3 | 2.322 | 3.0379 ns, ff_hot, missed | 2.291 | 2.9943 ns, ff_hot, met |
+| tpd_20u | at most 12 | 6.503 | 8.225 ns, ss_hot, met | 6.514 | 8.2311 ns, ss_hot, met |
 | zt_0u | at least 15 | 19.07 | 16.419 kOhm, ff_hot, met | 19.44 | 16.726 kOhm, ff_hot, met |
 | bw_0u | at least 40 | 103 | 78.151 MHz, ss_hot, met | 101.5 | 77.457 MHz, ss_hot, met |
 | pm_tia | at least 50 | 72.84 (iph=20u) | 71.653 deg, ss_hot iph=20u, met | 70.6 (iph=20u) | 69.404 deg, ss_hot iph=20u, met |
@@ -63,16 +63,16 @@ The extracted columns come from the CI run of this release's circuits and benche
 | flow_setup | at least 0 |  | not run |  | not measured |
 | flow_hold | at least 0 |  | not run |  | not measured |
 | flow_route | at most 0 |  | not run |  | not measured |
-| pwd_100m_5u (stretch) | at most 2 | 1.663 | 1.6626 ns, tt, met | 1.672 | 1.6719 ns, tt, met |
-| pwd_100m_500u (stretch) | at most 2 | 2.092 | 2.0919 ns, tt, missed | 1.842 | 1.842 ns, tt, met |
+| pwd_100m_5u (stretch) | at most 2 | 1.672 | 1.6722 ns, tt, met | 1.681 | 1.6813 ns, tt, met |
+| pwd_100m_500u (stretch) | at most 2 | 2.319 | 2.3195 ns, tt, missed | 2.29 | 2.2896 ns, tt, missed |
 | ber_100m_5u (stretch) | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
 | ber_100m_500u (stretch) | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
 | noise (stretch) | at most 20 | 20.5 | 20.502 nA, tt, missed | 20.41 | 20.413 nA, tt, missed |
-| pwd_20u | at most 3 | 1.433 | 2.0353 ns, ff_hot, met | 1.386 | 1.9829 ns, ff_hot, met |
-| pwd_50u | at most 3 | 1.977 | 2.6584 ns, ff_hot, met | 1.924 | 2.5852 ns, ff_hot, met |
-| pwd_150u | at most 3 | 2.175 | 2.8887 ns, ff_hot, met | 2.014 | 2.7464 ns, ff_hot, met |
-| pwd_5u_code17 | at most 3 | 0.8125 | 1.8003 ns, ss_cold, met | 0.8276 | 1.8361 ns, ss_cold, met |
-| pwd_5u_code23 | at most 3 | 2.464 | 3.7548 ns, ss_cold, missed | 2.476 | 3.8033 ns, ss_cold, missed |
+| pwd_20u | at most 3 | 1.489 | 2.1015 ns, ff_hot, met | 1.443 | 2.0518 ns, ff_hot, met |
+| pwd_50u | at most 3 | 2.061 | 2.7624 ns, ff_hot, met | 2.009 | 2.6942 ns, ff_hot, met |
+| pwd_150u | at most 3 | 2.323 | 3.055 ns, ff_hot, missed | 2.268 | 2.9838 ns, ff_hot, met |
+| pwd_5u_code17 | at most 3 | 0.805 | 1.7979 ns, ss_cold, met | 0.8216 | 1.8218 ns, ss_cold, met |
+| pwd_5u_code23 | at most 3 | 2.466 | 3.7546 ns, ss_cold, missed | 2.476 | 3.7983 ns, ss_cold, missed |
 | ber_50u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
 | ber_150u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
 | ber_5u_code17 | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
@@ -86,10 +86,12 @@ The extracted columns come from the CI run of this release's circuits and benche
 | bw_0u_supply | at least 40 | 98.62 (vdd=1.08) | 78.151 MHz, ss_hot vdd=1.08, met | 97.37 (vdd=1.08) | 77.457 MHz, ss_hot vdd=1.08, met |
 | startup_supply | at most 2 | 1.307 (vdd=1.08) | 1.3082 us, ss_hot vdd=1.08, met | 1.307 (vdd=1.08) | 1.3083 us, ss_hot vdd=1.08, met |
 | comparator_noise | at least 6 | 10.92 (vdd=1.08) | 3.4935, ss_cold vdd=1.08, missed | 10.73 (vdd=1.08) | 3.3878, ss_cold vdd=1.08, missed |
-| threshold_noise | at most 15 |  | not run | 0.9073 | 0.90728 %, tt, met |
+| threshold_noise | at most 15 | 1.008 (noise_seed=2) | 1.0077 %, tt noise_seed=2, met | 0.9073 (noise_seed=2) | 0.90728 %, tt noise_seed=2, met |
 | idd_corners (stretch) | no limit | 3.187 | 3.1868 mA, tt, measured | 3.186 | 3.1862 mA, tt, measured |
 
-Two project rows are still missed and stand in signoff/pending with their attempts. pwd_5u_code23 reads 3.80 ns at ss_cold: at code 23 the 5 uA record leaves the comparator about 35 mV of overdrive at its rising edge, whose delay is set by the comparator's noise bandwidth, and the delay line that centres the falls at high light adds to it. comparator_noise reads 3.39 at ss_cold and 1.08 V: the dark level of ref_out is 0.60 V there, the tails of the comparator's PMOS input stage keep about 35 mV, and its hysteresis falls to 2.6 mV. Elsewhere that ratio is 9.5 or more. The stretch row on input-referred noise is missed by 0.4 nA, and the 100 Mb/s record at 500 uA meets its stretch limit on the extracted core (1.84 ns) but not on the schematic (2.09 ns). The aims beyond the rows land at 2.82 ns of pulse-width distortion (above the 2.5 ns aimed at), 69.4 degrees of phase margin and 3.19 mA of supply current at tt.
+Every binding row is met on the extracted core at every corner, but after strong light there is no margin at ff_hot: the binding row pwd_500u reads 2.99 ns and the project row pwd_150u 2.98 ns against 3 ns, and on the schematic both are missed (3.04 and 3.06 ns). At 500 uA and ff_hot the light's falling edge takes about 3.2 ns to bring tia_out back through ref_out and 2 ns more through the comparator's second stage, against about 1.1 ns for the comparator on the rising edge (design notes). The circuit fix is open.
+
+Two project rows are still missed and stand in signoff/pending with their attempts. pwd_5u_code23 reads 3.80 ns at ss_cold: at code 23 the 5 uA record leaves the comparator about 35 mV of overdrive at its rising edge, whose delay is set by the comparator's noise bandwidth, and the delay line that centres the falls at high light adds to it. comparator_noise reads 3.39 at ss_cold and 1.08 V: the dark level of ref_out is 0.60 V there, the tails of the comparator's PMOS input stage keep about 35 mV, and its hysteresis falls to 2.6 mV. Elsewhere that ratio is 9.6 or more. The stretch row on input-referred noise is missed by 0.4 nA, and the 100 Mb/s record at 500 uA misses its stretch limit (2.29 ns at tt). The aims beyond the rows land at 2.99 ns of pulse-width distortion (above the 2.5 ns aimed at), 69.4 degrees of phase margin and 3.19 mA of supply current at tt.
 
 The untrimmed offset (3 sigma, 40 samples) is 45 % of 2.5 uA, 10 points more than with the first amplifier. The trim still leaves at most 7.5 %.
 
@@ -112,7 +114,7 @@ make main    # builds the netlists and the layout, then runs the 20 uA PRBS7 rec
 make test    # installs the Python packages, runs the measurement tests, then signoff run on both configurations
 ```
 
-`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` took 29 minutes on 8 cores in the CI run named below. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes).
+`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` took 26 minutes on 8 cores in the CI run named above. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes).
 
 ## Sign-off
 
