@@ -226,9 +226,10 @@ Findings on the verification plan
      - The range rows use a short record of the first 40 bits of PRBS7 after a lone pulse, which holds
        its runs of seven ones and six zeros (benches/prbs.py), and cost about a third of a full record.
      - A short record at 50 or 150 uA costs about 65 s against about 300 s for a 127-bit record at
-       500 uA, both at the converged tolerance, on the extracted core (CI run of commit 333a7e9). That
-       CI run took 26 minutes, not the 20 minutes aimed at; 95 of the 192 minutes that its benches
-       ran are the threshold row (160 runs of about 35 s), and 47 the three 127-bit records. The records
+       500 uA, both at the converged tolerance, on the extracted core (CI run of commit 333a7e9). The
+       CI run of commit 22b56bc, alone on the machine, took 22 minutes, not the 20 minutes aimed at;
+       80 of the 164 minutes that its benches ran are the threshold row (160 runs of about 30 s), and
+       44 the three 127-bit records. The records
        start after 0.3 us of dark instead of 1 us and take steps of up to 2 ns, and the threshold
        trials are 70 ns long, but the tighter tolerance that the strong-light records need took back
        what those changes saved.

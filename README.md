@@ -37,7 +37,7 @@ The comparator has three stages. A PMOS input pair with its own tails and 560 Oh
 
 ## Results
 
-The extracted columns come from the CI run of this release's circuits and benches (commit 333a7e9; later commits changed only documents, plots and the reasons written in signoff/pending): `.ci/run` in a fresh clone with an empty HOME, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 25.8 minutes on 8 cores; the receiver's runs, one thread each, took 192 minutes in all (each run's time from its folder's file times), 95 of them the threshold row. The schematic run and `make crossings` below ran at the lowest priority at the same time. In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic". The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 8` on the same commit, with tia simulated from its schematic, which has no wire loads now that the core is drawn. The threshold row (160 runs) was not run on the schematic for this release. No figure comes from a model. Every bench runs at the solver tolerance at which its figures converged (see Testbenches): figures of earlier releases, read at reltol 1e-4, gave the distortion after strong light up to 0.5 ns low. The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
+The extracted columns come from the CI run of this release's circuits and benches (commit 333a7e9; later commits changed only documents, plots and the reasons written in signoff/pending): `.ci/run` in a fresh clone with an empty HOME, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 25.8 minutes on 8 cores, while the schematic run and `make crossings` below ran at the lowest priority. The CI run of commit 22b56bc (documents and a comment changed since) gave the same figures with nothing else running, in 22.0 minutes; its receiver runs, one thread each, took 164 minutes in all (each run's time from its folder's file times), 80 of them the threshold row. In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic". The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 8` on the same commit, with tia simulated from its schematic, which has no wire loads now that the core is drawn. The threshold row (160 runs) was not run on the schematic for this release. No figure comes from a model. Every bench runs at the solver tolerance at which its figures converged (see Testbenches): figures of earlier releases, read at reltol 1e-4, gave the distortion after strong light up to 0.5 ns low. The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
 
 | Row | Limit | tt, schematic | Worst, schematic | tt, extracted | Worst, extracted |
 |---|---|---|---|---|---|
@@ -114,7 +114,7 @@ make main    # builds the netlists and the layout, then runs the 20 uA PRBS7 rec
 make test    # installs the Python packages, runs the measurement tests, then signoff run on both configurations
 ```
 
-`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` took 26 minutes on 8 cores in the CI run named above. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes).
+`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` took 22 minutes on 8 cores in the CI run of 22b56bc named above. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes).
 
 ## Sign-off
 
