@@ -34,6 +34,7 @@ TRIAL_S = 70e-9
 TRIAL_MAX_STEP = "4n"
 RAMP_MAX_STEP = "5n"
 RETRY_MAX_STEP = "1n"
+# Ten trials, two ramps
 TRANSIENTS = 12
 
 

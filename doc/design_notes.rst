@@ -484,11 +484,11 @@ read 1.86, 2.21 and 2.30 ns at 1e-4, 1e-5 and 1e-6. From 1e-4 to 1e-5, prbs_150u
 2.79 to 2.95 ns, prbs_50u from 2.60 to 2.69 ns and prbs_20u from 2.00 to 2.05 ns, while prbs_5u at
 ss_cold stayed at 2.81 and 2.80 ns. The rising delays moved by less than 0.03 ns. Cause: the falling
 edge after strong light is the amplifier's recovery from gain compression, a slow tail that the looser
-tolerances cut short; whether the time step or the Newton tolerance cut it was not broken down. So the
-figures of every CI run before this one, and the crossings table above (all at 1e-4), read strong-light
-distortion 0.3 to 0.4 ns low. Fix of the measurement: signoff/photorx.toml now runs every bench at
-reltol 1e-5. The step from 1e-5 to 1e-6 still added 0.08 ns at 500 uA and ff_hot, so pwd_500u there has
-no margin left on the extracted core, and pwd_150u little.
+tolerances cut short (the decks below show which tolerance). So the figures of every CI run before this
+one, and the earlier run of the crossings, all at 1e-4, read strong-light distortion 0.2 to 0.45 ns low.
+Fix of the measurement: signoff/photorx.toml now runs at reltol 1e-5, and the benches named below set
+their own. The step from 1e-5 to 1e-6 still added 0.08 ns at 500 uA and ff_hot, so pwd_500u there has no
+margin left on the extracted core, and pwd_150u little.
 
 Scratch decks of the first 1.2 us of the same record (prbs_500u, ff_hot) put the first falling edge of dout
 6.43 ns after the light at reltol 1e-7, 6.42 ns at 1e-6, 6.34 ns at 1e-5 and 5.95 ns at 1e-4. At 1e-5 with
@@ -500,8 +500,9 @@ trtol 1 on top of the configuration's reltol 1e-5 (1.2 us took 55 s against 63 s
 about 290 s, pwd_500u read 2.994 ns at ff_hot and pwd_150u 2.984 ns: both rows are met with no margin.
 The 5 uA records had already converged at 1e-4 (prbs_5u at ss_cold 2.81, 2.80 and 2.80 ns at 1e-4, 1e-5
 and 1e-5 with trtol 1; at tt 1.655, 1.658 and 1.661 ns) and run at 1e-4, and the 20 uA record at 1e-5
-(2.00, 2.05 and 2.05 ns at ff_hot) runs at the configuration's tolerance. The threshold bench keeps 1e-4 in its own deck: at tt, -40 C and 1.08 V, reltol 1e-3 with the
-default truncation bound moved its threshold by 0.3 % from 1e-4 (scratch run of one threshold deck). The
+(2.00, 2.05 and 2.05 ns at ff_hot) runs at the configuration's tolerance. The threshold bench keeps 1e-4
+in its own deck: at tt, -40 C and 1.08 V, reltol 1e-3 with the default truncation bound moved its
+threshold by 0.3 % from 1e-4 (scratch run of one threshold deck). The
 noise bench also runs at 1e-4, since at 1e-5 the operating point of its comparator copy's transient
 failed at ss_cold and 1.32 V (sign-off run at 1e-5); at 1e-4 that point gave 13.6 (scratch run). The
 small-signal benches (ac_0u, loop, loop_dummy, loop_dac) take their operating point at 1e-4 too: at 1e-5
@@ -516,7 +517,8 @@ through the third stage and the buffer. The rising edge crossed ref_out at once,
 the dark, and the second at +500 mV against -233 mV. Two diode-connected PMOS across xp and xn, 2 um by
 0.13 um, held the second stage to 363 mV, but the falling edge came 0.05 ns later: the second stage's delay
 follows the slope of tia_out through the threshold, not the depth of its saturation. They were not kept.
-The circuit fix is open (signoff/pending).
+The rows are met, so signoff/pending holds no row for them; a circuit fix that gives them margin is not
+made yet.
 
 Shorter benches
 ---------------
@@ -531,9 +533,10 @@ prbs_500u read 1.89 against 1.86 ns at tt and 2.57 against 2.56 ns at ff_hot, pr
 and the start-up bench's three supply points at tt 24 s against 56 s in one ``signoff sim`` call.
 
 In the threshold bench each trial now holds its code for 70 ns, not 120 ns: in a scratch run at tt the
-comparator settled within 30 ns of every step, and tia_out against ref_out within 20 ns. The trials take
-steps of up to 4 ns and the ramps up to 10 ns; one threshold run took 20.5 s against 23.7 s and gave the
-same codes and trip points to 0.01 ns. Most of a threshold run goes into the comparator's flips: a trial
+comparator settled within 30 ns of every step, and tia_out against ref_out within 20 ns. With the trials
+at steps of up to 4 ns and the ramps at up to 10 ns, one threshold run took 20.5 s against 23.7 s and gave
+the same codes and trip points to 0.01 ns; the ramps went back to 5 ns (below). In the CI runs the worst
+threshold error stayed at 7.46 %, as with 120 ns trials. Most of a threshold run goes into the comparator's flips: a trial
 that flips the comparator took about 190 time points against 80 for one that does not, at about 9 ms a
 point on the extracted receiver.
 
@@ -542,23 +545,33 @@ was tried and dropped. At reltol 1e-4 it was slower (42 s against 27 s), because
 returns to the preset code make twice as many DAC edges. At reltol 1e-3 and the default truncation bound
 it took 13 s, but in the threshold row (160 runs) 85 runs stopped with "Timestep too small" at a DAC
 edge. Only 5 of them failed, on a later measure; in the others ngspice went on with the script, the later
-decisions read the last point of the stopped run, and 40 runs ended a search at code 0 or 31. benches/threshold.py now fails a run whose log says that a transient
-stopped early, with a test.
+decisions read the last point of the stopped run, and 40 runs ended a search at code 0 or 31. That is
+why benches/threshold.py now checks that every transient completed (below).
 
 The ramps were also given steps of up to 10 ns; in a sign-off run one of the 160 threshold runs (sample
 16, -40 C and 1.08 V) then stopped with "Timestep too small" on a ramp, and passed with the former 5 ns.
 In the next sign-off run, with the 70 ns trials, sample 37 at -40 C and 1.32 V stopped on a ramp at 5 ns
 as well; it passed with steps of up to 2 ns, and with the truncation bound at 2 instead of 3. With steps
 of up to 2 ns, a run of the whole row (``signoff sim`` with 40 samples) stopped sample 1 at -40 C and
-1.32 V instead, which passed at 5 ns and at 1 ns, and with truncation bounds of 1, 2 and 7. So the stop
+1.32 V instead, which passed at 1 ns and with truncation bounds of 1, 2 and 7 (scratch runs), and at
+5 ns in both CI runs. So the stop
 at the comparator's flip at -40 C comes about once in 160 runs at any of these settings, and moves from
 sample to sample. Every transient of the threshold bench now checks where it ended and, if it stopped
 early, runs once more with steps of up to 1 ns; it echoes how far it came, and benches/threshold.py
 fails a run in which a transient ended early or a stop was not run again (tests/test_threshold.py).
 Sample 37's deck stopped on its trimmed ramp, ran it again and gave the same threshold to 0.01 % as the
-runs that had not stopped (scratch run). threshold_noise ran its three seeds one after the other in one command, about 6
-minutes at the end of the sign-off run; its row now gives each seed its own run through
-``at = {noise_seed = [...]}``, so the three run side by side.
+runs that had not stopped (scratch run); in both CI runs (commits 333a7e9 and 22b56bc) sample 37 at -40 C
+and 1.32 V was the one run that ran a ramp again.
+
+threshold_noise ran its three seeds one after the other in one command, about 6 minutes at the end of the
+sign-off run; its row now gives each seed its own run through
+``at = {noise_seed = [...]}``, so the three run side by side. Its first run failed all three seeds:
+signoff hands the parameter over as "1.0", which the bench read as a whole number only; it now takes
+"1" and "1.0" alike and refuses anything else (tests/test_noise_source.py).
+
+The stops themselves are not removed: they come at the comparator's flip, with the solver reporting
+trouble at node vdd, which the bench feeds through 1 Ohm and which carries the 3.7 pF of decoupling. The
+retry makes the measurement sound; why the step collapses there was not found.
 
 An RC filter on the reference lengthened the ref_out kick
 ---------------------------------------------------------
