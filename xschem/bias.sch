@@ -5,6 +5,9 @@ V {}
 S {}
 E {}
 T {Bias distribution} 0 -700 0 0 0.5 0.5 {}
+T {Parallel units are drawn as m=N: the kit scales each device's mismatch
+by 1/sqrt(m W L), as it does for N separate units, and the simulator
+evaluates one device in place of N} 700 -520 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -620 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 -590 0 1 {name=p2 lab=vss}
 C {iopin.sym} 0 -560 0 1 {name=p3 lab=iref}
@@ -15,11 +18,11 @@ C {iopin.sym} 0 -440 0 1 {name=p7 lab=ib_dac}
 C {opin.sym} 0 -410 0 0 {name=p8 lab=vagc_m}
 C {opin.sym} 0 -380 0 0 {name=p9 lab=vagc_d}
 T {reference, 1 uA units} 200 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -240 0 0 {name=MN0[9:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -240 0 0 {name=MN0
 l=8u
 w=0.5u
 ng=1
-m=1
+m=10
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -28,11 +31,11 @@ C {lab_pin.sym} 280 -210 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 240 -240 0 0 {name=l3 lab=iref}
 C {lab_pin.sym} 280 -240 0 1 {name=l4 lab=vss}
 T {10 uA reference diode} 320 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -60 0 0 {name=MN1[9:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -60 0 0 {name=MN1
 l=8u
 w=0.5u
 ng=1
-m=1
+m=10
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -41,11 +44,11 @@ C {lab_pin.sym} 280 -30 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 240 -60 0 0 {name=l7 lab=iref}
 C {lab_pin.sym} 280 -60 0 1 {name=l8 lab=vss}
 T {turns the reference round} 320 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 120 0 0 {name=MP0[9:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 120 0 0 {name=MP0
 l=2u
 w=0.5u
 ng=1
-m=1
+m=10
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -55,11 +58,11 @@ C {lab_pin.sym} 240 120 0 0 {name=l11 lab=pd}
 C {lab_pin.sym} 280 120 0 1 {name=l12 lab=vdd}
 T {PMOS reference diode} 320 140 0 0 0.2 0.2 {}
 T {amplifier and comparator currents} 700 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -240 0 0 {name=MP1[9:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -240 0 0 {name=MP1
 l=2u
 w=0.5u
 ng=1
-m=1
+m=10
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -68,11 +71,11 @@ C {lab_pin.sym} 780 -210 0 1 {name=l14 lab=ib_m}
 C {lab_pin.sym} 740 -240 0 0 {name=l15 lab=pd}
 C {lab_pin.sym} 780 -240 0 1 {name=l16 lab=vdd}
 T {10 uA, main amplifier} 820 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -60 0 0 {name=MP2[9:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -60 0 0 {name=MP2
 l=2u
 w=0.5u
 ng=1
-m=1
+m=10
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -81,11 +84,11 @@ C {lab_pin.sym} 780 -30 0 1 {name=l18 lab=ib_d}
 C {lab_pin.sym} 740 -60 0 0 {name=l19 lab=pd}
 C {lab_pin.sym} 780 -60 0 1 {name=l20 lab=vdd}
 T {10 uA, dummy amplifier} 820 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 120 0 0 {name=MP3[9:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 120 0 0 {name=MP3
 l=2u
 w=0.5u
 ng=1
-m=1
+m=10
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -108,11 +111,11 @@ C {lab_pin.sym} 740 300 0 0 {name=l27 lab=pd}
 C {lab_pin.sym} 780 300 0 1 {name=l28 lab=vdd}
 T {1 uA, DAC reference} 820 320 0 0 0.2 0.2 {}
 T {AGC gate bias, main} 1200 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -240 0 0 {name=MP5[10:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -240 0 0 {name=MP5
 l=2u
 w=0.5u
 ng=1
-m=1
+m=11
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -183,11 +186,11 @@ C {lab_pin.sym} 1660 270 0 1 {name=l47 lab=vagc_m}
 C {lab_pin.sym} 1660 330 0 1 {name=l48 lab=vss}
 T {2.5 pF holds the gate against the output's kick} 1720 320 0 0 0.2 0.2 {}
 T {AGC gate bias, dummy} 2200 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2260 -240 0 0 {name=MP6[10:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 -240 0 0 {name=MP6
 l=2u
 w=0.5u
 ng=1
-m=1
+m=11
 model=sg13_lv_pmos
 spiceprefix=X
 }

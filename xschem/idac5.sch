@@ -5,6 +5,9 @@ V {}
 S {}
 E {}
 T {5-bit threshold DAC} 0 -1100 0 0 0.5 0.5 {}
+T {Parallel units are drawn as m=N: the kit scales each device's mismatch
+by 1/sqrt(m W L), as it does for N separate units, and the simulator
+evaluates one device in place of N} 600 -1100 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -1000 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 -970 0 1 {name=p2 lab=vss}
 C {ipin.sym} 0 -940 0 0 {name=p3 lab=ibias}
@@ -16,11 +19,11 @@ C {ipin.sym} 0 -820 0 0 {name=p7 lab=d2}
 C {ipin.sym} 0 -790 0 0 {name=p8 lab=d3}
 C {ipin.sym} 0 -760 0 0 {name=p9 lab=d4}
 T {Reference diode} 200 -960 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -680 0 0 {name=M2[7:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -680 0 0 {name=M2
 l=1u
 w=1u
 ng=1
-m=1
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -30,11 +33,11 @@ C {lab_pin.sym} 260 -680 0 0 {name=l3 lab=vg}
 C {lab_pin.sym} 300 -680 0 1 {name=l4 lab=vss}
 T {same cascode as every unit,
 so mid_ref tracks mid0..4} 370 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -480 0 0 {name=M1[7:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -480 0 0 {name=M1
 l=40u
 w=0.5u
 ng=1
-m=1
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -77,11 +80,11 @@ T {W/L 1/80 in moderate
 inversion, 20 um2 gives
 1.3% 3 sigma at code 20} 770 -510 0 0 0.2 0.2 {}
 T {Bit 1, two units} 940 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -680 0 0 {name=M6[1:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -680 0 0 {name=M6
 l=1u
 w=1u
 ng=1
-m=1
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -93,11 +96,11 @@ T {self-cascode on the shared
 gate holds mid near 0.2 V.
 Kept small, because the steer
 swing couples into ibias} 1110 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -480 0 0 {name=M5[1:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -480 0 0 {name=M5
 l=40u
 w=0.5u
 ng=1
-m=1
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -109,11 +112,11 @@ T {W/L 1/80 in moderate
 inversion, 20 um2 gives
 1.3% 3 sigma at code 20} 1110 -510 0 0 0.2 0.2 {}
 T {Bit 2, four units} 1280 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -680 0 0 {name=M8[3:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -680 0 0 {name=M8
 l=1u
 w=1u
 ng=1
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -125,11 +128,11 @@ T {self-cascode on the shared
 gate holds mid near 0.2 V.
 Kept small, because the steer
 swing couples into ibias} 1450 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -480 0 0 {name=M7[3:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -480 0 0 {name=M7
 l=40u
 w=0.5u
 ng=1
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -141,11 +144,11 @@ T {W/L 1/80 in moderate
 inversion, 20 um2 gives
 1.3% 3 sigma at code 20} 1450 -510 0 0 0.2 0.2 {}
 T {Bit 3, eight units} 1620 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -680 0 0 {name=M10[7:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -680 0 0 {name=M10
 l=1u
 w=1u
 ng=1
-m=1
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -157,11 +160,11 @@ T {self-cascode on the shared
 gate holds mid near 0.2 V.
 Kept small, because the steer
 swing couples into ibias} 1790 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -480 0 0 {name=M9[7:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -480 0 0 {name=M9
 l=40u
 w=0.5u
 ng=1
-m=1
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -173,11 +176,11 @@ T {W/L 1/80 in moderate
 inversion, 20 um2 gives
 1.3% 3 sigma at code 20} 1790 -510 0 0 0.2 0.2 {}
 T {Bit 4, sixteen units} 1960 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -680 0 0 {name=M12[15:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -680 0 0 {name=M12
 l=1u
 w=1u
 ng=1
-m=1
+m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -189,11 +192,11 @@ T {self-cascode on the shared
 gate holds mid near 0.2 V.
 Kept small, because the steer
 swing couples into ibias} 2130 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -480 0 0 {name=M11[15:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -480 0 0 {name=M11
 l=40u
 w=0.5u
 ng=1
-m=1
+m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
