@@ -62,7 +62,7 @@ C {lab_pin.sym} 540 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 540 0 0 1 {name=l16 lab=vss}
 T {Rising-edge delay line} 1040 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -140 0 0 {name=M5
-l=0.68u
+l=0.64u
 w=0.3u
 ng=1
 m=1
@@ -73,11 +73,11 @@ C {lab_pin.sym} 1100 -170 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1060 -140 0 0 {name=l18 lab=s}
 C {lab_pin.sym} 1100 -110 0 1 {name=l19 lab=d1}
 C {lab_pin.sym} 1100 -140 0 1 {name=l20 lab=vdd}
-T {0.68 um inverters delay the rising edge
+T {0.64 um inverters delay the rising edge
 to centre 5 uA against the high currents,
 and track process as the same devices} 1140 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=M6
-l=0.68u
+l=0.64u
 w=0.15u
 ng=1
 m=1
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1060 0 0 0 {name=l22 lab=s}
 C {lab_pin.sym} 1100 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1100 0 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -140 0 0 {name=M7
-l=0.68u
+l=0.64u
 w=0.3u
 ng=1
 m=1
@@ -101,7 +101,7 @@ C {lab_pin.sym} 1540 -140 0 0 {name=l26 lab=d1}
 C {lab_pin.sym} 1580 -110 0 1 {name=l27 lab=d2}
 C {lab_pin.sym} 1580 -140 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M8
-l=0.68u
+l=0.64u
 w=0.15u
 ng=1
 m=1
@@ -113,7 +113,7 @@ C {lab_pin.sym} 1540 0 0 0 {name=l30 lab=d1}
 C {lab_pin.sym} 1580 30 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1580 0 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 160 0 0 {name=M9
-l=0.68u
+l=0.64u
 w=0.3u
 ng=1
 m=1
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1060 160 0 0 {name=l34 lab=d2}
 C {lab_pin.sym} 1100 190 0 1 {name=l35 lab=d3}
 C {lab_pin.sym} 1100 160 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 300 0 0 {name=M10
-l=0.68u
+l=0.64u
 w=0.15u
 ng=1
 m=1
@@ -137,7 +137,7 @@ C {lab_pin.sym} 1060 300 0 0 {name=l38 lab=d2}
 C {lab_pin.sym} 1100 330 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1100 300 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 160 0 0 {name=M11
-l=0.68u
+l=0.64u
 w=0.3u
 ng=1
 m=1
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1540 160 0 0 {name=l42 lab=d3}
 C {lab_pin.sym} 1580 190 0 1 {name=l43 lab=d}
 C {lab_pin.sym} 1580 160 0 1 {name=l44 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 300 0 0 {name=M12
-l=0.68u
+l=0.64u
 w=0.15u
 ng=1
 m=1
