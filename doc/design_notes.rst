@@ -339,7 +339,8 @@ temperature (3.34 ns at 20 uA and ff_hot, 3.05 ns at ss_hot, with the first ampl
 amplifier and comparator the line at 0.76 um left pwd_5u at 3.06 ns (ss_cold); at 0.68 um it gives
 2.82 ns there against 2.75 ns for 150 uA at ff_hot, so the two ends are balanced and the line cannot
 centre them further (scratch runs of the receiver records, extracted core). The 5 uA record at code 23
-stays at 3.8 ns (ss_cold), and the row pwd_5u_code23 stays open.
+stays at 3.8 ns (ss_cold), and the row pwd_5u_code23 stays open. With the comparator's source capacitors (below)
+the line is 0.64 um long.
 
 Crossings of passives against transistors
 -----------------------------------------
@@ -349,9 +350,10 @@ specification do not reach: MOS ff with resistors and capacitors wcs, and MOS ss
 capacitors bcs, each at -40 and 125 C, and each at 1.08 and 1.32 V through `--at vdd=1.08,1.32`. The
 corners are defined in benches/crossings.toml, and the amplifier is the extracted core. The table below
 is the output of `python3 doc/crossings_table.py build/crossings loop loop_dummy loop_dac startup ac_0u
-prbs_500u` after `make crossings CROSSING_JOBS=8` on commit 333a7e9, with the solver tolerances of that
-commit, and every row is met at every crossing. The 500 uA record reads 2.92 ns at ss_bcs_hot and 1.32 V,
-where the earlier run of the crossings, at reltol 1e-4, read 2.40 ns.
+prbs_500u` after `make crossings CROSSING_JOBS=8` on commit 9cf60fc (the comparator's source
+capacitors and the 0.64 um delay line), and every row is met at every crossing. The 500 uA record reads
+2.70 ns at ss_bcs_hot and 1.32 V, where the run on commit 333a7e9, before those changes, read 2.92 ns,
+and the run before it, at reltol 1e-4, 2.40 ns.
 
 .. list-table::
    :header-rows: 1
@@ -365,13 +367,13 @@ where the earlier run of the crossings, at reltol 1e-4, read 2.40 ns.
    * - loop
      - Loop phase margin at 0, 5 and 500 uA DC, and at 20 and 50 uA where the gain control takes over
      - at least 50
-     - 68.989 deg
+     - 68.673 deg
      - ff_wcs_hot iph=20u vdd=1.08
      - met on the schematic
    * - loop
      - Loop phase margin from 0 to 500 uA DC at both ends of the supply range
      - at least 50
-     - 68.989 deg
+     - 68.673 deg
      - ff_wcs_hot iph=20u vdd=1.08
      - met on the schematic
    * - loop
@@ -389,13 +391,13 @@ where the earlier run of the crossings, at reltol 1e-4, read 2.40 ns.
    * - loop_dummy
      - Loop phase margin of the dummy amplifier, DAC at code 20
      - at least 50
-     - 76.251 deg
+     - 76.032 deg
      - ss_bcs_hot vdd=1.08
      - met on the schematic
    * - loop_dummy
      - Dummy loop phase margin at both ends of the supply range
      - at least 50
-     - 76.251 deg
+     - 76.032 deg
      - ss_bcs_hot vdd=1.08
      - met on the schematic
    * - loop_dac
@@ -425,7 +427,7 @@ where the earlier run of the crossings, at reltol 1e-4, read 2.40 ns.
    * - ac_0u
      - -3 dB bandwidth at 0 uA DC
      - at least 40
-     - 81.367 MHz
+     - 82.173 MHz
      - ss_bcs_hot vdd=1.08
      - met on the schematic
    * - ac_0u
@@ -437,7 +439,7 @@ where the earlier run of the crossings, at reltol 1e-4, read 2.40 ns.
    * - ac_0u
      - -3 dB bandwidth at 0 uA DC at both ends of the supply range
      - at least 40
-     - 81.367 MHz
+     - 82.173 MHz
      - ss_bcs_hot vdd=1.08
      - met on the schematic
    * - prbs_500u
@@ -449,14 +451,14 @@ where the earlier run of the crossings, at reltol 1e-4, read 2.40 ns.
    * - prbs_500u
      - Pulse-width distortion |tPLH - tPHL|, 500 uA
      - at most 3
-     - 2.9247 ns
+     - 2.695 ns
      - ss_bcs_hot vdd=1.32
      - met on the schematic
 
 The comparator bench has no row, so its crossings are printed apart (build/crossings/cmp.log of the same
-run). Its delays at 40 mV beyond the trip lie between 4.15 and 6.30 ns on the rise (the delay line
-included) and 3.02 and 3.73 ns on the fall, its offset within -1.0 and +1.0 mV, and its hysteresis between
-8.1 and 12.9 mV, but 2.8 mV at ss_bcs_cold and 1.08 V, for the same lack of headroom as at ss_cold (see
+run). Its delays at 40 mV beyond the trip lie between 4.11 and 6.28 ns on the rise (the delay line
+included) and 2.89 and 3.60 ns on the fall, its offset within -1.1 and +1.0 mV, and its hysteresis between
+8.2 and 13.3 mV, but 2.8 mV at ss_bcs_cold and 1.08 V, for the same lack of headroom as at ss_cold (see
 above). In the first run of the crossings, the comparator bench at ss_bcs_cold stopped with "Timestep too
 small" at the flip; it finished with the truncation-error bound of 3 that the threshold bench already used.
 
@@ -517,8 +519,8 @@ through the third stage and the buffer. The rising edge crossed ref_out at once,
 the dark, and the second at +500 mV against -233 mV. Two diode-connected PMOS across xp and xn, 2 um by
 0.13 um, held the second stage to 363 mV, but the falling edge came 0.05 ns later: the second stage's delay
 follows the slope of tia_out through the threshold, not the depth of its saturation. They were not kept.
-The rows are met, so signoff/pending holds no row for them; a circuit fix that gives them margin is not
-made yet.
+The rows were met with no margin; the source capacitors of the comparator and a shorter delay line
+(below, "The ref_out kick came through the comparator's source resistor") gave them some.
 
 Shorter benches
 ---------------
@@ -582,5 +584,54 @@ current in M2, whose source then kicks ref_out through its gate capacitance; and
 comparator flips back, as the hysteresis current is steered from one source to the other. Both come back
 within about 5 ns. A filter of 5 kOhm of rppd and 3 pF of cmim between the dummy's output and the
 comparator halved the peak (4.8 mV) but held it for 15 ns, since the kick's charge, about 13 fC, now sat
-on the filter capacitor; it was not kept. Cutting the kick needs an input stage whose reference-side
-source does not move, which is open (signoff/pending).
+on the filter capacitor; it was not kept. The path was then traced (next section).
+
+The ref_out kick came through the comparator's source resistor
+--------------------------------------------------------------
+
+Scratch runs of the 40-bit record at 500 uA with the comparator's inner nodes saved (extracted tia,
+commit 5befff7, steps of up to 0.1 ns) showed where the kick enters. As the light comes on, tia_out rises
+0.1 V in the first 0.5 ns; M1's source s1 follows its gate through M1's gate capacitance, and RS, 560 Ohm,
+drags s2 with it: s2 rose 35 mV and ref_out 7 mV at the same instant, well before M1 turned off. With
+ref_out copied to the comparator through an ideal unity buffer, so that the comparator could not load it,
+the kick fell to +2.0 and -0.4 mV, which is the part that comes through the bias and the supply. A
+cancelling capacitor from an to ref_out (40 to 90 fF) cut the peak only to 7.6 mV and slowed the
+comparator.
+
+Fix: a cmim of 0.5 pF from each source of the input pair to vss (cmp_hyst, CS1 and CS2). RS and the
+capacitor hold s2 still for the input's edge, and the slow steering of the tail current after a large
+step charges them over a few nanoseconds. The same 40-bit records gave, without and with the capacitors
+(scratch runs on commit 5befff7, extracted tia):
+
+=========================  =============  =============
+record, corner             ref_out kick   with CS1, CS2
+=========================  =============  =============
+500 uA, tt                 +9.7 / -5.3    +2.3 / -1.3
+500 uA, ff_hot             +9.3 / -4.9    +2.7 / -1.0
+500 uA, ss_cold            +3.9 / -4.7    +1.4 / -1.0
+5 uA, tt                   +3.9 / -5.3    +1.1 / -1.2
+5 uA, ss_cold              +3.0 / -4.3    +1.2 / -0.8
+=========================  =============  =============
+
+(millivolts from the median of ref_out over the record.) The capacitors also slow the steering after a
+large overdrive, which delays the rising edge more at 500 uA than at 5 uA: the distortion of the 40-bit
+record at 500 uA and ff_hot fell from 2.99 to 2.75 ns, while at 5 uA and ss_cold it rose from 2.81 to
+2.96 ns. 0.25 pF left a 4.6 mV kick at ff_hot, and 1 pF moved the balance further (2.60 and 3.13 ns).
+With the delay line shortened from 0.68 um to 0.64 um the two ends read 2.86 ns (500 uA, ff_hot) and
+2.85 ns (5 uA, ss_cold), and the 150 uA record 2.90 ns at ff_hot against 2.98 ns before (scratch runs
+of the 40-bit records and of prbs_150u, prbs_50u, prbs_5u_c17, prbs_5u_c23, noise and cmp at five
+corners). The hysteresis and the comparator-noise figure did not move (3.39 at ss_cold and 1.08 V).
+
+Parallel units cost device evaluations
+--------------------------------------
+
+The CI run of 22b56bc took 22.0 minutes against the 20 aimed at, 80 of its 164 run-minutes in the
+threshold row. ngspice's own account of one threshold deck (``rusage all`` after each transient, the
+CI run's deck of sample 1 at -40 C and 1.08 V) put 0.62 s of a 0.65 s transient into loading the
+device equations, so the time follows the number of transistors. The bias block and the DAC drew their
+parallel unit transistors as buses of separate devices, 140 of the receiver's 412. They are now single
+devices with m=N: the kit's mismatch scales with 1/sqrt(m W L), as for N separate units, and at the
+process corners the two are the same circuit (ac_0u, loop_dac and startup at tt read the same figures
+to the printed digits in a scratch run). The same threshold deck then took 15.8 s against 24.2 s; the
+mismatch draws differ, so a sample's figures are not the same as before.
+

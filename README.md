@@ -21,7 +21,7 @@ The main amplifier turns the photocurrent into a voltage. Its dummy copy, the sa
 
 The amplifier has three stages: an NMOS common-source input stage (M1), a 1:2 PMOS current mirror (M2, M3), and an NMOS common-source stage (M5) with 5 kOhm of local feedback (R1). R_F is a 21 kOhm rppd resistor. A subthreshold PMOS across R_F (MAGC) takes over the feedback current from about 100 mV of output swing, which gives the 40 dB of input range, and a second PMOS across R1 (MAGC2), on the same gate bias, lowers the amplifier's gain as the output rises, so that the loop gain stays flat over the gain-control region. Stage 3 has a small fixed load (M6, about 300 uA) and a PMOS boost (M12) that sources the light current under strong light: M9 copies a sixth of the stage-1 current, M10 sinks a little more than that, and the difference flows in the diode M11, which M12 mirrors 48 times. In the dark the boost idles near 200 uA, and at 500 uA it sources up to 1.2 mA. The sink bias of M4, M7 and M10 comes through 50 kOhm and 1.4 pF inside the cell, which keeps the bias mirror's noise out of the amplifier.
 
-The comparator has three stages. A PMOS input pair with its own tails and 560 Ohm between their sources forms a wide stage of low gain, and 17 uA steered into one source by the output sets the hysteresis (about 10 mV). An undegenerated PMOS pair limits the signal, and the cmim across its outputs xp and xn sets the comparator's noise bandwidth (about 120 MHz). A third PMOS pair with mirrors on both sides pulls o3 from rail to rail. outbuf is a tapered inverter chain with a rising-edge delay line of four 0.68 um inverters, which centres the distortion of the 5 uA and the 150 to 500 uA records.
+The comparator has three stages. A PMOS input pair with its own tails and 560 Ohm between their sources forms a wide stage of low gain; 0.5 pF of cmim on each source holds the reference-side source still for the input's edge, so that ref_out barely moves. 17 uA steered into one source by the output sets the hysteresis (about 10 mV). An undegenerated PMOS pair limits the signal, and the cmim across its outputs xp and xn sets the comparator's noise bandwidth (about 120 MHz). A third PMOS pair with mirrors on both sides pulls o3 from rail to rail. outbuf is a tapered inverter chain with a rising-edge delay line of four 0.64 um inverters, which centres the distortion of the 5 uA and the 150 to 500 uA records.
 
 ## Ports
 
