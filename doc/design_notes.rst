@@ -633,5 +633,7 @@ parallel unit transistors as buses of separate devices, 140 of the receiver's 41
 devices with m=N: the kit's mismatch scales with 1/sqrt(m W L), as for N separate units, and at the
 process corners the two are the same circuit (ac_0u, loop_dac and startup at tt read the same figures
 to the printed digits in a scratch run). The same threshold deck then took 15.8 s against 24.2 s; the
-mismatch draws differ, so a sample's figures are not the same as before.
+mismatch draws differ, so a sample's figures are not the same as before. In the CI run of 7a4f23b a
+threshold run took 17.6 s on average against 30 s in the CI run of 22b56bc (80 minutes for its 160
+runs), and the whole of `.ci/run` 13.2 minutes with 95 minutes of runs against 22.0 and 164.
 

@@ -147,18 +147,21 @@ findings and their outcome on the extracted core follow.
      - A three-stage comparator whose delay depends little on overdrive: a degenerated PMOS input stage with
        hysteresis from a steered current, a limiting pair whose cmim sets the noise bandwidth, and a
        rail-to-rail third stage. The amplifier's falling tail is shorter with its output boost, and
-       outbuf's delay line is re-centred at 0.68 um. The ref_out disturbance was traced to the
-       comparator's input pair, whose tail follows tia_out and kicks ref_out through the gate
-       capacitance; supply, bias-line and gain-control gate movements were each under 1 mV.
-     - Rows pwd_20u, pwd_50u, pwd_150u, pwd_5u_code17 met at every corner, worst 2.98 ns (150 uA,
-       ff_hot); pwd_5u 2.81 ns (ss_cold) and pwd_500u 2.99 ns (ff_hot), at the solver tolerance at
-       which the falling edge after strong light converges (the earlier 2.75 and 2.56 ns were read at
-       reltol 1e-4, which cut that edge short; design notes). The strong-light rows are met with no
-       margin. pwd_5u_code23 missed, 3.80 ns at ss_cold, open after four recorded attempts.
-       ref_excursion_mv at 500 uA is 4.5 to 9.7 mV (9.7 mV at tt), up from 5.0 mV, so the path was
-       found but not cut; an RC filter between the dummy and the comparator was tried and lengthened
-       the kick, and it stays open in signoff/pending. The comparator bench prints both edges at 5, 40 and 400 mV beyond the trip
-       (tr_40mv_ns 5.25 ns, tf_40mv_ns 3.40 ns at tt, delay line included), but carries no row.
+       outbuf's delay line is re-centred at 0.64 um. The ref_out disturbance was traced to the
+       comparator's input pair: the input's edge drags M1's source, RS drags M2's source with it, and
+       M2's gate capacitance kicks ref_out; with ref_out buffered ideally to the comparator only 2 mV
+       was left. 0.5 pF of cmim on each source of the pair holds them still for the edge.
+     - CI run of commit 7a4f23b, extracted core: rows pwd_20u, pwd_50u, pwd_150u, pwd_5u_code17 met at
+       every corner, worst 2.90 ns (150 uA, ff_hot); pwd_5u 2.85 ns (ss_cold) and pwd_500u 2.86 ns
+       (ff_hot), at the solver tolerance at which the falling edge after strong light converges
+       (design notes). On the schematic (``signoff sim --schematic`` on commit 9cf60fc) pwd_500u reads
+       2.90 ns and pwd_150u 2.98 ns, met. pwd_5u_code23 missed, 3.83 ns at ss_cold, open after five
+       recorded attempts. ref_excursion_mv is at most 2.70 mV in every record at every corner (500 uA,
+       ff_hot), against 4.5 to 9.7 mV at 500 uA before the source capacitors; an RC filter between the
+       dummy and the comparator had been tried first and lengthened the kick. The comparator bench
+       prints both edges at 5, 40 and 400 mV beyond the trip (tr_40mv_ns 5.05 ns, tf_40mv_ns 3.26 ns at
+       tt, delay line included, in the schematic run of 9cf60fc), but carries no row, so CI does not run
+       it.
    * - D2
      - high
      - Loop phase margin below 50 degrees between the sampled currents and at the supply crossings, no
@@ -167,8 +170,8 @@ findings and their outcome on the extracted core follow.
        keeps only a 300 uA fixed load; M4 carries about 600 uA so that stage 1 keeps its gain at
        500 uA; MAGC2 is 24 um.
      - Rows pm_tia_range, loop_gain_500u and input_level at twelve currents and both supplies, every
-       corner: met on the extracted core, worst 69.4 degrees (ss_hot, 20 uA, 1.08 V), loop gain 9.4 at
-       500 uA (ss_hot, 1.08 V) and 0.234 V at the input (ff_hot, 500 uA, 1.08 V).
+       corner: met on the extracted core, worst 69.2 degrees (ss_hot, 20 uA, 1.32 V), loop gain 9.4 at
+       500 uA (ss_hot, 1.08 V) and 0.234 V at the input (ff_hot, 500 uA, 1.08 V), CI run of 7a4f23b.
    * - D3
      - medium
      - Supply current 3.45 mA at tt against 3.5 mA, from the fixed 1.17 mA load of each stage 3.
@@ -183,7 +186,7 @@ findings and their outcome on the extracted core follow.
        bandwidth. A second command bench runs the trim with a seeded noise current at the photodiode,
        shaped from the input-referred spectrum of the same noise deck up to the comparator's noise
        bandwidth (benches/noise_source.py, with tests).
-     - Rows comparator_noise and threshold_noise. threshold_noise met, 0.91 % at tt. comparator_noise
+     - Rows comparator_noise and threshold_noise (CI run of 7a4f23b). threshold_noise met, 0.80 % at tt. comparator_noise
        met at every corner and supply but ss_cold at 1.08 V, where the comparator's hysteresis falls to
        2.6 mV (3.39 against 6), open after three recorded attempts. tests/test_noise_source.py.
    * - D5
@@ -198,14 +201,15 @@ findings and their outcome on the extracted core follow.
      - The short benches carry project rows at 1.08 and 1.32 V at every corner, and `make crossings` runs
        each block's shortest bench at the passives-against-transistors crossings.
      - Rows zt_0u_supply, bw_0u_supply, pm_dummy_supply, startup_supply and pm_dac met at every corner
-       and both supplies, zt worst 16.09 kOhm (ff_hot, 1.08 V). The crossings table is in the design
-       notes.
+       and both supplies, zt worst 16.09 kOhm (ff_hot, 1.08 V), CI run of 7a4f23b. The crossings table
+       is in the README and the design notes.
    * - D7
      - low
      - .ci/run did not install numpy.
      - .ci/run installs requirements.txt, which lists every Python package that the project imports, and
        the system tools that the flow calls.
-     - .ci/run in a clean clone with an empty HOME: passed (SIGNOFF OPEN for photorx, SIGNOFF PASS for tia).
+     - .ci/run in a clean clone with an empty HOME: passed in 13.2 minutes on commit 7a4f23b (SIGNOFF OPEN
+       for photorx, SIGNOFF PASS for tia).
 
 Findings on the verification plan
 ---------------------------------
@@ -225,22 +229,22 @@ Findings on the verification plan
        core would leave no room in 30 minutes for the model and the flow.
      - The range rows use a short record of the first 40 bits of PRBS7 after a lone pulse, which holds
        its runs of seven ones and six zeros (benches/prbs.py), and cost about a third of a full record.
-     - A short record at 50 or 150 uA costs about 65 s against about 300 s for a 127-bit record at
-       500 uA, both at the converged tolerance, on the extracted core (CI run of commit 333a7e9). The
-       CI run of commit 22b56bc, alone on the machine, took 22 minutes, not the 20 minutes aimed at;
-       80 of the 164 minutes that its benches ran are the threshold row (160 runs of about 30 s), and
-       44 the three 127-bit records. The records
-       start after 0.3 us of dark instead of 1 us and take steps of up to 2 ns, and the threshold
-       trials are 70 ns long, but the tighter tolerance that the strong-light records need took back
-       what those changes saved.
+     - A short record at 50 or 150 uA costs about 35 s against about 140 s for a 127-bit record at
+       500 uA, both at the converged tolerance, on the extracted core (CI run of commit 7a4f23b). That
+       CI run took 13.2 minutes alone on the machine, within the 20 minutes aimed at: its benches ran
+       95 minutes in all, 47 of them the threshold row (160 runs of about 18 s) and 23 the three
+       127-bit records. The CI run of commit 22b56bc had taken 22 minutes (164 minutes of runs); the
+       bias block and the DAC then drew their parallel units as 140 separate transistors, which are
+       now m=N devices (design notes). The records start after 0.3 us of dark instead of 1 us and take
+       steps of up to 2 ns, and the threshold trials are 70 ns long.
    * - V4
      - medium
      - The crossings left out the dummy loop, the DAC helper loop, the comparator and start-up, and only
        recorded failures.
      - `make crossings` runs loop, loop_dummy, loop_dac, the comparator bench, startup, ac_0u and
        prbs_500u at four crossings and both supplies, and its table is kept in the design notes.
-     - Run outside CI on commit 333a7e9; every row met at the four crossings and both supplies, the
-       500 uA record at 2.92 ns (ss_bcs_hot, 1.32 V) with the tolerance that its falling edge needs. The comparator bench
+     - Run outside CI on commit 9cf60fc; every row met at the four crossings and both supplies, the
+       500 uA record at 2.70 ns (ss_bcs_hot, 1.32 V) with the tolerance that its falling edge needs. The comparator bench
        stopped at ss_bcs_cold on the first run and was run again with a tighter truncation bound.
    * - V5
      - medium

@@ -37,63 +37,85 @@ The comparator has three stages. A PMOS input pair with its own tails and 560 Oh
 
 ## Results
 
-The extracted columns come from the CI run of this release's circuits and benches (commit 333a7e9; later commits changed only documents, plots and the reasons written in signoff/pending): `.ci/run` in a fresh clone with an empty HOME, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 25.8 minutes on 8 cores, while the schematic run and `make crossings` below ran at the lowest priority. The CI run of commit 22b56bc (documents and a comment changed since) gave the same figures with nothing else running, in 22.0 minutes; its receiver runs, one thread each, took 164 minutes in all (each run's time from its folder's file times), 80 of them the threshold row. In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic". The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 8` on the same commit, with tia simulated from its schematic, which has no wire loads now that the core is drawn. The threshold row (160 runs) was not run on the schematic for this release. No figure comes from a model. Every bench runs at the solver tolerance at which its figures converged (see Testbenches): figures of earlier releases, read at reltol 1e-4, gave the distortion after strong light up to 0.5 ns low. The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
+The extracted columns come from the CI run of this release's circuits and benches (commit 7a4f23b; later commits changed only documents, plots and the reasons written in signoff/pending): `.ci/run` in a fresh clone with an empty HOME and nothing else running, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 13.2 minutes on 8 cores. Its receiver runs, one thread each, took 95 minutes in all (each run's time from its folder's file times), 47 of them the threshold row (160 runs of about 18 s) and 23 the three 127-bit records. In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic". The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 8` with every bench, the threshold row's 160 runs among them, on commit 9cf60fc (the same circuits and benches), with tia simulated from its schematic, which has no wire loads now that the core is drawn. No figure comes from a model. Every bench runs at the solver tolerance at which its figures converged (see Testbenches): figures of earlier releases, read at reltol 1e-4, gave the distortion after strong light up to 0.5 ns low. The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
 
 | Row | Limit | tt, schematic | Worst, schematic | tt, extracted | Worst, extracted |
 |---|---|---|---|---|---|
 | function_tt | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
 | ber_5u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
 | ber_500u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| pwd_5u | at most 3 | 1.641 | 2.7771 ns, ss_cold, met | 1.666 | 2.8115 ns, ss_cold, met |
-| pwd_500u | at most 3 | 2.322 | 3.0379 ns, ff_hot, missed | 2.291 | 2.9943 ns, ff_hot, met |
-| tpd_20u | at most 12 | 6.503 | 8.225 ns, ss_hot, met | 6.514 | 8.2311 ns, ss_hot, met |
+| pwd_5u | at most 3 | 1.656 | 2.808 ns, ss_cold, met | 1.667 | 2.8456 ns, ss_cold, met |
+| pwd_500u | at most 3 | 2.05 | 2.9048 ns, ff_hot, met | 2.018 | 2.86 ns, ff_hot, met |
+| tpd_20u | at most 12 | 6.444 | 8.1572 ns, ss_hot, met | 6.455 | 8.1607 ns, ss_hot, met |
 | zt_0u | at least 15 | 19.07 | 16.419 kOhm, ff_hot, met | 19.44 | 16.726 kOhm, ff_hot, met |
-| bw_0u | at least 40 | 103 | 78.151 MHz, ss_hot, met | 101.5 | 77.457 MHz, ss_hot, met |
-| pm_tia | at least 50 | 72.84 (iph=20u) | 71.653 deg, ss_hot iph=20u, met | 70.6 (iph=20u) | 69.404 deg, ss_hot iph=20u, met |
-| pm_dummy | at least 50 | 77.18 | 76.501 deg, ff_cold, met | 77.02 | 76.61 deg, ff_cold, met |
-| startup | at most 2 | 1.306 | 1.3082 us, ss_hot, met | 1.306 | 1.3083 us, ss_hot, met |
-| threshold | at most 15 |  | not run | 7.456 (temp=125 vdd=1.08 sample 13) | 7.4564 %, tt temp=125 vdd=1.08 sample 13, met |
-| offset_before_trim (stretch) | no limit |  | not run | 45.31 (temp=125 vdd=1.32, 3sigma of 40 samples) | -44.293 %, tt temp=-40 vdd=1.08, 3sigma of 40 samples, measured |
+| bw_0u | at least 40 | 104.4 | 79.101 MHz, ss_hot, met | 102.8 | 78.394 MHz, ss_hot, met |
+| pm_tia | at least 50 | 72.51 (iph=20u) | 71.479 deg, ss_hot iph=20u, met | 70.25 (iph=20u) | 69.218 deg, ss_hot iph=20u, met |
+| pm_dummy | at least 50 | 76.93 | 76.232 deg, ff_cold, met | 76.76 | 76.325 deg, ff_cold, met |
+| startup | at most 2 | 1.306 | 1.3081 us, ss_hot, met | 1.306 | 1.3082 us, ss_hot, met |
+| threshold | at most 15 | 8.377 (temp=-40 vdd=1.32 sample 1) | 8.3773 %, tt temp=-40 vdd=1.32 sample 1, met | 7.806 (temp=-40 vdd=1.32 sample 27) | 7.806 %, tt temp=-40 vdd=1.32 sample 27, met |
+| offset_before_trim (stretch) | no limit | 48.81 (temp=125 vdd=1.32, 3sigma of 40 samples) | -54.037 %, tt temp=-40 vdd=1.08, 3sigma of 40 samples, measured | 39.63 (temp=125 vdd=1.32, 3sigma of 40 samples) | -43.281 %, tt temp=-40 vdd=1.08, 3sigma of 40 samples, measured |
 | trim_model | at most 1 |  | not run |  | not measured |
 | trim_cosim | at most 1 |  | not run |  | not measured |
-| idd | at most 3.5 | 3.187 | 3.1868 mA, tt, met | 3.186 | 3.1862 mA, tt, met |
+| idd | at most 3.5 | 3.187 | 3.1867 mA, tt, met | 3.186 | 3.1861 mA, tt, met |
 | model_tpd | at most 1.5 |  | not run |  | not measured |
 | logic_bench | at most 0 |  | not run |  | not measured |
 | logic_reset | at most 0 |  | not run |  | not measured |
 | flow_setup | at least 0 |  | not run |  | not measured |
 | flow_hold | at least 0 |  | not run |  | not measured |
 | flow_route | at most 0 |  | not run |  | not measured |
-| pwd_100m_5u (stretch) | at most 2 | 1.672 | 1.6722 ns, tt, met | 1.681 | 1.6813 ns, tt, met |
-| pwd_100m_500u (stretch) | at most 2 | 2.319 | 2.3195 ns, tt, missed | 2.29 | 2.2896 ns, tt, missed |
+| pwd_100m_5u (stretch) | at most 2 | 1.681 | 1.6812 ns, tt, met | 1.691 | 1.6913 ns, tt, met |
+| pwd_100m_500u (stretch) | at most 2 | 2.048 | 2.0479 ns, tt, missed | 2.017 | 2.0166 ns, tt, missed |
 | ber_100m_5u (stretch) | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
 | ber_100m_500u (stretch) | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| noise (stretch) | at most 20 | 20.5 | 20.502 nA, tt, missed | 20.41 | 20.413 nA, tt, missed |
-| pwd_20u | at most 3 | 1.489 | 2.1015 ns, ff_hot, met | 1.443 | 2.0518 ns, ff_hot, met |
-| pwd_50u | at most 3 | 2.061 | 2.7624 ns, ff_hot, met | 2.009 | 2.6942 ns, ff_hot, met |
-| pwd_150u | at most 3 | 2.323 | 3.055 ns, ff_hot, missed | 2.268 | 2.9838 ns, ff_hot, met |
-| pwd_5u_code17 | at most 3 | 0.805 | 1.7979 ns, ss_cold, met | 0.8216 | 1.8218 ns, ss_cold, met |
-| pwd_5u_code23 | at most 3 | 2.466 | 3.7546 ns, ss_cold, missed | 2.476 | 3.7983 ns, ss_cold, missed |
+| noise (stretch) | at most 20 | 20.5 | 20.501 nA, tt, missed | 20.41 | 20.411 nA, tt, missed |
+| pwd_20u | at most 3 | 1.374 | 2.1141 ns, ff_hot, met | 1.329 | 2.061 ns, ff_hot, met |
+| pwd_50u | at most 3 | 1.89 | 2.7319 ns, ff_hot, met | 1.838 | 2.6631 ns, ff_hot, met |
+| pwd_150u | at most 3 | 2.099 | 2.9759 ns, ff_hot, met | 2.043 | 2.9048 ns, ff_hot, met |
+| pwd_5u_code17 | at most 3 | 0.819 | 1.8301 ns, ss_cold, met | 0.8368 | 1.8637 ns, ss_cold, met |
+| pwd_5u_code23 | at most 3 | 2.471 | 3.7786 ns, ss_cold, missed | 2.481 | 3.8291 ns, ss_cold, missed |
 | ber_50u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
 | ber_150u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
 | ber_5u_code17 | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
 | ber_5u_code23 | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| pm_tia_range | at least 50 | 72.74 (iph=20u vdd=1.08) | 71.653 deg, ss_hot iph=20u vdd=1.08, met | 70.57 (iph=20u vdd=1.08) | 69.404 deg, ss_hot iph=20u vdd=1.08, met |
+| pm_tia_range | at least 50 | 72.49 (iph=20u vdd=1.08) | 71.479 deg, ss_hot iph=20u vdd=1.08, met | 70.28 (iph=20u vdd=1.32) | 69.193 deg, ss_hot iph=20u vdd=1.32, met |
 | loop_gain_500u | at least 3 | 14.81 (iph=500u vdd=1.08) | 9.322, ss_hot iph=500u vdd=1.08, met | 14.92 (iph=500u vdd=1.08) | 9.4111, ss_hot iph=500u vdd=1.08, met |
 | input_level | at least 0.2 | 0.3756 (iph=500u vdd=1.08) | 0.23351 V, ff_hot iph=500u vdd=1.08, met | 0.3761 (iph=500u vdd=1.08) | 0.2343 V, ff_hot iph=500u vdd=1.08, met |
-| pm_dummy_supply | at least 50 | 76.83 (vdd=1.08) | 75.562 deg, ff_cold vdd=1.08, met | 76.58 (vdd=1.08) | 75.461 deg, ff_cold vdd=1.08, met |
+| pm_dummy_supply | at least 50 | 76.56 (vdd=1.08) | 75.249 deg, ff_cold vdd=1.08, met | 76.3 (vdd=1.08) | 75.129 deg, ff_cold vdd=1.08, met |
 | pm_dac | at least 50 | 65.4 (vdd=1.32) | 55.472 deg, ff_hot vdd=1.32, met | 65.4 (vdd=1.32) | 55.472 deg, ff_hot vdd=1.32, met |
 | zt_0u_supply | at least 15 | 18.74 (vdd=1.08) | 15.806 kOhm, ff_hot vdd=1.08, met | 19.1 (vdd=1.08) | 16.091 kOhm, ff_hot vdd=1.08, met |
-| bw_0u_supply | at least 40 | 98.62 (vdd=1.08) | 78.151 MHz, ss_hot vdd=1.08, met | 97.37 (vdd=1.08) | 77.457 MHz, ss_hot vdd=1.08, met |
-| startup_supply | at most 2 | 1.307 (vdd=1.08) | 1.3082 us, ss_hot vdd=1.08, met | 1.307 (vdd=1.08) | 1.3083 us, ss_hot vdd=1.08, met |
-| comparator_noise | at least 6 | 10.92 (vdd=1.08) | 3.4935, ss_cold vdd=1.08, missed | 10.73 (vdd=1.08) | 3.3878, ss_cold vdd=1.08, missed |
-| threshold_noise | at most 15 | 1.008 (noise_seed=2) | 1.0077 %, tt noise_seed=2, met | 0.9073 (noise_seed=2) | 0.90728 %, tt noise_seed=2, met |
-| idd_corners (stretch) | no limit | 3.187 | 3.1868 mA, tt, measured | 3.186 | 3.1862 mA, tt, measured |
+| bw_0u_supply | at least 40 | 100 (vdd=1.08) | 79.101 MHz, ss_hot vdd=1.08, met | 98.75 (vdd=1.08) | 78.394 MHz, ss_hot vdd=1.08, met |
+| startup_supply | at most 2 | 1.307 (vdd=1.08) | 1.3081 us, ss_hot vdd=1.08, met | 1.307 (vdd=1.08) | 1.3082 us, ss_hot vdd=1.08, met |
+| comparator_noise | at least 6 | 10.92 (vdd=1.08) | 3.4952, ss_cold vdd=1.08, missed | 10.74 (vdd=1.08) | 3.3893, ss_cold vdd=1.08, missed |
+| threshold_noise | at most 15 | 0.777 (noise_seed=2) | 0.77698 %, tt noise_seed=2, met | 0.8032 (noise_seed=3) | 0.80324 %, tt noise_seed=3, met |
+| idd_corners (stretch) | no limit | 3.187 | 3.1867 mA, tt, measured | 3.186 | 3.1861 mA, tt, measured |
 
-Every binding row is met on the extracted core at every corner, but after strong light there is no margin at ff_hot: the binding row pwd_500u reads 2.99 ns and the project row pwd_150u 2.98 ns against 3 ns, and on the schematic both are missed (3.04 and 3.06 ns). At 500 uA and ff_hot the light's falling edge takes about 3.2 ns to bring tia_out back through ref_out and 2 ns more through the comparator's second stage, against about 1.1 ns for the comparator on the rising edge (design notes). The circuit fix is open.
+Every binding row is met at every corner, on the extracted core and on the schematic. The closest are the distortion rows after strong light at ff_hot: pwd_500u reads 2.86 ns extracted and 2.90 ns on the schematic, and the project row pwd_150u 2.90 and 2.98 ns, against 3 ns; pwd_5u reads 2.85 ns at ss_cold. At 500 uA and ff_hot the light's falling edge takes about 3.1 ns to bring tia_out back through ref_out and about 2 ns more through the comparator's first two stages, and outbuf's delay line lengthens the rising edge to match; the 5 uA records need that line shortest, so the two ends are balanced (design notes). The reference ref_out moves by at most 2.7 mV during any record (ref_excursion_mv, 500 uA at ff_hot), against 9.7 mV before the comparator's source capacitors.
 
-Two project rows are still missed and stand in signoff/pending with their attempts. pwd_5u_code23 reads 3.80 ns at ss_cold: at code 23 the 5 uA record leaves the comparator about 35 mV of overdrive at its rising edge, whose delay is set by the comparator's noise bandwidth, and the delay line that centres the falls at high light adds to it. comparator_noise reads 3.39 at ss_cold and 1.08 V: the dark level of ref_out is 0.60 V there, the tails of the comparator's PMOS input stage keep about 35 mV, and its hysteresis falls to 2.6 mV. Elsewhere that ratio is 9.6 or more. The stretch row on input-referred noise is missed by 0.4 nA, and the 100 Mb/s record at 500 uA misses its stretch limit (2.29 ns at tt). The aims beyond the rows land at 2.99 ns of pulse-width distortion (above the 2.5 ns aimed at), 69.4 degrees of phase margin and 3.19 mA of supply current at tt.
+Two project rows are still missed and stand in signoff/pending with their attempts. pwd_5u_code23 reads 3.83 ns at ss_cold: at code 23 the 5 uA record leaves the comparator about 35 mV of overdrive at its rising edge, whose delay is set by the comparator's noise bandwidth, and the delay line that centres the falls at high light adds to it. comparator_noise reads 3.39 at ss_cold and 1.08 V: the dark level of ref_out is 0.60 V there, the tails of the comparator's PMOS input stage keep about 35 mV, and its hysteresis falls to 2.6 mV. Elsewhere that ratio is 9.6 or more. The stretch row on input-referred noise is missed by 0.4 nA, and the 100 Mb/s record at 500 uA misses its stretch limit by 0.02 ns (2.02 ns at tt). The aims beyond the rows land at 2.86 ns of pulse-width distortion (above the 2.5 ns aimed at; 3.83 ns with the missed code-23 row), 69.2 degrees of phase margin and 3.19 mA of supply current at tt.
 
-The untrimmed offset (3 sigma, 40 samples) is 45 % of 2.5 uA, 10 points more than with the first amplifier. The trim still leaves at most 7.5 %.
+The untrimmed offset (3 sigma, 40 samples) is at most 43 % of 2.5 uA; the mismatch draws of the bias and the DAC changed when their parallel units became m=N devices, so the samples are not those of earlier releases. The trim leaves at most 7.8 %.
+
+## Crossings
+
+`make crossings CROSSING_JOBS=8` runs each block's shortest bench at the four crossings of passives against transistors that the corners do not reach (MOS ff with resistors and capacitors wcs, MOS ss with them bcs, each at -40 and 125 C) and at 1.08 and 1.32 V, on the extracted core. The table below is its output on commit 9cf60fc (the circuits of this release), printed by `python3 doc/crossings_table.py build/crossings loop loop_dummy loop_dac startup ac_0u prbs_500u`; every row is met at every crossing. The comparator bench, which has no row, is summarised in the design notes.
+
+| Bench | Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| loop | Loop phase margin at 0, 5 and 500 uA DC, and at 20 and 50 uA where the gain control takes over | at least 50 | 68.673 deg | ff_wcs_hot iph=20u vdd=1.08 | met on the schematic |
+| loop | Loop phase margin from 0 to 500 uA DC at both ends of the supply range | at least 50 | 68.673 deg | ff_wcs_hot iph=20u vdd=1.08 | met on the schematic |
+| loop | Low-frequency loop gain at 500 uA DC, so that the amplifier stays in regulation | at least 3 | 9.4162 | ss_bcs_hot iph=500u vdd=1.08 | met on the schematic |
+| loop | DC level of the amplifier input, the photodiode's reverse bias, from 0 to 500 uA | at least 0.2 | 0.2371 V | ff_wcs_hot iph=500u vdd=1.08 | met on the schematic |
+| loop_dummy | Loop phase margin of the dummy amplifier, DAC at code 20 | at least 50 | 76.032 deg | ss_bcs_hot vdd=1.08 | met on the schematic |
+| loop_dummy | Dummy loop phase margin at both ends of the supply range | at least 50 | 76.032 deg | ss_bcs_hot vdd=1.08 | met on the schematic |
+| loop_dac | Phase margin of the DAC's gate-line helper loop | at least 50 | 58.672 deg | ss_bcs_hot vdd=1.32 | met on the schematic |
+| startup | Output settled at its dark level after VDD reaches 90% | at most 2 | 1.3076 us | ss_bcs_hot vdd=1.08 | met on the schematic |
+| startup | Settled after VDD reaches 90 %, at both ends of the supply range | at most 2 | 1.3076 us | ss_bcs_hot vdd=1.08 | met on the schematic |
+| ac_0u | Transimpedance at 0 uA DC | at least 15 | 16.74 kOhm | ss_bcs_hot vdd=1.08 | met on the schematic |
+| ac_0u | -3 dB bandwidth at 0 uA DC | at least 40 | 82.173 MHz | ss_bcs_hot vdd=1.08 | met on the schematic |
+| ac_0u | Transimpedance at 0 uA DC at both ends of the supply range | at least 15 | 16.74 kOhm | ss_bcs_hot vdd=1.08 | met on the schematic |
+| ac_0u | -3 dB bandwidth at 0 uA DC at both ends of the supply range | at least 40 | 82.173 MHz | ss_bcs_hot vdd=1.08 | met on the schematic |
+| prbs_500u | Bit errors, 127 bits of PRBS7 at 50 Mb/s, 500 uA | at most 0 | 0 | ff_wcs_cold vdd=1.08 | met on the schematic |
+| prbs_500u | Pulse-width distortion \|tPLH - tPHL\|, 500 uA | at most 3 | 2.695 ns | ss_bcs_hot vdd=1.32 | met on the schematic |
 
 ## Curves
 
@@ -114,7 +136,7 @@ make main    # builds the netlists and the layout, then runs the 20 uA PRBS7 rec
 make test    # installs the Python packages, runs the measurement tests, then signoff run on both configurations
 ```
 
-`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` took 22 minutes on 8 cores in the CI run of 22b56bc named above. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes).
+`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` took 13.2 minutes on 8 cores in the CI run of 7a4f23b named above. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes).
 
 ## Sign-off
 
