@@ -157,27 +157,28 @@ m=1
 C {lab_pin.sym} 560 110 0 1 {name=l41 lab=s1}
 C {lab_pin.sym} 560 170 0 1 {name=l42 lab=s2}
 T {about 560 Ohm, the hysteresis is RS times the MH current} 620 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 200 0 0 {name=CS1
+C {sg13g2_pr/cap_cmim.sym} 100 1720 0 0 {name=CS1
 model=cap_cmim
 w=18.4u
 l=18.4u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 480 170 0 1 {name=l201 lab=s1}
-C {lab_pin.sym} 480 230 0 1 {name=l202 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 420 200 0 0 {name=CS2
+C {lab_pin.sym} 100 1690 0 1 {name=l201 lab=s1}
+C {lab_pin.sym} 100 1750 0 1 {name=l202 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 1720 0 0 {name=CS2
 model=cap_cmim
 w=18.4u
 l=18.4u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 420 170 0 1 {name=l203 lab=s2}
-C {lab_pin.sym} 420 230 0 1 {name=l204 lab=vss}
+C {lab_pin.sym} 300 1690 0 1 {name=l203 lab=s2}
+C {lab_pin.sym} 300 1750 0 1 {name=l204 lab=vss}
 T {0.5 pF on each source: the input edge no longer drags s2 through RS,
 so ref_out moves 2.7 mV in place of 9.7 mV, and the slower steering
-after strong light delays the rising edge as the 500 uA fall needs} 300 60 0 0 0.2 0.2 {}
+after strong light delays the rising edge as the 500 uA fall needs} 400 1700 0 0 0.2 0.2 {}
+T {Source capacitors} 0 1620 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 560 280 0 0 {name=RL1
 w=0.5u
 l=6.5u
