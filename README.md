@@ -37,7 +37,7 @@ The comparator has three stages. A PMOS input pair with its own tails and 560 Oh
 
 ## Results
 
-The extracted columns come from the CI run of this release's circuits and benches (commit 7a4f23b; later commits changed only documents, plots and the reasons written in signoff/pending): `.ci/run` in a fresh clone with an empty HOME and nothing else running, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 13.2 minutes on 8 cores. Its receiver runs, one thread each, took 95 minutes in all (each run's time from its folder's file times), 47 of them the threshold row (160 runs of about 18 s) and 23 the three 127-bit records. In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic". The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 8` with every bench, the threshold row's 160 runs among them, on commit 9cf60fc (the same circuits and benches), with tia simulated from its schematic, which has no wire loads now that the core is drawn. No figure comes from a model. Every bench runs at the solver tolerance at which its figures converged (see Testbenches): figures of earlier releases, read at reltol 1e-4, gave the distortion after strong light up to 0.5 ns low. The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
+The extracted columns come from the CI run of this release's circuits and benches (commit 7a4f23b; later commits changed only documents, plots, the reasons written in signoff/pending and where the comparator's source capacitors sit on its sheet, which leaves its netlist as it was): `.ci/run` in a fresh clone with an empty HOME and nothing else running, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 13.2 minutes on 8 cores. Its receiver runs, one thread each, took 95 minutes in all (each run's time from its folder's file times), 47 of them the threshold row (160 runs of about 18 s) and 23 the three 127-bit records. In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic". The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 8` with every bench, the threshold row's 160 runs among them, on commit 9cf60fc (the same circuits and benches), with tia simulated from its schematic, which has no wire loads now that the core is drawn. No figure comes from a model. Every bench runs at the solver tolerance at which its figures converged (see Testbenches): figures of earlier releases, read at reltol 1e-4, gave the distortion after strong light up to 0.5 ns low. The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
 
 | Row | Limit | tt, schematic | Worst, schematic | tt, extracted | Worst, extracted |
 |---|---|---|---|---|---|
