@@ -594,7 +594,7 @@ commit 5befff7, steps of up to 0.1 ns) showed where the kick enters. As the ligh
 0.1 V in the first 0.5 ns; M1's source s1 follows its gate through M1's gate capacitance, and RS, 560 Ohm,
 drags s2 with it: s2 rose 35 mV and ref_out 7 mV at the same instant, well before M1 turned off. With
 ref_out copied to the comparator through an ideal unity buffer, so that the comparator could not load it,
-the kick fell to +2.0 and -0.4 mV, which is the part that comes through the bias and the supply. A
+the kick fell to +2.0 and -0.4 mV (tt, steps of up to 2 ns), which is the part that comes through the bias and the supply. A
 cancelling capacitor from an to ref_out (40 to 90 fF) cut the peak only to 7.6 mV and slowed the
 comparator.
 
