@@ -630,8 +630,12 @@ threshold row. ngspice's own account of one threshold deck (``rusage all`` after
 CI run's deck of sample 1 at -40 C and 1.08 V) put 0.62 s of a 0.65 s transient into loading the
 device equations, so the time follows the number of transistors. The bias block and the DAC drew their
 parallel unit transistors as buses of separate devices, 140 of the receiver's 412. They are now single
-devices with m=N: the kit's mismatch scales with 1/sqrt(m W L), as for N separate units, and at the
-process corners the two are the same circuit (ac_0u, loop_dac and startup at tt read the same figures
+devices with m=N. The kit scales the threshold and mobility mismatch with 1/sqrt(m W L), as for N
+separate units, but draws the 4 nm width and 2 nm length offsets once for all N, so the width mismatch
+of a 0.5 um unit, 0.8 % of its current, is not averaged over the N units as it would be for N separate
+ones: the samples are pessimistic in that term, and the 3-sigma untrimmed offset of the extracted run
+still fell from 45 to 43 % (CI runs of 333a7e9 and 7a4f23b). At the process corners the two are the same
+circuit (ac_0u, loop_dac and startup at tt read the same figures
 to the printed digits in a scratch run). The same threshold deck then took 15.8 s against 24.2 s; the
 mismatch draws differ, so a sample's figures are not the same as before. In the CI run of 7a4f23b a
 threshold run took 17.6 s on average against 30 s in the CI run of 22b56bc (80 minutes for its 160

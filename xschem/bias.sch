@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {Bias distribution} 0 -700 0 0 0.5 0.5 {}
-T {Parallel units are drawn as m=N: the kit scales each device's mismatch
-by 1/sqrt(m W L), as it does for N separate units, and the simulator
-evaluates one device in place of N} 700 -520 0 0 0.2 0.2 {}
+T {Parallel units are drawn as m=N, so the simulator evaluates one device in
+place of N. The kit scales the threshold and mobility mismatch by 1/sqrt(m W L),
+as for N separate units, but draws the width and length offsets once for all N,
+which overstates the width mismatch of N separate units by sqrt(N)} 700 -520 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -620 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 -590 0 1 {name=p2 lab=vss}
 C {iopin.sym} 0 -560 0 1 {name=p3 lab=iref}

@@ -176,7 +176,7 @@ spiceprefix=X
 C {lab_pin.sym} 300 1690 0 1 {name=l203 lab=s2}
 C {lab_pin.sym} 300 1750 0 1 {name=l204 lab=vss}
 T {0.5 pF on each source: the input edge no longer drags s2 through RS,
-so ref_out moves 2.7 mV in place of 9.7 mV, and the slower steering
+so ref_out moves 2.7 mV in place of 9.7 mV (CI runs of 7a4f23b and 333a7e9), and the slower steering
 after strong light delays the rising edge as the 500 uA fall needs} 400 1700 0 0 0.2 0.2 {}
 T {Source capacitors} 0 1620 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 560 280 0 0 {name=RL1

@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {5-bit threshold DAC} 0 -1100 0 0 0.5 0.5 {}
-T {Parallel units are drawn as m=N: the kit scales each device's mismatch
-by 1/sqrt(m W L), as it does for N separate units, and the simulator
-evaluates one device in place of N} 600 -1100 0 0 0.2 0.2 {}
+T {Parallel units are drawn as m=N, so the simulator evaluates one device in
+place of N. The kit scales the threshold and mobility mismatch by 1/sqrt(m W L),
+as for N separate units, but draws the width and length offsets once for all N,
+which overstates the width mismatch of N separate units by sqrt(N)} 600 -1100 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -1000 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 -970 0 1 {name=p2 lab=vss}
 C {ipin.sym} 0 -940 0 0 {name=p3 lab=ibias}

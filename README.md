@@ -89,11 +89,11 @@ The extracted columns come from the CI run of this release's circuits and benche
 | threshold_noise | at most 15 | 0.777 (noise_seed=2) | 0.77698 %, tt noise_seed=2, met | 0.8032 (noise_seed=3) | 0.80324 %, tt noise_seed=3, met |
 | idd_corners (stretch) | no limit | 3.187 | 3.1867 mA, tt, measured | 3.186 | 3.1861 mA, tt, measured |
 
-Every binding row is met at every corner, on the extracted core and on the schematic. The closest are the distortion rows after strong light at ff_hot: pwd_500u reads 2.86 ns extracted and 2.90 ns on the schematic, and the project row pwd_150u 2.90 and 2.98 ns, against 3 ns; pwd_5u reads 2.85 ns at ss_cold. At 500 uA and ff_hot the light's falling edge takes about 3.1 ns to bring tia_out back through ref_out and about 2 ns more through the comparator's first two stages, and outbuf's delay line lengthens the rising edge to match; the 5 uA records need that line shortest, so the two ends are balanced (design notes). The reference ref_out moves by at most 2.7 mV during any record (ref_excursion_mv, 500 uA at ff_hot), against 9.7 mV before the comparator's source capacitors.
+Every binding row is met at every corner, on the extracted core and on the schematic. The closest are the distortion rows after strong light at ff_hot: pwd_500u reads 2.86 ns extracted and 2.90 ns on the schematic, and the project row pwd_150u 2.90 and 2.98 ns, against 3 ns; pwd_5u reads 2.85 ns at ss_cold. At 500 uA and ff_hot the light's falling edge takes about 3.1 ns to bring tia_out back through ref_out and about 2 ns more through the comparator's first two stages (scratch runs of the 40-bit record with the comparator's nodes saved), and outbuf's delay line lengthens the rising edge to match; the 5 uA records need that line shortest, so the two ends are balanced (design notes). The reference ref_out moves by at most 2.7 mV during any record (ref_excursion_mv of the CI run named above, 500 uA at ff_hot), against 9.7 mV before the comparator's source capacitors (CI run of 333a7e9).
 
 Two project rows are still missed and stand in signoff/pending with their attempts. pwd_5u_code23 reads 3.83 ns at ss_cold: at code 23 the 5 uA record leaves the comparator about 35 mV of overdrive at its rising edge, whose delay is set by the comparator's noise bandwidth, and the delay line that centres the falls at high light adds to it. comparator_noise reads 3.39 at ss_cold and 1.08 V: the dark level of ref_out is 0.60 V there, the tails of the comparator's PMOS input stage keep about 35 mV, and its hysteresis falls to 2.6 mV. Elsewhere that ratio is 9.6 or more. The stretch row on input-referred noise is missed by 0.4 nA, and the 100 Mb/s record at 500 uA misses its stretch limit by 0.02 ns (2.02 ns at tt). The aims beyond the rows land at 2.86 ns of pulse-width distortion (above the 2.5 ns aimed at; 3.83 ns with the missed code-23 row), 69.2 degrees of phase margin and 3.19 mA of supply current at tt.
 
-The untrimmed offset (3 sigma, 40 samples) is at most 43 % of 2.5 uA; the mismatch draws of the bias and the DAC changed when their parallel units became m=N devices, so the samples are not those of earlier releases. The trim leaves at most 7.8 %.
+The untrimmed offset (3 sigma, 40 samples) is at most 43 % of 2.5 uA on the extracted core and 54 % on the schematic, whose amplifiers draw their own mismatch (the runs named above). The mismatch draws of the bias and the DAC changed when their parallel units became m=N devices, which draw each width offset once for all N units (design notes), so the samples are not those of earlier releases. The trim leaves at most 7.8 % extracted and 8.4 % on the schematic.
 
 ## Crossings
 
