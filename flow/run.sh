@@ -41,5 +41,25 @@ for corner in slow_1p08V_125C fast_1p32V_m40C; do
     reports="$reports timing_$corner.txt"
 done
 
+# Run the logic bench on the routed netlist
+# Strip the specify blocks from a copy of the kit's cell models, because Icarus
+# can't read them, and tie the delayed pins that they drive to the pins.
+models=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+sed -e '/^[[:space:]]*specify/,/^[[:space:]]*endspecify/d' \
+    -e '/^[[:space:]]*wire delayed_/s/delayed_\([A-Za-z_0-9]*\)/delayed_\1 = \1/g' \
+    "$models/sg13g2_stdcell.v" > sg13g2_cells.v
+echo "flow: logic bench on the routed netlist"
+SIGNOFF_DIR="$work/orfs/gate" sh "$root/benches/logic/run.sh" \
+    "$results/6_final.v" sg13g2_cells.v "$models/sg13g2_udp.v" > gate.log 2>&1
+status=$?
+failures=$(sed -n 's/^failures = //p' gate.log)
+unknown=$(sed -n 's/^unknown_outputs = //p' gate.log)
+if [ $status -ne 0 ] || [ "$failures" != 0 ] || [ "$unknown" != 0 ]; then
+    tail -30 gate.log
+    echo "flow: the routed netlist fails the logic bench"
+    exit 1
+fi
+echo "flow: routed netlist has 0 bench failures and 0 unknown outputs after reset"
+
 # Read the figures
 python3 "$root/flow/flow_figures.py" --timing $reports --route "$logs/5_2_route.json"

@@ -2,7 +2,9 @@
 # Trim logic bench and reset test
 
 set -u
-rtl=${1:-rtl/photorx_trim.sv}
+if [ $# -eq 0 ]; then
+    set -- rtl/photorx_trim.sv
+fi
 work=${SIGNOFF_DIR:-build/logic}
 here=$(dirname "$0")
 mkdir -p "$work"
@@ -12,8 +14,9 @@ run() {
     name=$1
     bench=$2
     figure=$3
-    echo "$name: compiling with $rtl"
-    if ! iverilog -g2012 -o "$work/$name.vvp" "$bench" "$rtl"; then
+    shift 3
+    echo "$name: compiling with $*"
+    if ! iverilog -g2012 -o "$work/$name.vvp" "$bench" "$@"; then
         echo "$name: compile failed"
         exit 1
     fi
@@ -32,5 +35,5 @@ run() {
     fi
 }
 
-run bench "$here/photorx_trim_tb.sv" failures
-run reset "$here/photorx_trim_reset_tb.sv" unknown_outputs
+run bench "$here/photorx_trim_tb.sv" failures "$@"
+run reset "$here/photorx_trim_reset_tb.sv" unknown_outputs "$@"
