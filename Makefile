@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tia idac5 tsw cmp_hyst outbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout tools test main clean crossings
+.PHONY: all netlists layout tools test main clean crossings logic flow
 
 all: netlists
 
@@ -66,3 +66,11 @@ crossings: netlists layout
 	signoff sim benches/crossings.toml cmp --corner $(CROSSING_CORNERS) --at vdd=1.08,1.32 \
 	  -j $(CROSSING_JOBS) --out build/crossings/cmp > build/crossings/cmp.log 2>&1; \
 	  status=$$?; grep '^cmp ' build/crossings/cmp.log; exit $$status
+
+# Trim logic bench and reset test in Icarus
+logic:
+	sh benches/logic/run.sh
+
+# Trim logic through the stock flow, in build/flow
+flow:
+	sh flow/run.sh

@@ -12,7 +12,7 @@ export SYNTH_HDL_FRONTEND = slang
 
 # Repair at both sign-off corners
 export CORNERS = slow fast
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.05
 
 # The power ring needs a core of about 100 um.
 export DIE_AREA = 0 0 150 150
