@@ -77,13 +77,13 @@ module photorx_trim (
       trim_done    <= 1'b0;
       trim_fail    <= 1'b0;
     end else begin
-      // A start level held high launches one search only.
-      if (!start) armed <= 1'b1;
-
       clock_count <= clock_count + 3'd1;
 
       case (state)
         IDLE: begin
+          // A start level held high launches one search only.
+          if (!start) armed <= 1'b1;
+
           if (start && ten && armed) begin
             armed       <= 1'b0;
             state       <= PRESET;

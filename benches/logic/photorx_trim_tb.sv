@@ -245,6 +245,24 @@ module photorx_trim_tb;
       end
     end
     start = 1'b0;
+
+    // Ignore a start raised again during a search
+    @(negedge clk);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    repeat (40) @(negedge clk);
+    start = 1'b1;
+    @(posedge trim_done);
+    repeat (200) begin
+      @(negedge clk);
+      if (trim_done !== 1'b1) begin
+        fail("a start raised during a search ran a second search");
+        break;
+      end
+    end
+    start = 1'b0;
+
     base_high = 12;
     base_low = 9;
     run_search("start after release");
