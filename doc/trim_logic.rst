@@ -75,16 +75,16 @@ Reset test                      Every output bit known after reset, with and wit
 
 The flow bench (``make flow``) takes the logic through the stock OpenROAD flow for ihp-sg13g2 at 10 MHz, times the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and runs the testbench and the reset test on the routed netlist with the PDK's cell models.
 
-Results from ``signoff sim signoff/photorx.toml logic`` and ``signoff sim signoff/photorx.toml flow`` on the commit that added this page:
+Results from ``signoff sim signoff/photorx.toml logic`` and ``signoff sim signoff/photorx.toml flow`` at commit b412bb5:
 
 ================================ ============
 Figure                           Value
 ================================ ============
 Testbench failures               0
 Unknown outputs after reset      0
-Setup slack, slow corner         58.71 ns
-Hold slack, fast corner          0.063 ns
+Setup slack, slow corner         58.74 ns
+Hold slack, fast corner          0.074 ns
 Route violations                 0
-Standard cells after synthesis   245
-Placed cells before fill         283
+Standard cells after synthesis   253
+Placed cells before fill         290
 ================================ ============
