@@ -4,7 +4,8 @@
 set -u
 root=$(pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}
-cores=${NUM_CORES:-2}
+# One core by default, so that the run folder's time is its CPU time
+cores=${NUM_CORES:-1}
 libs=${FLOW_HOME:?FLOW_HOME is not set}/platforms/ihp-sg13g2/lib
 
 # Yosys's abc hangs with a long TMPDIR.
