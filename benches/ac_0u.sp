@@ -20,4 +20,9 @@ meas ac bw when zt=zt_edge fall=last
 let zt_kohm = zt_low / 1000
 let bw_mhz = bw / 1e6
 print zt_kohm bw_mhz
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac_0u.dat zt
 .endc
