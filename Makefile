@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tia idac5 tsw cmp_hyst outbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout tools test main clean crossings
+.PHONY: all netlists layout tools test main clean crossings datasheet
 
 all: netlists
 
@@ -66,3 +66,9 @@ crossings: netlists layout
 	signoff sim benches/crossings.toml cmp --corner $(CROSSING_CORNERS) --at vdd=1.08,1.32 \
 	  -j $(CROSSING_JOBS) --out build/crossings/cmp > build/crossings/cmp.log 2>&1; \
 	  status=$$?; grep '^cmp ' build/crossings/cmp.log; exit $$status
+
+# Datasheet curves and table from a sign-off run
+DATASHEET_RUN ?= build/signoff/photorx/spec
+datasheet:
+	python3 doc/plots.py $(DATASHEET_RUN)
+	python3 doc/datasheet_table.py $(DATASHEET_RUN) > doc/datasheet_table.rst

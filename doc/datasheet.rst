@@ -1,0 +1,197 @@
+dalen-photorx datasheet
+=======================
+
+dalen-photorx is an optical receiver macro in IHP SG13G2. It recovers 50 Mb/s NRZ data from an integrated
+photodiode for the opto-isolated digital inputs of an industrial I/O or fieldbus chip. It is built from sg13_lv
+devices only, runs from 1.08 to 1.32 V over -40 to 125 C, and is trimmed once in production by its own search
+logic (photorx_trim).
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                        RF 21k rppd, AGC PMOS across it
+                       +-----/\/\/-----+
+                       |               |
+    iin  --+-----------+---[ tia ]-----+--- tia_out --+
+           |            (main amplifier)              |   +----------+   +--------+
+    itest -[tsw]-- ten                                +-->| cmp_hyst |-->| outbuf |--> dout
+                                                      +-->|          |   +--------+    (0.5 pF)
+    2 pF cmim + 100 Ohm rppd --+---[ tia ]------------+   +----------+
+    idac5 sinks code x 0.125 uA (dummy amplifier)  ref_out
+    iref 10 uA --> bias --> each amplifier's current and AGC gate bias, comparator, DAC
+
+    photorx_trim: clk, rst_n, start, ten, cmp (= dout), fuse[4:0] --> dac[4:0], trim_code[4:0], trim_done, trim_fail
+
+The main amplifier turns the photocurrent into a voltage. Its dummy copy is the same cell, fed by the 5-bit current
+DAC, so ref_out is the level that a photocurrent equal to the DAC current would give. The comparator therefore
+switches at a photocurrent equal to the DAC current, whatever the transimpedance. A subthreshold PMOS across the
+feedback resistor gives 40 dB of input range. The comparator has about 10 mV of hysteresis, and the switching
+threshold is the mean of its rising and falling trip points. Mismatch between the two amplifiers and the
+comparator's offset are removed by the DAC code, which the trim logic finds at 27 C and 1.2 V and which is then
+held in fuses.
+
+Ports
+-----
+
+The analog front end (photorx_afe):
+
+=============  ===========  ============================================================================
+Port           Direction    Description
+=============  ===========  ============================================================================
+vdd, vss       supply       1.08 to 1.32 V, ground and substrate
+iin            analog       Photodiode cathode. The photocurrent flows out of this pin into the diode.
+itest          analog       Production test current, drawn out of the pin, reaches iin while ten is high
+iref           analog       10 uA bias reference into the pin, about 0.5 V
+ten            digital in   Trim mode, closes the test switch
+dac[4:0]       digital in   DAC code, 0.125 uA per LSB (code 20 is 2.5 uA)
+dout           digital out  High while light is received, drives 0.5 pF
+=============  ===========  ============================================================================
+
+The trim logic (photorx_trim):
+
+==============  ==========  ============================================================================
+Port            Direction   Description
+==============  ==========  ============================================================================
+clk             in          Search clock, 10 MHz at most
+rst_n           in          Asynchronous assert, released on a clock edge
+start           in          Starts one search when sampled high on a clock edge while ten is high
+ten             in          Trim mode, shared with the front end
+cmp             in          dout of the front end, synchronised by two flip-flops
+fuse[4:0]       in          Fuse code for mission mode
+dac[4:0]        out         Search code while ten is high, otherwise fuse
+trim_code[4:0]  out         Result of the search, held for fuse programming
+trim_done       out         The search has finished and trim_code is valid
+trim_fail       out         A search ended at code 0 or 31, or the first result is below the second
+==============  ==========  ============================================================================
+
+Absolute maximum ratings
+------------------------
+
+The PDK gives no absolute maximum ratings for a macro. The limits below are those that the SG13G2 Process
+Specification (Rev. 1.2) states for the thin-oxide devices from which every block is built. They have not been
+checked on the macro by any stress simulation, so you must not design to them.
+
+=====================================  =========  =========================================================
+Parameter                              Limit      Source in the SG13G2 Process Specification
+=====================================  =========  =========================================================
+Gate-source voltage, NMOS and PMOS     1.65 V     Sections 2.1 and 2.2, condition of the device parameters
+                                                  (V_GS at most 1.65 V at 125 C)
+Drain-source breakdown, short NMOS     2.0 V min  Section 2.1, BVDSSN013
+Temperature of the device models       -40 to     Section 1.2, range over which the temperature
+                                       125 C      coefficients are extracted
+=====================================  =========  =========================================================
+
+Recommended operating conditions
+--------------------------------
+
+=====================================  ======  =======  ======  ======
+Parameter                              Min     Typ      Max     Unit
+=====================================  ======  =======  ======  ======
+Supply voltage (vdd)                   1.08    1.2      1.32    V
+Temperature                            -40     27       125     C
+Bias reference current (iref)                  10               uA
+Photocurrent, data                     5                500     uA
+Data rate, NRZ                                          50      Mb/s
+Load on dout                                            0.5     pF
+Photodiode capacitance                         2                pF
+Photodiode series resistance                   100              Ohm
+Trim clock (clk)                                        10      MHz
+Tester current on itest during trim            2.5              uA
+=====================================  ======  =======  ======  ======
+
+The process specification names the thin gate oxide for 1.2 V logic. The supply range of the macro lies within
+10 % of that value.
+
+Electrical characteristics
+--------------------------
+
+The table gives the least, typical and greatest value of each binding and project row over the five corners
+(tt, ss_cold, ss_hot, ff_cold, ff_hot) and over the supply, temperature and sample points of the row. The typical
+value is the worst one at the tt corner. The source column tells whether the figure comes from the receiver with
+the extracted amplifier core and the other blocks as schematics ("extracted core"), from schematics alone, or from
+the model.
+
+.. include:: datasheet_table.rst
+
+The table above is generated by ``python3 doc/datasheet_table.py RUN/spec > doc/datasheet_table.rst``. The
+committed copy comes from ``signoff sim signoff/photorx.toml ac_0u threshold -j 2`` on the cosim branch (commit
+238e628), which ran the transimpedance bench at the five corners and the threshold row with 40 mismatch
+samples. Every other row reads "not in this run" because no full sign-off run of this release exists yet. You
+should regenerate the table from the CI run of the release.
+
+Production trim
+---------------
+
+The trim runs once, at 27 C and 1.2 V, before the fuses are blown. The tester must follow these steps:
+
+1. Power the macro at 1.2 V with 10 uA into iref, and keep the photodiode dark.
+2. Set ten high, then draw 2.5 uA out of itest.
+3. Run clk at 10 MHz at most, and pulse rst_n low.
+4. Set start high. A level held high starts one search only.
+5. Wait for trim_done. It rises 160 clocks after the clock edge that samples start (16 us at 10 MHz).
+6. Read trim_code[4:0] and trim_fail. A part with trim_fail high must be rejected.
+7. Program trim_code into the fuses.
+8. Set the tester current to zero, then set ten low. dac then follows fuse.
+
+The search consists of two successive-approximation passes, MSB first. In the first pass every trial is preceded
+by code 0, so the comparator starts high, and a bit is kept while dout stays high. This pass finds the largest code
+at which the comparator stays high. In the second pass every trial is preceded by code 31 and a bit is kept where
+dout goes high. Each preset and each trial lasts 8 clocks, and the decision is the synchronised dout at the last
+clock of the trial. The result is the rounded mean of both passes, (first + second + 1) / 2 rounded down, which
+centres the code in the comparator's hysteresis.
+
+The trim_cosim bench runs this search on transistors at the tt corner with photorx_trim cosimulated in Icarus
+through ngspice's d_cosim, then ramps the light at the codes around the result to find the ideal code. The run of
+``signoff sim signoff/photorx.toml trim_cosim --corner tt`` at commit d515e6f gave these figures in 56 s of CPU time:
+
+=====================================  ======
+Figure                                 Value
+=====================================  ======
+First pass                             22
+Second pass                            17
+trim_code                              20
+trim_fail                              0
+Ideal code                             20
+Code error                             0
+Threshold at trim_code                 2.495 uA
+=====================================  ======
+
+Model
+-----
+
+.. note::
+
+   Not yet filled. This section will describe the real-number model (photorx_model.sv) and its agreement with the
+   transistors, with its figures. No model run exists yet.
+
+Curves
+------
+
+.. figure:: img/transimpedance.png
+
+   Transimpedance against frequency at 0 uA DC at the five corners. The dashed line is the 15 kOhm limit and the
+   dotted line the 40 MHz bandwidth limit. Run: ``signoff sim signoff/photorx.toml ac_0u threshold -j 2`` on the
+   cosim branch (commit 238e628).
+
+.. figure:: img/threshold_error.png
+
+   Threshold error from 2.5 uA after trim for each of the 40 mismatch samples at the four points of temperature
+   and supply. The dashed line is the 15 % limit. Run: the same as the transimpedance curve.
+
+.. figure:: img/pulse_width_distortion.png
+
+   Pulse-width distortion against photocurrent at the five corners. Run: CI run of commit 7a4f23b.
+
+.. figure:: img/phase_margin.png
+
+   Loop phase margin against DC photocurrent at the five corners and both supply limits. Run: CI run of commit
+   7a4f23b.
+
+.. figure:: img/tia_layout.png
+
+   Layout of the amplifier core, drawn by ``$PYTHON_EXE doc/plot_layout.py`` from build/layout/tia.gds.
+
+The curves are drawn by ``python3 doc/plots.py RUN/spec``. Use ``--only`` with the names of some plots to draw
+them from a run that holds only their benches.
