@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tia idac5 tsw cmp_hyst outbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout tools test main clean crossings logic flow
+.PHONY: all netlists layout tools test main clean crossings logic flow datasheet
 
 all: netlists
 
@@ -74,3 +74,9 @@ logic:
 # Trim logic through the stock flow, in build/flow
 flow:
 	sh flow/run.sh
+
+# Datasheet curves and table from a sign-off run
+DATASHEET_RUN ?= build/signoff/photorx/spec
+datasheet:
+	python3 doc/plots.py $(DATASHEET_RUN)
+	python3 doc/datasheet_table.py $(DATASHEET_RUN) > doc/datasheet_table.rst
