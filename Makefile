@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tia idac5 tsw cmp_hyst outbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout tools test main clean crossings
+.PHONY: all netlists layout tools test main clean crossings model_records
 
 all: netlists
 
@@ -66,3 +66,12 @@ crossings: netlists layout
 	signoff sim benches/crossings.toml cmp --corner $(CROSSING_CORNERS) --at vdd=1.08,1.32 \
 	  -j $(CROSSING_JOBS) --out build/crossings/cmp > build/crossings/cmp.log 2>&1; \
 	  status=$$?; grep '^cmp ' build/crossings/cmp.log; exit $$status
+
+# PRBS15 records on the model, each corner from its own fitted parameters
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+MODEL_RUNS := build/signoff/photorx.sim.model_records/spec/model_records
+model_records: netlists layout
+	signoff sim signoff/photorx.toml model_records --corner $(MODEL_CORNERS) -j 2
+	@for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+	  echo "$$corner:"; grep -E '^model_prbs15_\w+ = ' $(MODEL_RUNS)/$$corner/command.log || exit 1; \
+	done

@@ -1,0 +1,129 @@
+Real-number model
+=================
+
+model/photorx_model.sv describes the receiver with the few equations below. Every parameter is fitted
+from transistor simulations at the corner that you run, through the same netlists and models as the
+rest of the sign-off, so the model follows the circuit and never needs hand tuning.
+
+Amplifiers
+----------
+
+Each amplifier (main and dummy) is one node with a capacitance C and a nonlinear conductance:
+
+.. math::
+
+   C \frac{dV}{dt} = I - g(V)
+
+g is the inverse of the static compression curve V = f(I), the level of tia_out against the
+photocurrent from a DC sweep of the whole receiver (-4 to 600 uA). The curve is stored as a table
+and g is piecewise linear, so the time constant of the node is C times the local slope dV/dI of the
+curve. In the dark this is Zt C, and under strong light it shrinks with the gain control, as the
+transistors' does. Within one segment of the table the equation is linear and the model steps it
+exactly, so it stays stable at 500 uA where the slope is a few hundred ohms.
+
+C is chosen so that a single pole at the dark slope has the receiver's -3 dB bandwidth:
+
+.. math::
+
+   C = \frac{1}{2 \pi Z_t f_{3dB}}
+
+The inputs are:
+
+=============  ==============================================================
+Amplifier      Current
+=============  ==============================================================
+main           iph, plus itest while ten is high
+dummy          dummy_offset_a + code x lsb_a + offset
+=============  ==============================================================
+
+lsb_a and dummy_offset_a come from the dummy's output at every code in the dark, referred to a
+current through the main amplifier's curve and fitted with a straight line. offset is a port, so
+that a testbench can place the input-referred offset of the pair wherever it needs.
+
+Comparator and buffer
+---------------------
+
+The comparator compares d = tia_out - ref_out with two trip points, trip_rise_v while it is low and
+trip_fall_v while it is high. Their difference is the hysteresis and their mean is the offset. Once
+the input is past the trip point ahead, the overdrive x(t) drives a regenerating state y from zero:
+
+.. math::
+
+   \tau \frac{dy}{dt} = y + x(t)
+
+and the decision flips when y reaches the knee V_k. For a step of overdrive x this gives
+
+.. math::
+
+   t_d = t_0 + \tau \ln\left(1 + \frac{V_k}{x}\right)
+
+which fits the transistors' delay from 5 to 400 mV within about 0.1 ns, where a charge model
+(t_0 + Q / x) was off by 0.6 ns. y is cleared whenever the input falls back inside the hysteresis,
+so a growing overdrive takes longer than a step of its final value. dout follows the decision after
+the fixed part of the comparator's delay and the buffer's own delay for that edge.
+
+Parameters
+----------
+
+The bench writes model.params in its run folder, one name and value a line in SI units, followed
+by the curve as ``curve I V`` lines. Lines starting with # are comments.
+
+==================  =============================================================================
+Name                Meaning
+==================  =============================================================================
+capacitance_f       C, from Zt and the -3 dB bandwidth in the dark (ac at code 20)
+lsb_a               DAC step, referred to the main amplifier's input
+dummy_offset_a      dummy input at code 0, referred the same way
+trip_rise_v         d at which the comparator rises, from a ramp of 12.5 mV/us
+trip_fall_v         d at which the comparator falls, from the same ramp
+cmp_delay_rise_s    t_0 of the rising decision
+cmp_tau_rise_s      tau of the rising decision
+cmp_knee_rise_v     V_k of the rising decision
+cmp_*_fall_*        the same for the falling decision
+buffer_rise_s       outbuf delay from the comparator's output to dout, rising (0.5 pF load)
+buffer_fall_s       the same, falling
+curve               I in A and tia_out in V, rising in both
+==================  =============================================================================
+
+The comparator is driven as in the comparator bench: from the dark level of ref_out, through
+250 Ohm and 20 fF on each input, biased from 10 uA. The delays are steps of 0.1 ns from 50 mV on the
+other side of the hysteresis to 5, 10, 20, 50, 100 and 400 mV beyond the trip point.
+
+Benches
+-------
+
+=============  ===========================================================================  ======================
+Bench          What it runs                                                                  Rows
+=============  ===========================================================================  ======================
+model          the fit, then the 20 uA PRBS7 record and the first 40 bits at 500 uA on       model_tpd
+               the model (Icarus) and on transistors (ngspice)
+trim_model     the fit without the records, then photorx_trim around the model in Icarus    trim_model,
+                                                                                             trim_model_fail,
+                                                                                             model_hysteresis
+model_records  the fit, then PRBS15 at 50 and 100 Mb/s, 5 and 500 uA, in Verilator          none
+=============  ===========================================================================  ======================
+
+Every figure that the model produces starts with ``model_``, and the transistor figures of the
+model bench start with ``transistor_``. tpd_error_ns is the difference of the largest delays at
+20 uA, and tphl_500u_error_ns that of the mean falling delays at 500 uA.
+
+The trim_model bench places the offset so that the ideal code (the code whose model threshold, the
+mean of both trip currents, is nearest 2.5 uA) is 1, 10, 20 and 30, and then one offset that would
+need code -4 and one that would need code 35. code_error is the worst distance from the ideal over
+the first four, and fail_missed counts the last two that did not end with trim_fail asserted. Note
+that near code 1 and code 30 one search ends at 0 or 31, so trim_fail is asserted there too, as the
+logic defines it.
+
+Run the PRBS15 records at every corner with ``make model_records``. Each corner characterises its
+own parameters first.
+
+Limits of the model
+-------------------
+
+The amplifier is a single pole, so it has no overshoot and no settling tail from the second pole.
+The dummy's input network and the DAC share the main amplifier's C. The model has no noise and no
+mismatch of its own beyond the offset port, and the supply current is not modelled. At 500 uA the
+model's falling delay is longer than the transistors' (7.18 against 6.17 ns at tt, model bench),
+because the single C discharges the compressed output more slowly than the amplifier does.
+
+The model counts time in picoseconds, because Verilator rounds every delay to the time unit.
