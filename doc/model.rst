@@ -57,7 +57,7 @@ and the decision flips when y reaches the knee V_k. For a step of overdrive x th
 
    t_d = t_0 + \tau \ln\left(1 + \frac{V_k}{x}\right)
 
-which fits the transistors' delay from 5 to 400 mV within about 0.1 ns, where a charge model
+which fits the transistors' delay from 5 to 400 mV within about 0.1 ns at tt, where a charge model
 (t_0 + Q / x) was off by 0.6 ns. y is cleared whenever the input falls back inside the hysteresis,
 so a growing overdrive takes longer than a step of its final value. dout follows the decision after
 the fixed part of the comparator's delay and the buffer's own delay for that edge.
@@ -123,7 +123,7 @@ Limits of the model
 The amplifier is a single pole, so it has no overshoot and no settling tail from the second pole.
 The dummy's input network and the DAC share the main amplifier's C. The model has no noise and no
 mismatch of its own beyond the offset port, and the supply current is not modelled. At 500 uA the
-model's falling delay is longer than the transistors' (7.18 against 6.17 ns at tt, model bench),
+model's falling delay is longer than the transistors' (7.18 against 6.17 ns in the model bench at tt, commit 558da6f),
 because the single C discharges the compressed output more slowly than the amplifier does.
 
 The model counts time in picoseconds, because Verilator rounds every delay to the time unit.
