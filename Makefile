@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tia idac5 tsw cmp_hyst outbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout tools test main clean crossings logic flow datasheet
+.PHONY: all netlists layout tools test main clean crossings logic flow datasheet model_records
 
 all: netlists
 
@@ -80,3 +80,12 @@ DATASHEET_RUN ?= build/signoff/photorx/spec
 datasheet:
 	python3 doc/plots.py $(DATASHEET_RUN)
 	python3 doc/datasheet_table.py $(DATASHEET_RUN) > doc/datasheet_table.rst
+
+# PRBS15 records on the model, each corner from its own fitted parameters
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+MODEL_RUNS := build/signoff/photorx.sim.model_records/spec/model_records
+model_records: netlists layout
+	signoff sim signoff/photorx.toml model_records --corner $(MODEL_CORNERS) -j 2
+	@for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+	  echo "$$corner:"; grep -E '^model_prbs15_\w+ = ' $(MODEL_RUNS)/$$corner/command.log || exit 1; \
+	done
