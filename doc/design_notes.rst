@@ -641,3 +641,86 @@ mismatch draws differ, so a sample's figures are not the same as before. In the 
 threshold run took 17.6 s on average against 30 s in the CI run of 22b56bc (80 minutes for its 160
 runs), and the whole of `.ci/run` 13.2 minutes with 95 minutes of runs against 22.0 and 164.
 
+
+A start raised during a search started a second one
+---------------------------------------------------
+
+The first photorx_trim re-armed start on every clock, so a start that fell and rose again while a
+search ran launched a second search as soon as the first ended. The tester would then read a
+trim_code that changes under it. start is now sampled, and re-armed, only while the logic is idle.
+The logic bench raises start again in the middle of a search, and the earlier RTL fails it with 64
+failures.
+
+Hold repair filled the trim logic with buffers
+----------------------------------------------
+
+With 0.25 ns of clock uncertainty on hold and a hold margin of 0.1 ns, the stock flow put 92 hold
+buffers into a block of 245 cells. The SDC now gives 0.05 ns of hold uncertainty and the flow a 0.05 ns
+margin: 33 buffers remain, and the routed block keeps 0.07 ns of hold slack at the fast corner with
+the 5 % derate (flow bench at commit b412bb5).
+
+Icarus cannot read the kit's cell models
+----------------------------------------
+
+The gate-level run of the routed trim logic stops in Icarus on the specify blocks of
+sg13g2_stdcell.v ("ifnone with an edge-sensitive path"). flow/run.sh strips the specify blocks from a
+copy made at run time and ties each cell's delayed pins to its pins, so the routed netlist runs the
+logic bench as a zero-delay netlist. Its timing is the flow bench's own slack at the slow and fast
+corners.
+
+The reset test saw no reset at time zero
+----------------------------------------
+
+The reset test first set rst_n to 0 in an initial block. A variable that starts at 0 has no falling
+edge, so the asynchronous reset never fired and the test passed only because its clock later cleared
+the flops. The test now drives rst_n from X to 0, and it also runs without any clock edge after reset,
+so that an output left to the clock is counted as unknown.
+
+The logic bench's comparator oscillated
+---------------------------------------
+
+The first comparator of the logic bench took two trip codes and toggled whenever the code crossed
+either of them. With crossed trip codes (first result below the second, a case the bench must reach)
+it toggled on every change of dac. It is now a comparator with hysteresis whose trip codes can drift
+between the two searches, so the failing order is reached without an oscillating input.
+
+The model's comparator delay grows with the log of the overdrive
+---------------------------------------------------------------
+
+A charge model of the comparator (t0 + Q / overdrive) missed the transistors' step delays by up to
+0.6 ns between 5 and 400 mV. The delay grows with the logarithm of 1 / overdrive, as a regenerating
+stage's does, so the model uses t0 + tau ln(1 + Vk / overdrive), which fits within about 0.1 ns at tt.
+The first steps of the fit started from 405 mV on the other side of the trip point, where the input
+stage recovers slowly, and gave a 6.2 ns delay for a 400 mV step. The steps now start 50 mV beyond
+the other trip point, the dark level, as each edge does in operation.
+
+Characterising the model took a minute a corner
+-----------------------------------------------
+
+The first fit biased the comparator decks from a second copy of the receiver and took 62 s at tt. The
+comparator is now biased at the dark level of ref_out that the receiver deck has just measured, and
+the fit takes about 25 s. Icarus then spent most of a record in a linear search of the compression
+table on every step. The model keeps the segment index of the last step and walks from it, which is
+six times faster. PRBS15 records run in Verilator, where a record takes seconds against about
+15 minutes in Icarus.
+
+Verilator and Icarus read the model differently
+-----------------------------------------------
+
+Verilator rounded delays to the 1 ns time unit, so the model counts time in picoseconds. With a delayed
+nonblocking assignment in each branch of an if, Verilator gave both edges of dout the rising delay
+(tPHL was 2.18 ns off); the delay is now chosen first and dout assigned once, and the two simulators
+agree to 1 ps. Icarus has no case on strings and no getc, so the parameter reader uses an if-chain.
+Verilator's $sscanf returns -1 when a line ends before the last conversion, so the curve's lines are
+scanned on their own. The record testbench hung when the step to the next light point was smaller than
+the time precision; a point within 0.01 ps now counts as reached.
+
+XSPICE devices tighten the truncation bound of the cosimulated search
+--------------------------------------------------------------------
+
+With the trim logic in d_cosim, ngspice reports "Reducing trtol to 1 for xspice 'A' devices", so the
+trtol of 3 that the threshold deck sets for its slow ramps does not hold in the trim_cosim deck. The
+search and its ramps converged at reltol 1e-4 with no early stop. d_cosim maps a vector with the first
+node as its most significant bit (checked on a scratch counter), and the dac bridges start at 0 V
+(out_undef 0), so the logic's unknown outputs before reset reach the DAC's buffers as a low level
+rather than mid-rail.
