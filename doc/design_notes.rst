@@ -671,10 +671,10 @@ corners.
 The reset test saw no reset at time zero
 ----------------------------------------
 
-The reset test first set rst_n to 0 in an initial block. A variable that starts at 0 has no falling
-edge, so the asynchronous reset never fired and the test passed only because its clock later cleared
-the flops. The test now drives rst_n from X to 0, and it also runs without any clock edge after reset,
-so that an output left to the clock is counted as unknown.
+The reset test first set rst_n to 0 at time zero. A variable that starts at 0 gives no falling edge,
+so the asynchronous reset never fired. The test now drives rst_n from X to 0 after 1 ns, and counts
+unknown outputs first without any clock edge, then with a clock and an unknown comparator, after the
+release, and after a reset in the middle of a search.
 
 The logic bench's comparator oscillated
 ---------------------------------------
