@@ -7,12 +7,18 @@ from pathlib import Path
 REFERENCE = ("photorx", "prbs_20u", "tt")
 
 
+COMMANDS = ("run.log.cmd", "command.log.cmd")
+
+
 def run_seconds(folder):
-    """Seconds from the first file that a run wrote to its last; every run is one thread."""
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
-    if len(times) < 2:
+    """Seconds from the first file that a run wrote in its folder to the last one below it; every run is
+    one thread. The start is read from the folder itself, because a tool below it can copy files that
+    keep older times."""
+    own = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+    every = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    if len(every) < 2:
         raise ValueError(f"{folder} holds fewer than two files, so its run time is unknown")
-    return max(times) - min(times)
+    return max(every) - min(own)
 
 
 def runs(top):
@@ -22,8 +28,8 @@ def runs(top):
     if not top.is_dir():
         raise ValueError(f"{top} is not a folder")
     found = []
-    for command in sorted(top.rglob("run.log.cmd")):
-        folder = command.parent
+    folders = sorted({command.parent for name in COMMANDS for command in top.rglob(name)})
+    for folder in folders:
         if folder.parent.parent.name != "spec":
             continue
         parts = folder.relative_to(top).parts

@@ -31,7 +31,7 @@ Each search decides the five bits MSB first. Every trial is preceded by a preset
 
 Each preset and each trial lasts 8 clocks, so a complete trim takes 160 clocks (16 us at 10 MHz). cmp passes through a two-flop synchroniser, and the decision is taken on the edge that ends the trial. The comparator must therefore settle within 6 clocks of the start of a trial (600 ns at 10 MHz).
 
-When both searches are done, trim_code is set to (first + second + 1) >> 1 and trim_done is asserted. dac then holds the same code while ten is high. trim_fail is asserted with trim_done when either search ended at 0 or 31, or when the first result is below the second. The first result is normally above the second by the comparator's hysteresis, about 2 codes.
+When both searches are done, trim_code is set to (first + second + 1) >> 1 and trim_done is asserted. dac then holds the same code while ten is high. trim_fail is asserted with trim_done when either search ended at 0 or 31, or when the first result is below the second. The first result is normally above the second by the comparator's hysteresis, about 5 codes at tt (22 and 17 in the trim_cosim run at tt).
 
 Using the trim
 --------------

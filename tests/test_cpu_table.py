@@ -100,3 +100,27 @@ def test_run_folder_with_one_file_fails(tmp_path):
 
 def test_no_arguments_fails():
     assert run().returncode == 2
+
+
+def test_command_bench_folders_count(tmp_path):
+    top = tmp_path / "photorx"
+    make_run(top / "spec" / "prbs_20u" / "tt", 40)
+    folder = top / "spec" / "threshold" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    for name, time in (("command.log.cmd", 1000.0), ("threshold.log", 1020.0)):
+        (folder / name).write_text("x\n")
+        os.utime(folder / name, (time, time))
+    found = rows(run(top).stdout)
+    assert found[("photorx", "threshold")] == (1, 0.3, 0.5)
+
+
+def test_older_files_copied_below_a_run_do_not_move_its_start(tmp_path):
+    top = tmp_path / "photorx"
+    make_run(top / "spec" / "prbs_20u" / "tt", 40)
+    make_run(top / "spec" / "flow" / "tt", 80)
+    copied = top / "spec" / "flow" / "tt" / "orfs" / "platform.lef"
+    copied.parent.mkdir()
+    copied.write_text("x\n")
+    os.utime(copied, (10.0, 10.0))
+    found = rows(run(top).stdout)
+    assert found[("photorx", "flow")] == (1, 1.3, 2.0)
