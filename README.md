@@ -1,6 +1,6 @@
 # dalen-photorx
 
-dalen-photorx is an optical receiver macro in IHP SG13G2 that recovers 50 Mb/s NRZ data from an integrated photodiode. It serves the opto-isolated digital inputs of an industrial I/O or fieldbus chip, runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 125 C, and is trimmed once in production. In this release every block is on transistors, the amplifier core (tia) is drawn in Magic and extracted, and both amplifiers of the receiver are simulated from that extracted core. The trim logic and the real-number model are still to come.
+dalen-photorx is an optical receiver macro in IHP SG13G2 that recovers 50 Mb/s NRZ data from an integrated photodiode. It serves the opto-isolated digital inputs of an industrial I/O or fieldbus chip, runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 125 C, and is trimmed once in production. In this release every block is on transistors, the amplifier core (tia) is drawn in Magic and extracted, and both amplifiers of the receiver are simulated from that extracted core. The trim logic (photorx_trim, SystemVerilog) runs the production search and goes through the kit's stock OpenROAD flow, and a real-number model fitted at each corner carries records too long for transistors. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -15,6 +15,8 @@ dalen-photorx is an optical receiver macro in IHP SG13G2 that recovers 50 Mb/s N
  2 pF cmim + 100 Ohm rppd --+---[ tia ]------------+   +----------+
  idac5 sinks code x 0.125 uA (dummy amplifier)  ref_out
  iref 10 uA --> bias --> each amplifier's current and AGC gate bias, comparator, DAC
+
+ photorx_trim: clk, rst_n, start, ten, cmp (dout), fuse[4:0] --> dac[4:0], trim_code[4:0], trim_done, trim_fail
 ```
 
 The main amplifier turns the photocurrent into a voltage. Its dummy copy, the same cell, is fed by the 5-bit DAC, so ref_out is the level that a photocurrent equal to the DAC current would give. The comparator therefore switches at a photocurrent equal to the DAC current, whatever the transimpedance. Mismatch between the two amplifiers and the comparator's offset are trimmed away with the DAC code at 27 C and 1.2 V. The receiver carries 3.7 pF of cmim across its supply.
@@ -34,6 +36,21 @@ The comparator has three stages. A PMOS input pair with its own tails and 560 Oh
 | ten | digital in | trim mode, closes the test switch |
 | dac0 to dac4 | digital in | DAC code, dac0 is the LSB; code 20 is 2.5 uA |
 | dout | digital out | high while light is received, drives 0.5 pF |
+
+The trim logic, photorx_trim:
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | search clock, 10 MHz at most |
+| rst_n | in | reset, asserted asynchronously and released on a clock edge |
+| start | in | a high level sampled while ten is high starts one search |
+| ten | in | trim mode, from the tester |
+| cmp | in | the receiver's dout, through a two-flop synchroniser |
+| fuse[4:0] | in | fuse code for mission mode |
+| dac[4:0] | out | search code while ten is high, fuse otherwise |
+| trim_code[4:0] | out | result of the search, held for fuse programming |
+| trim_done | out | the search has finished |
+| trim_fail | out | either search ended at code 0 or 31, or the first result is below the second |
 
 ## Results
 
@@ -129,14 +146,14 @@ The plots are drawn by `python3 doc/plots.py RUN_FOLDER/spec` (it needs matplotl
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, GNU make, Python 3 with the packages of requirements.txt, and `signoff`, the project's sign-off command (see below). Two commands set everything up on a fresh machine and run it:
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice with its XSPICE code models and the Icarus bridge for d_cosim, xschem, Magic, Icarus Verilog, Verilator (for the model's long records), Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), GNU make, Python 3 with the packages of requirements.txt, and `signoff`, the project's sign-off command (see below). Two commands set everything up on a fresh machine and run it:
 
 ```
 make main    # builds the netlists and the layout, then runs the 20 uA PRBS7 record at tt
 make test    # installs the Python packages, runs the measurement tests, then signoff run on both configurations
 ```
 
-`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` took 13.2 minutes on 8 cores in the CI run of 7a4f23b named above. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes).
+`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` took 13.2 minutes on 8 cores in the CI run of 7a4f23b named above. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes). `make logic` runs the trim logic's testbench and reset test, `make flow` takes the trim logic through the stock flow in build/flow, `make model_records` runs the model's PRBS15 records at the five corners, and `make datasheet DATASHEET_RUN=RUN/spec` draws the datasheet's curves and table from a sign-off run.
 
 ## Sign-off
 
@@ -205,6 +222,12 @@ Simulated from the schematic instead (the receiver's configuration without the l
 | threshold | both trim searches at 27 C and 1.2 V, then trip points at the run's own supply and temperature | error_pct, offset_pct, code |
 | threshold_noise | the trim at tt with a seeded noise current at the photodiode, one run for each of three seeds (`at = {noise_seed = [...]}`) | error_pct, code, noise_rms_na |
 | noise | .noise of tia_out against ref_out, referred to the photocurrent; a copy of the comparator for its hysteresis and its noise bandwidth | irn_na, hyst_mv, band_mhz, vn_cmp_uv, hyst_to_noise |
+| model | fits the real-number model at the run's corner (compression curve, small-signal response, DAC, comparator trips and step delays, buffer), then runs the 20 uA PRBS7 record and the first 40 bits at 500 uA on the model in Icarus and on transistors | model_* (the fit and the model's records), transistor_*, tpd_error_ns, tphl_500u_error_ns |
+| trim_model | the same fit without the records, then photorx_trim around the model in Icarus with offsets that put the ideal code at 1, 10, 20 and 30 and beyond each end | code_error, fail_missed, model_hyst_mv |
+| trim_cosim | the production search on transistors at tt with photorx_trim in ngspice's d_cosim (Icarus), then light ramps at the codes around the result until the ideal code is bracketed | code, ideal_code, code_error, search_first, search_second, trim_fail |
+| logic | the self-checking testbench of photorx_trim around a comparator with hysteresis and delay, and the reset test, in Icarus | failures, unknown_outputs |
+| flow | photorx_trim through the stock OpenROAD flow for ihp-sg13g2 at 10 MHz, timed at the slow and fast Liberty corners with a 5 % derate; the logic's testbench then runs on the routed netlist | setup_slack_ns, hold_slack_ns, route_violations |
+| model_records | the fit, then PRBS15 at 50 and 100 Mb/s, 5 and 500 uA, on the model in Verilator (`make model_records`, not in CI) | model_prbs15_* |
 
 Every testbench feeds the receiver through real source impedances: VDD through 1 Ohm, iref from 10 uA with 10 MOhm and 1 pF, the digital inputs through the kit's sg13g2_buf_1, and the photodiode as 2 pF behind 100 Ohm. dout drives 0.5 pF.
 
@@ -218,7 +241,7 @@ The loop benches and loop_dac open one loop of photorx_core, the receiver with t
 
 ## Trim procedure
 
-In production, set ten high and draw 2.5 uA out of itest. The search runs twice. In the first search every trial is preceded by code 0, so the comparator starts high, and the search finds the largest code at which it stays high. In the second every trial is preceded by code 31 and the search finds the largest code at which it goes high. The trim code is the rounded mean of the two results. Set the tester current to zero before ten falls. The logic that runs this search on chip is not part of this release.
+In production, set ten high and draw 2.5 uA out of itest. The search runs twice. In the first search every trial is preceded by code 0, so the comparator starts high, and the search finds the largest code at which it stays high. In the second every trial is preceded by code 31 and the search finds the largest code at which it goes high. Each preset and each trial lasts 8 clocks, so the search takes 160 clocks (16 us at 10 MHz) from the clock edge that samples start. The trim code is the rounded mean of the two results, (first + second + 1) >> 1, and trim_fail rises with trim_done when either search ended at 0 or 31 or the first result is below the second. Read trim_code and trim_fail, program the fuses, and set the tester current to zero before ten falls. photorx_trim runs this search on chip; doc/trim_logic.rst describes it and the datasheet gives the tester's steps.
 
 ## Layout of the repository
 
@@ -227,7 +250,10 @@ In production, set ten high and draw 2.5 uA out of itest. The search runs twice.
 | xschem | leaf cells: tia, idac5, tsw, cmp_hyst, outbuf, bias |
 | spice | photorx_afe, the receiver above the leaf cells |
 | layout | the Magic script of the amplifier core |
-| benches | ngspice testbenches, the PRBS stimulus generator, the shaped noise source, the measurement scripts and the crossings configuration |
+| benches | ngspice testbenches, the PRBS stimulus generator, the shaped noise source, the measurement scripts, the model's characterisation, the cosimulated search, the logic's testbenches (benches/logic) and the crossings configuration |
 | signoff | the sign-off configurations, the locked limits and the list of open items |
 | tests | tests of the measurement scripts, with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc | design review, design notes, and the scripts that draw the plots and the results table |
+| rtl | photorx_trim, the trim logic |
+| model | photorx_model, the real-number model, and its two testbenches |
+| flow | the stock OpenROAD flow's configuration for the trim logic, its timing script and the reader of its reports |
+| doc | datasheet, design review, design notes, the guides of the model and the trim logic, and the scripts that draw the plots and the tables |
