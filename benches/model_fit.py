@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import measure_prbs
+import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "photorx_model.sv"]
@@ -17,6 +18,13 @@ PARAMETERS = "model.params"
 # Compression curve, two sweeps of light in A
 CURVE_SWEEPS = [(-4e-6, 20e-6, 0.25e-6), (20e-6, 600e-6, 5e-6)]
 DARK_CODE = 20
+
+# Large-signal step, the strongest light of the records
+STEP_LIGHT_A = 500e-6
+STEP_RISE_S = 2e-9
+STEP_WIDTH_S = 20e-9
+STEP_STOP_S = 40e-9
+SLEW_WINDOW_S = 0.5e-9
 
 # Comparator steps beyond each trip point, in V
 OVERDRIVES = [5e-3, 10e-3, 20e-3, 50e-3, 100e-3, 400e-3]
@@ -74,6 +82,7 @@ ciref iref 0 1p
 rpd iin pd 100
 cpd pd 0 2p
 ilight pd 0 dc 0 ac 1
+istep pd 0 pulse(0 {STEP_LIGHT_A:g} {STEP_RISE_S:g} {prbs.EDGE_S:g} {prbs.EDGE_S:g} {STEP_WIDTH_S:g} 1)
 ritest itest 0 1meg
 vten ten_in 0 0
 xbten ten ten_in vsupply 0 sg13g2_buf_1
@@ -94,10 +103,16 @@ let zt = mag(v(xafe.tia_out))
 meas ac zt_low find zt at=100k
 let zt_edge = zt_low / sqrt(2)
 meas ac bw when zt=zt_edge fall=last
-echo small_signal = "$&zt_low" "$&bw"
+let phase = ph(v(xafe.tia_out))
+meas ac phase_bw find phase when zt=zt_edge fall=last
+echo small_signal = "$&zt_low" "$&bw" "$&phase_bw"
 
 * compression curve
 {sweeps}
+
+* fall after strong light
+tran 10p {STEP_STOP_S:g} 0 20p
+wrdata step.dat v(xafe.tia_out)
 
 * dummy output against DAC code
 {codes}
@@ -279,22 +294,43 @@ def read_curve(paths):
 
 
 def parse_receiver(log):
-    match = re.search(r"(?m)^small_signal = (\S+) (\S+)\s*$", log)
+    match = re.search(r"(?m)^small_signal = (\S+) (\S+) (\S+)\s*$", log)
     if not match:
         raise FitError("the receiver log has no small_signal line")
-    zt, bandwidth = float(match[1]), float(match[2])
+    zt, bandwidth, phase = float(match[1]), float(match[2]), float(match[3])
     levels = dict((int(code), float(level)) for code, level in
                   re.findall(r"(?m)^dac_level = (\d+) (\S+)\s*$", log))
     if sorted(levels) != list(range(32)):
         raise FitError(f"the receiver log gives the dummy level at {len(levels)} of 32 codes")
-    return zt, bandwidth, np.array([levels[code] for code in range(32)])
+    return zt, bandwidth, phase, np.array([levels[code] for code in range(32)])
 
 
-def capacitance(zt, bandwidth):
-    """C of the single-pole amplifier with the same Zt and -3 dB bandwidth."""
+def two_poles(zt, bandwidth, phase):
+    """C and the output pole of Zt / (1 + s Zt C + s^2 Zt C tau) with the same Zt,
+    -3 dB bandwidth and phase at that bandwidth (in radians); returns (C, tau)."""
     if not (zt > 0 and bandwidth > 0):
         raise FitError(f"Zt {zt:g} Ohm and bandwidth {bandwidth:g} Hz must be positive")
-    return 1 / (2 * math.pi * zt * bandwidth)
+    lag = -phase
+    if not (math.pi / 4 < lag < 3 * math.pi / 4):
+        raise FitError(f"a phase of {math.degrees(phase):.4g} degrees at the bandwidth needs no second pole "
+                       "or more than two")
+    omega = 2 * math.pi * bandwidth
+    product = math.sqrt(2) * math.sin(lag) / omega
+    tau = (1 - math.sqrt(2) * math.cos(lag)) / (omega ** 2 * product)
+    return product / zt, tau
+
+
+def fall_slew(time, voltage, start):
+    """Steepest fall of tia_out over SLEW_WINDOW_S after start, in V/s."""
+    grid = np.arange(start, time[-1] - SLEW_WINDOW_S, 10e-12)
+    if grid.size < 2:
+        raise FitError("the step record ends before its fall")
+    early = np.interp(grid, time, voltage)
+    late = np.interp(grid + SLEW_WINDOW_S, time, voltage)
+    slew = float(np.max(early - late)) / SLEW_WINDOW_S
+    if not slew > 0:
+        raise FitError("tia_out does not fall after the step")
+    return slew
 
 
 def fit_dac(levels, current, voltage):
@@ -332,12 +368,15 @@ def characterise(folder, header, netlist, vdd, name="model"):
     """Fit every model parameter at this corner and write them to folder/model.params."""
     folder = Path(folder)
 
-    progress(name, "receiver: small-signal response, compression curve, DAC")
+    progress(name, "receiver: small-signal response, compression curve, step, DAC")
     log = run_ngspice(folder, "receiver", receiver_deck(header, netlist, vdd))
-    zt, bandwidth, levels = parse_receiver(log)
+    zt, bandwidth, phase, levels = parse_receiver(log)
+    node_capacitance, output_pole = two_poles(zt, bandwidth, phase)
     dark_level = levels[DARK_CODE]
     current, voltage = read_curve([folder / f"curve{index}.dat" for index in range(len(CURVE_SWEEPS))])
     lsb, dummy_offset = fit_dac(levels, current, voltage)
+    time, (step,) = read_table(folder / "step.dat", ["v(xafe.tia_out)"])
+    slew = fall_slew(time, step, STEP_RISE_S + STEP_WIDTH_S)
 
     progress(name, "comparator: trip points on a slow ramp")
     run_ngspice(folder, "comparator_ramp",
@@ -355,7 +394,9 @@ def characterise(folder, header, netlist, vdd, name="model"):
     delay_fall, tau_fall, knee_fall = fit_delay(OVERDRIVES, delays["cmp_fall"])
 
     values = {
-        "capacitance_f": capacitance(zt, bandwidth),
+        "capacitance_f": node_capacitance,
+        "output_pole_s": output_pole,
+        "fall_slew_v_per_s": slew,
         "lsb_a": lsb,
         "dummy_offset_a": dummy_offset,
         "trip_rise_v": trip_rise,
@@ -373,7 +414,10 @@ def characterise(folder, header, netlist, vdd, name="model"):
     figures = {
         "model_zt_kohm": zt / 1e3,
         "model_bw_mhz": bandwidth / 1e6,
+        "model_phase_bw_deg": math.degrees(phase),
         "model_c_pf": values["capacitance_f"] * 1e12,
+        "model_output_pole_ns": output_pole * 1e9,
+        "model_fall_slew_v_per_ns": slew * 1e-9,
         "model_lsb_na": lsb * 1e9,
         "model_dummy_offset_na": dummy_offset * 1e9,
         "model_trip_rise_mv": trip_rise * 1e3,

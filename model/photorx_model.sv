@@ -26,6 +26,8 @@ module photorx_model #(
 
   // Fitted parameters
   real capacitance;
+  real output_pole;
+  real fall_slew;
   real lsb;
   real dummy_offset;
   real trip_rise;
@@ -64,6 +66,8 @@ module photorx_model #(
       end
       else if (count != 2) $fatal(1, "photorx_model: unreadable line in %s: %s", PARAMETERS, line);
       else if (key == "capacitance_f") capacitance = first;
+      else if (key == "output_pole_s") output_pole = first * 1e12;
+      else if (key == "fall_slew_v_per_s") fall_slew = first * 1e-12;
       else if (key == "lsb_a") lsb = first;
       else if (key == "dummy_offset_a") dummy_offset = first;
       else if (key == "trip_rise_v") trip_rise = first;
@@ -81,6 +85,8 @@ module photorx_model #(
     $fclose(file);
     if (curve_points < 3) $fatal(1, "photorx_model: %s holds fewer than three curve points", PARAMETERS);
     if (!(capacitance > 0.0)) $fatal(1, "photorx_model: %s gives no capacitance", PARAMETERS);
+    if (!(output_pole > 0.0)) $fatal(1, "photorx_model: %s gives no output pole", PARAMETERS);
+    if (!(fall_slew > 0.0)) $fatal(1, "photorx_model: %s gives no falling slew rate", PARAMETERS);
     for (int k = 1; k < curve_points; k++)
       if (!(curve_current[k] > curve_current[k-1] && curve_voltage[k] > curve_voltage[k-1]))
         $fatal(1, "photorx_model: the curve in %s does not rise at point %0d", PARAMETERS, k);
@@ -107,14 +113,16 @@ module photorx_model #(
     return k;
   endfunction
 
-  // One step of C dV/dt = I - g(V). Within a segment of the curve g is a line
-  // of slope 1/r, so the step is exact: V relaxes to f(I) with time constant r C.
-  function automatic real settle(input real voltage, input real current, input real step_ps, input int k);
-    real r;
-    real target;
-    r = slope(k);
-    target = curve_voltage[k] + (current - curve_current[k]) * r;
-    return target + (voltage - target) * $exp(-step_ps * 1e-12 / (r * capacitance));
+  // Inverse of the curve within segment k
+  function automatic real conductance_current(input real voltage, input int k);
+    return curve_current[k] + (voltage - curve_voltage[k]) / slope(k);
+  endfunction
+
+  // Step the inner node, falling no faster than the output stage can sink
+  function automatic real charge(input real node, input real current, input real voltage, input int k);
+    real change;
+    change = (current - conductance_current(voltage, k)) * STEP_PS * 1e-12 / capacitance;
+    return node + (change > -fall_slew * STEP_PS ? change : -fall_slew * STEP_PS);
   endfunction
 
   function automatic real later(input real delay);
@@ -123,6 +131,8 @@ module photorx_model #(
 
   real main_current;
   real dummy_current;
+  real main_node;
+  real dummy_node;
   real overdrive;
   real growth;
   real tau;
@@ -141,6 +151,8 @@ module photorx_model #(
     #0;
     tia_out = compress(main_current);
     ref_out = compress(dummy_current);
+    main_node = tia_out;
+    dummy_node = ref_out;
     decision = tia_out - ref_out > 0.5 * (trip_rise + trip_fall);
     dout = decision;
     growth = 0.0;
@@ -154,8 +166,12 @@ module photorx_model #(
       // Integrate both amplifiers
       main_segment = segment(tia_out, main_segment);
       dummy_segment = segment(ref_out, dummy_segment);
-      tia_out = settle(tia_out, main_current, STEP_PS, main_segment);
-      ref_out = settle(ref_out, dummy_current, STEP_PS, dummy_segment);
+      main_node = charge(main_node, main_current, tia_out, main_segment);
+      dummy_node = charge(dummy_node, dummy_current, ref_out, dummy_segment);
+
+      // Follow through the output pole
+      tia_out = main_node + (tia_out - main_node) * $exp(-STEP_PS / output_pole);
+      ref_out = dummy_node + (ref_out - dummy_node) * $exp(-STEP_PS / output_pole);
 
       // Regenerate from the overdrive beyond the trip point ahead
       overdrive = decision ? trip_fall - (tia_out - ref_out) : (tia_out - ref_out) - trip_rise;

@@ -33,10 +33,40 @@ def test_delay_fit_refuses_bad_input(delays):
         model_fit.fit_delay(model_fit.OVERDRIVES[:len(delays)], delays)
 
 
-def test_capacitance_of_a_single_pole():
-    assert model_fit.capacitance(20e3, 100e6) == pytest.approx(79.58e-15, rel=1e-3)
+def response_edge(zt, capacitance, pole):
+    """-3 dB frequency and phase there of Zt / (1 + s Zt C + s^2 Zt C tau)."""
+    frequency = np.logspace(6, 10, 200001)
+    s = 2j * np.pi * frequency
+    response = zt / (1 + s * zt * capacitance + s * s * zt * capacitance * pole)
+    edge = np.flatnonzero(np.abs(response) >= zt / np.sqrt(2))[-1]
+    return frequency[edge], np.angle(response[edge])
+
+
+@pytest.mark.parametrize("capacitance, pole", [(100e-15, 0.7e-9), (70e-15, 0.2e-9)])
+def test_two_poles_recover_a_known_amplifier(capacitance, pole):
+    bandwidth, phase = response_edge(20e3, capacitance, pole)
+    fitted_capacitance, fitted_pole = model_fit.two_poles(20e3, bandwidth, phase)
+    assert fitted_capacitance == pytest.approx(capacitance, rel=0.01)
+    assert fitted_pole == pytest.approx(pole, rel=0.01)
+
+
+@pytest.mark.parametrize("bandwidth, phase", [(0, -1.2), (100e6, -0.5), (100e6, 1.2), (100e6, -2.5)])
+def test_two_poles_refuse_bad_input(bandwidth, phase):
     with pytest.raises(model_fit.FitError):
-        model_fit.capacitance(20e3, 0)
+        model_fit.two_poles(20e3, bandwidth, phase)
+
+
+def test_fall_slew_of_a_known_ramp():
+    time = np.linspace(0, 40e-9, 4001)
+    # Drop fast before the start, which must be ignored, then fall at 0.2 V/ns
+    voltage = np.interp(time, [0, 5e-9, 5.1e-9, 6e-9, 6.1e-9, 22e-9, 24e-9, 40e-9],
+                        [0.85, 0.85, 0.45, 0.45, 0.85, 0.85, 0.45, 0.45])
+    assert model_fit.fall_slew(time, voltage, 10e-9) == pytest.approx(0.2e9, rel=1e-3)
+    rising = 1.3 - voltage
+    with pytest.raises(model_fit.FitError):
+        model_fit.fall_slew(time, rising, 10e-9)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fall_slew(time, voltage, 39.8e-9)
 
 
 def test_dac_fit_through_the_curve():
