@@ -8,24 +8,37 @@ rest of the sign-off, so the model follows the circuit and never needs hand tuni
 Amplifiers
 ----------
 
-Each amplifier (main and dummy) is one node with a capacitance C and a nonlinear conductance:
+Each amplifier (main and dummy) is an inner node X with a capacitance C and a nonlinear
+conductance, followed by an output pole:
 
 .. math::
 
-   C \frac{dV}{dt} = I - g(V)
+   C \frac{dX}{dt} = I - g(V), \qquad \tau_o \frac{dV}{dt} = X - V
 
-g is the inverse of the static compression curve V = f(I), the level of tia_out against the
-photocurrent from a DC sweep of the whole receiver (-4 to 600 uA). The curve is stored as a table
-and g is piecewise linear, so the time constant of the node is C times the local slope dV/dI of the
-curve. In the dark this is Zt C, and under strong light it shrinks with the gain control, as the
-transistors' does. Within one segment of the table the equation is linear and the model steps it
-exactly, so it stays stable at 500 uA where the slope is a few hundred ohms.
+V is the amplifier's output (tia_out or ref_out). g is the inverse of the static compression curve
+V = f(I), the level of tia_out against the photocurrent from a DC sweep of the whole receiver (-4 to
+600 uA). The curve is stored as a table and g is piecewise linear, so the loop's time constant is C
+times the local slope dV/dI of the curve. In the dark this is Zt C, and under strong light it
+shrinks with the gain control, as the transistors' does.
 
-C is chosen so that a single pole at the dark slope has the receiver's -3 dB bandwidth:
+In the dark the receiver's response is close to a pair of poles, and the phase at the -3 dB
+frequency is -76 degrees (model_phase_bw_deg of the model bench at tt), not the -45 degrees of one
+pole. The model matches Zt, the
+-3 dB frequency and that phase with
 
 .. math::
 
-   C = \frac{1}{2 \pi Z_t f_{3dB}}
+   \frac{V}{I} = \frac{Z_t}{1 + s Z_t C + s^2 Z_t C \tau_o}
+
+so that C and tau_o both come from the small-signal run. The output pole makes tia_out undershoot
+the dark level after a pulse of light, as the transistors do, and the larger overdrive speeds up the
+comparator's fall. On the 500 uA record of the model bench at tt, with tia_out saved, the
+transistors undershoot by 30 mV about 5.5 ns after the light goes off.
+
+After strong light X falls no faster than fall_slew_v_per_s, because the transistors' output stage
+sinks a limited current. Without the limit the model falls from 500 uA to the trip point in about
+1 ns, where the transistors take about 3 ns on the same record. The rate is the steepest fall of tia_out over 0.5 ns after a 500 uA step of
+20 ns with 1.25 ns edges, in the same receiver deck. Rising edges are not limited.
 
 The inputs are:
 
@@ -71,7 +84,9 @@ by the curve as ``curve I V`` lines. Lines starting with # are comments.
 ==================  =============================================================================
 Name                Meaning
 ==================  =============================================================================
-capacitance_f       C, from Zt and the -3 dB bandwidth in the dark (ac at code 20)
+capacitance_f       C, from Zt, the -3 dB bandwidth and the phase there in the dark (ac at code 20)
+output_pole_s       tau_o, from the same three figures
+fall_slew_v_per_s   steepest fall of X, from the 500 uA step
 lsb_a               DAC step, referred to the main amplifier's input
 dummy_offset_a      dummy input at code 0, referred the same way
 trip_rise_v         d at which the comparator rises, from a ramp of 12.5 mV/us
@@ -117,13 +132,46 @@ logic defines it.
 Run the PRBS15 records at every corner with ``make model_records``. Each corner characterises its
 own parameters first.
 
+Accuracy
+--------
+
+The model bench at tt (commit 633fc97) gave these delays, in ns:
+
+====================  ======  ===========
+Record                Model   Transistors
+====================  ======  ===========
+20 uA, tPLH           5.77    5.13
+20 uA, tPHL           6.45    6.45
+500 uA, tPLH          4.31    4.16
+500 uA, tPHL          6.05    6.17
+500 uA, pulse width   1.74    2.02
+====================  ======  ===========
+
+tpd_error_ns is 0.007 and tphl_500u_error_ns is 0.12. Note that the rising edge at 20 uA is 0.6 ns
+late, because the output pole also slows the rise from the dark level.
+
+The PRBS15 records on the model (model_records at the five corners, commit 633fc97) gave no errors.
+Their pulse-width distortion at 50 Mb/s, in ns, is:
+
+=======  ======  ======
+Corner   5 uA    500 uA
+=======  ======  ======
+tt       1.88    1.74
+ss_cold  3.45    0.10
+ss_hot   2.69    0.95
+ff_cold  1.42    2.03
+ff_hot   1.47    2.32
+=======  ======  ======
+
+At 100 Mb/s every figure is within 0.02 ns of these, because each edge settles within a bit.
+
 Limits of the model
 -------------------
 
-The amplifier is a single pole, so it has no overshoot and no settling tail from the second pole.
-The dummy's input network and the DAC share the main amplifier's C. The model has no noise and no
-mismatch of its own beyond the offset port, and the supply current is not modelled. At 500 uA the
-model's falling delay is longer than the transistors' (7.18 against 6.17 ns in the model bench at tt, commit 558da6f),
-because the single C discharges the compressed output more slowly than the amplifier does.
+The amplifier has two poles and no bias nodes, so the slower tails of the transistors' settling
+are missing. The dummy's input network and the DAC share the main amplifier's C,
+output pole and slew rate. The model has no noise and no mismatch of its own beyond the offset port,
+and the supply current is not modelled. The inner node is stepped forward every 10 ps, which stays
+stable while C times the smallest slope of the curve (about 40 ps at tt) is well above the step.
 
 The model counts time in picoseconds, because Verilator rounds every delay to the time unit.
