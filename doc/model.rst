@@ -163,7 +163,7 @@ ff_cold  1.42    2.03
 ff_hot   1.47    2.32
 =======  ======  ======
 
-At 100 Mb/s every figure is within 0.02 ns of these, because each edge settles within a bit.
+At 100 Mb/s every figure is within 0.02 ns of these.
 
 Limits of the model
 -------------------
