@@ -724,3 +724,35 @@ search and its ramps converged at reltol 1e-4 with no early stop. d_cosim maps a
 node as its most significant bit (checked on a scratch counter), and the dac bridges start at 0 V
 (out_undef 0), so the logic's unknown outputs before reset reach the DAC's buffers as a low level
 rather than mid-rail.
+
+A one-pole model fell 1 ns late after strong light
+--------------------------------------------------
+
+The first model gave each amplifier one node, C dV/dt = I - g(V) with C = 1 / (2 pi Zt f3dB). At tt its
+20 uA delay agreed with the transistors within 0.18 ns, but on the 40-bit record at 500 uA its tPHL was
+7.18 ns against 6.17 ns (model bench at commit 558da6f), and its PRBS15 records at 500 uA read 3.2 ns of
+distortion at tt and 4.5 ns at ff_hot. Scratch runs of the same record with tia_out, ref_out, iin and
+the photodiode node saved showed three things. The input node recovers within 1.5 ns, so the
+photodiode's recharge does not set the fall. tia_out comes down at an almost constant 0.14 to 0.18 V/ns,
+a slew limit of the output stage, where the one-pole model fell with the tens of picoseconds of its
+compressed slope. tia_out then undershoots the dark level by 30 mV about 5.5 ns after the light goes
+off, whatever the pulse length, which gives the comparator about 75 mV of overdrive; the one-pole model
+crept up to the dark level and left it about 46 mV, so its comparator regenerated slowly. The dark
+response also has two poles (-75.9 degrees at f3dB, not -45).
+
+Fix: the amplifier is C dX/dt = I - g(X) followed by an output pole, tau_o dV/dt = X - V, with C and
+tau_o fitted to Zt, f3dB and the phase at f3dB of the same AC run, and X falls no faster than the
+steepest fall of tia_out after a 20 ns, 500 uA step in the characterisation deck. At tt the 500 uA
+tPHL error fell to 0.12 ns and the 20 uA delay error to 0.007 ns, and every 500 uA edge of the PRBS15
+records lies within 0.31 ns of the transistors' 127-bit record at the five corners. The output pole makes
+the model's 20 uA rise about 0.6 ns late, which doc/model.rst lists among its limits. An input-node model
+(2 pF and a feedback element) could not reach the 103 MHz bandwidth, and a lagged feedback current fell
+far too fast and undershot too much.
+
+Scratch runs outside signoff
+----------------------------
+
+An ngspice run started by hand outside a sign-off run folder does not find the start-up file that loads
+the kit's OSDI models, so set SPICE_USERINIT_DIR to the run's spice folder. A node that leaves a
+subcircuit through a port keeps its top-level name in the saved vectors: save v(xafe.tia_out), not
+v(xafe.xcore.tia_out); only inner nodes appear as xafe.xcore.*.

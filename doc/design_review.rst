@@ -223,6 +223,25 @@ Findings on the verification plan
      - Failing case
      - Fix
      - Covered by, outcome
+   * - V1
+     - high
+     - A trim search that always answers 20 meets trim_model, because the model of a part without
+       mismatch has its ideal code at 20 at every corner.
+     - The trim_model bench sets the model's input offset so that the ideal code (the code whose
+       threshold, the mean of both trip points, is nearest 2.5 uA) is 1, 10, 20 and 30, and two more
+       offsets that would need codes -4 and 35. code_error is the worst distance from the ideal code
+       over the four in range, and fail_missed counts the two out of range that did not raise
+       trim_fail (project row trim_model_fail, at most 0).
+     - @V1_OUTCOME@
+   * - V2
+     - high
+     - A circuit slip that moves a model figure is not caught by model_tpd or trim_model, since the
+       model is fitted from the slipped circuit itself.
+     - Project row model_hysteresis at tt holds the comparator's hysteresis as the model fits it
+       between 2.4 mV (six times the 0.4 mV rms noise at the comparator's input) and 12 mV. The fault
+       hysteresis_source_width draws the hysteresis source MH of cmp_hyst at twice its width with
+       the same fingers, and names that row.
+     - @V2_OUTCOME@
    * - V3
      - high
      - 127-bit records at four more conditions and five corners, a doubled loop sweep and the extracted
