@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/photorx.limits.toml", "signoff/photorx.toml")
 MODEL_BENCHES = {"model", "trim_model"}
+LOGIC_SOURCES = {"logic": "RTL", "flow": "routed logic"}
 HEADER = ["Parameter", "Min", "Typ", "Max", "Limit", "Unit", "Source"]
 
 
@@ -64,6 +65,9 @@ def source(spec, points, core_extracted):
     if spec["figure"].split(".")[0] in MODEL_BENCHES:
         return "model"
     netlists = {netlist for _, _, netlist in points}
+    bench = spec["figure"].split(".")[0]
+    if netlists == {"configured"} and bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[bench]
     if netlists == {"layout"}:
         return "extracted"
     if netlists == {"schematic"}:

@@ -71,3 +71,17 @@ def test_missing_run_fails(tmp_path):
 def test_garbled_value_fails(tmp_path):
     result = table(run_folder(tmp_path, ["pwd_5u,tt,about two,ns,schematic"]))
     assert result.returncode != 0 and "garbled" in result.stderr
+
+
+def test_logic_rows_name_their_view(tmp_path):
+    values = ["logic_bench,tt,0,,configured", "flow_setup,tt,58.7,ns,configured"]
+    result = table(run_folder(tmp_path, values))
+    assert result.returncode == 0, result.stderr
+    assert entry(result.stdout, "Failed checks of the trim logic bench")[5] == "RTL"
+    assert entry(result.stdout, "Worst setup slack of the trim logic, slow and fast")[5] == "routed logic"
+
+
+def test_configured_netlist_of_an_analog_row_fails(tmp_path):
+    result = table(run_folder(tmp_path, ["zt_0u,tt,19.4,kOhm,configured"]))
+    assert result.returncode == 1
+    assert "zt_0u" in result.stderr
