@@ -232,7 +232,12 @@ Findings on the verification plan
        offsets that would need codes -4 and 35. code_error is the worst distance from the ideal code
        over the four in range, and fail_missed counts the two out of range that did not raise
        trim_fail (project row trim_model_fail, at most 0).
-     - @V1_OUTCOME@
+     - trim_model in the CI run of 17acf05: code_error at most 1 at the five corners (0 at
+       ss_cold) and fail_missed 0, so trim_model and trim_model_fail are met. The one-code errors are
+       the cases near codes 1 and 30, where one search ends at 0 or 31 and trim_fail is raised. A
+       stand-in logic that always answers 20 (tests/cases/trim_answers_20.sv), run by the same bench
+       on a committed tt parameter set, reads a code_error above 1 and a fail_missed above 0
+       (tests/test_model_fit.py, run in every CI).
    * - V2
      - high
      - A circuit slip that moves a model figure is not caught by model_tpd or trim_model, since the
@@ -241,7 +246,10 @@ Findings on the verification plan
        between 2.4 mV (six times the 0.4 mV rms noise at the comparator's input) and 12 mV. The fault
        hysteresis_source_width draws the hysteresis source MH of cmp_hyst at twice its width with
        the same fingers, and names that row.
-     - @V2_OUTCOME@
+     - model_hysteresis reads 10.8 mV at tt in the CI run of 17acf05. Under the fault the bench
+       fits 20.0 mV, the row fails, and signoff's faults check counts the fault as caught in the same
+       run. The same fault run's trim_model bench still reads a code_error of 1 at tt, within its row, as the
+       finding expected; model_tpd was not run under the fault.
    * - V3
      - high
      - 127-bit records at four more conditions and five corners, a doubled loop sweep and the extracted

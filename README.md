@@ -54,7 +54,7 @@ The trim logic, photorx_trim:
 
 ## Results
 
-The extracted columns come from the CI run of this release's circuits and benches (commit 7a4f23b; later commits changed only documents, plots, the reasons written in signoff/pending and where the comparator's source capacitors sit on its sheet, which leaves its netlist as it was): `.ci/run` in a fresh clone with an empty HOME and nothing else running, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 13.2 minutes on 8 cores. Its receiver runs, one thread each, took 95 minutes in all (each run's time from its folder's file times), 47 of them the threshold row (160 runs of about 18 s) and 23 the three 127-bit records. In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic". The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 8` with every bench, the threshold row's 160 runs among them, on commit 9cf60fc (the same circuits and benches), with tia simulated from its schematic, which has no wire loads now that the core is drawn. No figure comes from a model. Every bench runs at the solver tolerance at which its figures converged (see Testbenches): figures of earlier releases, read at reltol 1e-4, gave the distortion after strong light up to 0.5 ns low. The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
+The extracted columns come from the CI run of commit 17acf05: `.ci/run` in a fresh clone with an empty HOME and nothing else running, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 16.2 minutes on 8 cores. Later commits changed only documents, the datasheet's table script and signoff/pending. In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic"; the model's rows come from the model fitted at each corner, and the logic's rows from the RTL and the routed trim logic. The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 6` with every bench but model and trim_model, the threshold row's 160 runs among them, on commit 50c1706 (the same circuits, benches and logic), with tia simulated from its schematic, which has no wire loads now that the core is drawn. Every bench runs at the solver tolerance at which its figures converged (see Testbenches). The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
 
 | Row | Limit | tt, schematic | Worst, schematic | tt, extracted | Worst, extracted |
 |---|---|---|---|---|---|
@@ -71,15 +71,15 @@ The extracted columns come from the CI run of this release's circuits and benche
 | startup | at most 2 | 1.306 | 1.3081 us, ss_hot, met | 1.306 | 1.3082 us, ss_hot, met |
 | threshold | at most 15 | 8.377 (temp=-40 vdd=1.32 sample 1) | 8.3773 %, tt temp=-40 vdd=1.32 sample 1, met | 7.806 (temp=-40 vdd=1.32 sample 27) | 7.806 %, tt temp=-40 vdd=1.32 sample 27, met |
 | offset_before_trim (stretch) | no limit | 48.81 (temp=125 vdd=1.32, 3sigma of 40 samples) | -54.037 %, tt temp=-40 vdd=1.08, 3sigma of 40 samples, measured | 39.63 (temp=125 vdd=1.32, 3sigma of 40 samples) | -43.281 %, tt temp=-40 vdd=1.08, 3sigma of 40 samples, measured |
-| trim_model | at most 1 |  | not run |  | not measured |
-| trim_cosim | at most 1 |  | not run |  | not measured |
+| trim_model | at most 1 |  | not run | 1 | 1, tt, met |
+| trim_cosim | at most 1 | 0 | 0, tt, met | 0 | 0, tt, met |
 | idd | at most 3.5 | 3.187 | 3.1867 mA, tt, met | 3.186 | 3.1861 mA, tt, met |
-| model_tpd | at most 1.5 |  | not run |  | not measured |
-| logic_bench | at most 0 |  | not run |  | not measured |
-| logic_reset | at most 0 |  | not run |  | not measured |
-| flow_setup | at least 0 |  | not run |  | not measured |
-| flow_hold | at least 0 |  | not run |  | not measured |
-| flow_route | at most 0 |  | not run |  | not measured |
+| model_tpd | at most 1.5 |  | not run | 0.007269 | 0.007269 ns, tt, met |
+| logic_bench | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
+| logic_reset | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
+| flow_setup | at least 0 | 58.74 | 58.744 ns, tt, met | 58.74 | 58.744 ns, tt, met |
+| flow_hold | at least 0 | 0.0735 | 0.0735 ns, tt, met | 0.0735 | 0.0735 ns, tt, met |
+| flow_route | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
 | pwd_100m_5u (stretch) | at most 2 | 1.681 | 1.6812 ns, tt, met | 1.691 | 1.6913 ns, tt, met |
 | pwd_100m_500u (stretch) | at most 2 | 2.048 | 2.0479 ns, tt, missed | 2.017 | 2.0166 ns, tt, missed |
 | ber_100m_5u (stretch) | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
@@ -105,12 +105,16 @@ The extracted columns come from the CI run of this release's circuits and benche
 | comparator_noise | at least 6 | 10.92 (vdd=1.08) | 3.4952, ss_cold vdd=1.08, missed | 10.74 (vdd=1.08) | 3.3893, ss_cold vdd=1.08, missed |
 | threshold_noise | at most 15 | 0.777 (noise_seed=2) | 0.77698 %, tt noise_seed=2, met | 0.8032 (noise_seed=3) | 0.80324 %, tt noise_seed=3, met |
 | idd_corners (stretch) | no limit | 3.187 | 3.1867 mA, tt, measured | 3.186 | 3.1861 mA, tt, measured |
+| trim_model_fail | at most 0 |  | not run | 0 | 0, tt, met |
+| model_hysteresis | at least 2.4, at most 12 |  | not run | 10.8 | 10.8 mV, tt, met |
 
 Every binding row is met at every corner, on the extracted core and on the schematic. The closest are the distortion rows after strong light at ff_hot: pwd_500u reads 2.86 ns extracted and 2.90 ns on the schematic, and the project row pwd_150u 2.90 and 2.98 ns, against 3 ns; pwd_5u reads 2.85 ns at ss_cold. At 500 uA and ff_hot the light's falling edge takes about 3.1 ns to bring tia_out back through ref_out and about 2 ns more through the comparator's first two stages (scratch runs of the 40-bit record with the comparator's nodes saved), and outbuf's delay line lengthens the rising edge to match; the 5 uA records need that line shortest, so the two ends are balanced (design notes). The reference ref_out moves by at most 2.7 mV during any record (ref_excursion_mv of the CI run named above, 500 uA at ff_hot), against 9.7 mV before the comparator's source capacitors (CI run of 333a7e9).
 
 Two project rows are still missed and stand in signoff/pending with their attempts. pwd_5u_code23 reads 3.83 ns at ss_cold: at code 23 the 5 uA record leaves the comparator about 35 mV of overdrive at its rising edge, whose delay is set by the comparator's noise bandwidth, and the delay line that centres the falls at high light adds to it. comparator_noise reads 3.39 at ss_cold and 1.08 V: the dark level of ref_out is 0.60 V there, the tails of the comparator's PMOS input stage keep about 35 mV, and its hysteresis falls to 2.6 mV. Elsewhere that ratio is 9.6 or more. The stretch row on input-referred noise is missed by 0.4 nA, and the 100 Mb/s record at 500 uA misses its stretch limit by 0.02 ns (2.02 ns at tt). The aims beyond the rows land at 2.86 ns of pulse-width distortion (above the 2.5 ns aimed at; 3.83 ns with the missed code-23 row), 69.2 degrees of phase margin and 3.19 mA of supply current at tt.
 
 The untrimmed offset (3 sigma, 40 samples) is at most 43 % of 2.5 uA on the extracted core and 54 % on the schematic, whose amplifiers draw their own mismatch (the runs named above). The mismatch draws of the bias and the DAC changed when their parallel units became m=N devices, which draw each width offset once for all N units (design notes), so the samples are not those of earlier releases. The trim leaves at most 7.8 % extracted and 8.4 % on the schematic.
+
+The model agrees with the extracted transistors within 0.007 ns on the 20 uA delay (model_tpd) and 0.12 ns on the falling delay after 500 uA. The search around the model lands within one code of the ideal code at every corner for ideal codes of 1, 10, 20 and 30, and raises trim_fail for both parts beyond the DAC's range; the search on transistors with the logic cosimulated lands on the ideal code, 20, at tt. The trim logic passes its testbench and reset test, and its routed block keeps 58.7 ns of setup slack and 0.074 ns of hold slack with a 5 % derate, with no route violation. The fault hysteresis_source_width (the comparator's hysteresis source drawn at twice its width) moves the fitted hysteresis from 10.8 to 20.0 mV, out of its window of 2.4 to 12 mV, and fails model_hysteresis, and trim_mean_rounds_down (the mean of the two searches without its rounding bit) fails the logic bench with 563 failures (fault runs of the CI run of 17acf05).
 
 ## Crossings
 
