@@ -189,8 +189,8 @@ dark level.
 
 The trim search around the model (trim_model bench, the same run) lands within one code of the ideal code
 at every corner, for ideal codes of 1, 10, 20 and 30, and raises trim_fail for a part whose ideal code lies
-beyond either end of the DAC. The one-code errors come from the cases near codes 1 and 30, where one search
-ends at 0 or 31 and trim_fail is raised with the result.
+beyond either end of the DAC. The one-code errors come from the cases with the ideal code at 1 and 30, where
+the search returns 0 and 31 with trim_fail raised, so such a part is rejected.
 
 =======  ==========  ===========  ===========  ================
 Corner   Code error  Missed fail  LSB, nA      Hysteresis, mV

@@ -234,7 +234,8 @@ Findings on the verification plan
        trim_fail (project row trim_model_fail, at most 0).
      - trim_model in the CI run of 17acf05: code_error at most 1 at the five corners (0 at
        ss_cold) and fail_missed 0, so trim_model and trim_model_fail are met. The one-code errors are
-       the cases near codes 1 and 30, where one search ends at 0 or 31 and trim_fail is raised. A
+       the cases with the ideal code at 1 and 30, where the search returns 0 and 31 with trim_fail
+       raised (the bench's logs at every corner but ss_cold). A
        stand-in logic that always answers 20 (tests/cases/trim_answers_20.sv), run by the same bench
        on a committed tt parameter set, reads a code_error above 1 and a fail_missed above 0
        (tests/test_model_fit.py, run in every CI).

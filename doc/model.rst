@@ -126,8 +126,9 @@ The trim_model bench places the offset so that the ideal code (the code whose mo
 mean of both trip currents, is nearest 2.5 uA) is 1, 10, 20 and 30, and then one offset that would
 need code -4 and one that would need code 35. code_error is the worst distance from the ideal over
 the first four, and fail_missed counts the last two that did not end with trim_fail asserted. Note
-that near code 1 and code 30 one search ends at 0 or 31, so trim_fail is asserted there too, as the
-logic defines it.
+that with the ideal code at 1 and 30 the search returns 0 and 31 with trim_fail asserted (CI run of
+commit 17acf05 at every corner but ss_cold, whose smaller hysteresis gives 1 with trim_fail and 30 without), as
+the logic defines it.
 
 Run the PRBS15 records at every corner with ``make model_records``. Each corner characterises its
 own parameters first.
