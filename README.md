@@ -116,6 +116,56 @@ The untrimmed offset (3 sigma, 40 samples) is at most 43 % of 2.5 uA on the extr
 
 The model agrees with the extracted transistors within 0.007 ns on the 20 uA delay (model_tpd) and 0.12 ns on the falling delay after 500 uA. The search around the model lands within one code of the ideal code at every corner for ideal codes of 1, 10, 20 and 30, and raises trim_fail for both parts beyond the DAC's range; the search on transistors with the logic cosimulated lands on the ideal code, 20, at tt. The trim logic passes its testbench and reset test, and its routed block keeps 58.7 ns of setup slack and 0.074 ns of hold slack with a 5 % derate, with no route violation. The fault hysteresis_source_width (the comparator's hysteresis source drawn at twice its width) moves the fitted hysteresis from 10.8 to 20.0 mV, out of its window of 2.4 to 12 mV, and fails model_hysteresis, and trim_mean_rounds_down (the mean of the two searches without its rounding bit) fails the logic bench with 563 failures (fault runs of the CI run of 17acf05).
 
+## Model
+
+model/photorx_model.sv is a real-number model for system simulation in Icarus Verilog or Verilator. Each amplifier is C dX/dt = I - g(X), with g the inverse of the receiver's DC compression curve, followed by an output pole and a limit on its falling slew rate; the comparator has two trip points and a delay that grows with the logarithm of 1 / overdrive at each edge, and the buffer its own rising and falling delays. The model, model_records and trim_model benches fit every parameter from transistor simulations at the run's own corner, so the model follows the circuit. doc/model.rst gives the equations, the parameters and the model's limits.
+
+The PRBS15 records on the model are run by `make model_records`, which calls `signoff sim signoff/photorx.toml model_records --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`. Its run on commit @RECORDS_COMMIT@ gave these pulse-width distortions, in ns, with their bit errors:
+
+@RECORDS_TABLE@
+
+@RECORDS_NOTE@
+
+## Trim logic
+
+photorx_trim (rtl/photorx_trim.sv, described in doc/trim_logic.rst) runs the two searches of the trim procedure below on a clock of up to 10 MHz. Its testbench (benches/logic) checks it around a comparator with hysteresis and delay over 595 pairs of trip codes and the special cases of reset, start and ten, and the reset test counts unknown outputs. The flow bench takes it through the stock OpenROAD flow for ihp-sg13g2 (flow/): 253 cells after synthesis, routed with no DRC or antenna violation, setup slack 58.7 ns at the slow corner (1.08 V, 125 C) and hold slack 0.074 ns at the fast corner (1.32 V, -40 C) with a 5 % derate, and the testbench passes on the routed netlist (CI run of 17acf05).
+
+## CPU time in CI
+
+.ci/run prints the CPU time of every bench of the sign-off runs, summed over its runs from each run folder's file times (every run is one thread, the flow included), and its ratio to the prbs_20u run at tt of the same CI run, because machines of this kind differ by two to one in speed. The table below is that printout from the CI run of 17acf05. It covers the benches and the faults' benches, not DRC, LVS, extraction or netlisting.
+
+| Configuration | Bench | Runs | CPU minutes | Ratio to reference |
+|---|---|---|---|---|
+| photorx | threshold | 160 | 48.8 | 30.2 |
+| photorx | prbs_500u | 5 | 14.3 | 8.8 |
+| photorx | prbs_20u | 5 | 8.6 | 5.3 |
+| photorx | loop | 145 | 5.3 | 3.3 |
+| photorx | trim_model | 5 | 4.0 | 2.5 |
+| photorx | prbs_5u | 5 | 4.0 | 2.5 |
+| photorx | threshold_noise | 3 | 3.2 | 2.0 |
+| photorx | prbs_150u | 5 | 3.0 | 1.9 |
+| photorx | prbs_50u | 5 | 3.0 | 1.8 |
+| photorx | model | 1 | 2.9 | 1.8 |
+| photorx | noise | 11 | 2.8 | 1.8 |
+| photorx | prbs100_500u | 1 | 2.6 | 1.6 |
+| photorx | startup | 15 | 2.5 | 1.5 |
+| photorx | flow | 1 | 1.4 | 0.9 |
+| photorx | prbs_5u_c23 | 5 | 1.2 | 0.7 |
+| photorx | prbs_5u_c17 | 5 | 1.1 | 0.7 |
+| photorx | trim_cosim | 1 | 0.9 | 0.6 |
+| fault hysteresis_source_width | trim_model | 1 | 0.8 | 0.5 |
+| photorx | prbs100_5u | 1 | 0.7 | 0.4 |
+| photorx | loop_dummy | 15 | 0.4 | 0.3 |
+| photorx | ac_0u | 15 | 0.4 | 0.2 |
+| photorx | loop_dac | 10 | 0.3 | 0.2 |
+| fault agc_replica_width | ac_0u | 5 | 0.2 | 0.1 |
+| tia | tia_alone | 3 | 0.0 | 0.0 |
+| photorx | logic | 1 | 0.0 | 0.0 |
+| fault trim_mean_rounds_down | logic | 1 | 0.0 | 0.0 |
+| all | all | 430 | 112.5 | 69.6 |
+
+The whole is 70 times the prbs_20u run at tt, against an aim of 60. The threshold row's 160 runs take 30 of them, because each run repeats the two-sided search at 27 C and 1.2 V before its trip points; this is an open item.
+
 ## Crossings
 
 `make crossings CROSSING_JOBS=8` runs each block's shortest bench at the four crossings of passives against transistors that the corners do not reach (MOS ff with resistors and capacitors wcs, MOS ss with them bcs, each at -40 and 125 C) and at 1.08 and 1.32 V, on the extracted core. The table below is its output on commit 9cf60fc (the circuits of this release), printed by `python3 doc/crossings_table.py build/crossings loop loop_dummy loop_dac startup ac_0u prbs_500u`; every row is met at every crossing. The comparator bench, which has no row, is summarised in the design notes.
@@ -146,7 +196,11 @@ The model agrees with the extracted transistors within 0.007 ns on the 20 uA del
 
 ![A stretch of the 20 uA PRBS7 record at tt](doc/img/prbs_20u_tt.png)
 
-The plots are drawn by `python3 doc/plots.py RUN_FOLDER/spec` (it needs matplotlib) from the CI run named above: the phase margin of the range row at every corner and both supplies, the pulse-width distortion rows at every corner, and a stretch of the prbs_20u record at tt with the light and dout.
+![Transimpedance against frequency at 0 uA DC at the five corners](doc/img/transimpedance.png)
+
+![Threshold error after trim of the 40 mismatch samples at the four extremes](doc/img/threshold_error.png)
+
+The plots are drawn by `python3 doc/plots.py RUN_FOLDER/spec` (it needs matplotlib) from the CI run named above: the phase margin of the range row at every corner and both supplies, the pulse-width distortion rows at every corner, a stretch of the prbs_20u record at tt with the light and dout, the transimpedance curve that ac_0u writes at every corner, and the threshold row's 160 runs. `make datasheet DATASHEET_RUN=RUN_FOLDER/spec` draws them and the datasheet's table.
 
 ## Getting started
 
@@ -157,7 +211,7 @@ make main    # builds the netlists and the layout, then runs the 20 uA PRBS7 rec
 make test    # installs the Python packages, runs the measurement tests, then signoff run on both configurations
 ```
 
-`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` took 13.2 minutes on 8 cores in the CI run of 7a4f23b named above. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes). `make logic` runs the trim logic's testbench and reset test, `make flow` takes the trim logic through the stock flow in build/flow, `make model_records` runs the model's PRBS15 records at the five corners, and `make datasheet DATASHEET_RUN=RUN/spec` draws the datasheet's curves and table from a sign-off run.
+`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` took 16.2 minutes on 8 cores in the CI run of 17acf05 named above. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes). `make logic` runs the trim logic's testbench and reset test, `make flow` takes the trim logic through the stock flow in build/flow, `make model_records` runs the model's PRBS15 records at the five corners, and `make datasheet DATASHEET_RUN=RUN/spec` draws the datasheet's curves and table from a sign-off run.
 
 ## Sign-off
 
