@@ -205,16 +205,23 @@ ff_hot   1           0            127.70       11.24
 The hysteresis is the comparator's, as the model fits it from a slow ramp. At ss_cold and 1.08 V the
 comparator's input tails run short of headroom and its hysteresis falls to 3.4 mV (an open item of this release, with pwd_5u_code23).
 
-PRBS15 records on the model at 50 and 100 Mb/s (``make model_records``, @RECORDS_RUN@) gave no bit
+PRBS15 records on the model at 50 and 100 Mb/s (``make model_records``, run on commit 17acf05) gave no bit
 errors at any corner. Their pulse-width distortion, in ns:
 
 =======  ==========  ============  ===========  =============
 Corner   5 uA, 50M   500 uA, 50M   5 uA, 100M   500 uA, 100M
 =======  ==========  ============  ===========  =============
-@RECORDS_TABLE@
+tt       1.88        1.74          1.89         1.74
+ss_cold  3.45        0.10          3.45         0.10
+ss_hot   2.69        0.95          2.70         0.95
+ff_cold  1.42        2.03          1.42         2.03
+ff_hot   1.47        2.31          1.48         2.32
 =======  ==========  ============  ===========  =============
 
-@RECORDS_NOTE@
+The 5 uA record at ss_cold reads above 3 ns on the model, where the transistors' 127-bit record reads
+2.85 ns, because the model's rise from the dark level comes about 0.6 ns late. After 500 uA the model reads
+0.26 to 0.55 ns less distortion than the transistors. Use the model for function and timing of long
+records with these errors in mind.
 
 Curves
 ------

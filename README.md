@@ -120,11 +120,17 @@ The model agrees with the extracted transistors within 0.007 ns on the 20 uA del
 
 model/photorx_model.sv is a real-number model for system simulation in Icarus Verilog or Verilator. Each amplifier is C dX/dt = I - g(X), with g the inverse of the receiver's DC compression curve, followed by an output pole and a limit on its falling slew rate; the comparator has two trip points and a delay that grows with the logarithm of 1 / overdrive at each edge, and the buffer its own rising and falling delays. The model, model_records and trim_model benches fit every parameter from transistor simulations at the run's own corner, so the model follows the circuit. doc/model.rst gives the equations, the parameters and the model's limits.
 
-The PRBS15 records on the model are run by `make model_records`, which calls `signoff sim signoff/photorx.toml model_records --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`. Its run on commit @RECORDS_COMMIT@ gave these pulse-width distortions, in ns, with their bit errors:
+The PRBS15 records on the model are run by `make model_records`, which calls `signoff sim signoff/photorx.toml model_records --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`. Its run on commit 17acf05 gave these pulse-width distortions, in ns, with their bit errors:
 
-@RECORDS_TABLE@
+| Corner | 5 uA, 50 Mb/s | 500 uA, 50 Mb/s | 5 uA, 100 Mb/s | 500 uA, 100 Mb/s | Bit errors | Transistors, 127 bits at 50 Mb/s, 5 and 500 uA |
+|---|---|---|---|---|---|---|
+| tt | 1.88 | 1.74 | 1.89 | 1.74 | 0 | 1.67, 2.02 |
+| ss_cold | 3.45 | 0.10 | 3.45 | 0.10 | 0 | 2.85, 0.36 |
+| ss_hot | 2.69 | 0.95 | 2.70 | 0.95 | 0 | 2.43, 1.37 |
+| ff_cold | 1.42 | 2.03 | 1.42 | 2.03 | 0 | 1.28, 2.29 |
+| ff_hot | 1.47 | 2.31 | 1.48 | 2.32 | 0 | 1.35, 2.86 |
 
-@RECORDS_NOTE@
+The last column is pwd_5u and pwd_500u of the CI run of 17acf05, for comparison. The 5 uA record at ss_cold misses 3 ns on the model (3.45 ns) where the transistors' 127-bit record reads 2.85 ns: the model's output pole delays its rise from the dark level by about 0.6 ns (0.64 ns at 20 uA and tt in the model bench), which widens the 5 uA distortion, while at 500 uA the model reads 0.26 to 0.55 ns below the transistors. Read the model's distortion with those errors in mind; the rows are judged on transistors. The records at 100 Mb/s differ from those at 50 Mb/s by at most 0.01 ns, because the model keeps no memory longer than a few nanoseconds.
 
 ## Trim logic
 
