@@ -685,7 +685,7 @@ it toggled on every change of dac. It is now a comparator with hysteresis whose 
 between the two searches, so the failing order is reached without an oscillating input.
 
 The model's comparator delay grows with the log of the overdrive
----------------------------------------------------------------
+----------------------------------------------------------------
 
 A charge model of the comparator (t0 + Q / overdrive) missed the transistors' step delays by up to
 0.6 ns between 5 and 400 mV. The delay grows with the logarithm of 1 / overdrive, as a regenerating
@@ -716,7 +716,7 @@ scanned on their own. The record testbench hung when the step to the next light 
 the time precision; a point within 0.01 ps now counts as reached.
 
 XSPICE devices tighten the truncation bound of the cosimulated search
---------------------------------------------------------------------
+---------------------------------------------------------------------
 
 With the trim logic in d_cosim, ngspice reports "Reducing trtol to 1 for xspice 'A' devices", so the
 trtol of 3 that the threshold deck sets for its slow ramps does not hold in the trim_cosim deck. The
