@@ -449,7 +449,7 @@ and the run before it, at reltol 1e-4, 2.40 ns.
      - ff_wcs_cold vdd=1.08
      - met on the schematic
    * - prbs_500u
-     - Pulse-width distortion |tPLH - tPHL|, 500 uA
+     - Pulse-width distortion \|tPLH - tPHL\|, 500 uA
      - at most 3
      - 2.695 ns
      - ss_bcs_hot vdd=1.32
