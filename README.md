@@ -221,7 +221,7 @@ make test    # installs the Python packages, runs the measurement tests, then si
 
 ## Sign-off
 
-`signoff` is a tool that this project needs but does not contain. It runs every testbench of signoff/photorx.toml at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), runs the threshold trim on 40 fixed-seed mismatch samples at the four extremes of supply and temperature, and holds each figure to the limits in signoff/photorx.limits.toml, a copy of the locked limits, and to the project's own rows in signoff/photorx.toml. signoff/tia.toml checks the drawn amplifier core alone: DRC, LVS, extraction and one row. The last line of each run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints at the end of every run.
+`signoff` is a tool that this project needs but does not contain. It runs every testbench of signoff/photorx.toml at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), runs the threshold trim on 40 fixed-seed mismatch samples at the four extremes of supply and temperature, and holds each figure to the limits in signoff/photorx.limits.toml, a copy of the locked limits, and to the project's own rows in signoff/photorx.toml. The logic and flow benches run once, since no analog corner bears on them, and the model and trim_model benches fit the model at each corner that their rows name. signoff/tia.toml checks the drawn amplifier core alone: DRC, LVS, extraction and one row. The last line of each run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints at the end of every run.
 
 ## Layout of the amplifier core
 
