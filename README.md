@@ -170,7 +170,7 @@ photorx_trim (rtl/photorx_trim.sv, described in doc/trim_logic.rst) runs the two
 | fault trim_mean_rounds_down | logic | 1 | 0.0 | 0.0 |
 | all | all | 430 | 112.5 | 69.6 |
 
-The whole is 70 times the prbs_20u run at tt, against an aim of 60. The threshold row's 160 runs take 30 of them, because each run repeats the two-sided search at 27 C and 1.2 V before its trip points; this is an open item.
+The whole is 70 times the prbs_20u run at tt, against an aim of 60. The CI run of e43610c, whose circuits, benches and figures are the same, took 15.7 minutes and 109.2 CPU-minutes, and its prbs_20u run at tt 107.5 s against 97.0 s, so its ratio read 61. A single reference run moves by about a tenth between runs that share the machine's cores. The threshold row's 160 runs take about 30 of the 60 to 70, because each run repeats the two-sided search at 27 C and 1.2 V before its trip points; the aim is an open item.
 
 ## Crossings
 
