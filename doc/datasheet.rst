@@ -163,8 +163,9 @@ Model
 -----
 
 photorx_model.sv is a real-number model of the receiver for system simulation in Icarus Verilog or
-Verilator. Each amplifier is a nonlinear node, C dX/dt = I - g(X), where g is the inverse of the
-receiver's DC compression curve, followed by an output pole and a limit on its falling slew rate. The
+Verilator. Each amplifier is a nonlinear node X, C dX/dt = I - g(V), followed by an output pole,
+tau_o dV/dt = X - V, where g is the inverse of the receiver's DC compression curve and X falls no faster
+than the output stage can pull it down. The
 dummy is driven by the DAC code and an offset port. The comparator has two trip points and a delay that
 grows with the logarithm of 1 / overdrive at each edge, and the buffer adds its own rising and falling
 delays. Every parameter is fitted from transistor simulations at the corner that you use, as described in

@@ -740,7 +740,7 @@ off, whatever the pulse length, which gives the comparator about 75 mV of overdr
 crept up to the dark level and left it about 46 mV, so its comparator regenerated slowly. The dark
 response also has two poles (-75.9 degrees at f3dB, not -45).
 
-Fix: the amplifier is C dX/dt = I - g(X) followed by an output pole, tau_o dV/dt = X - V, with C and
+Fix: the amplifier is C dX/dt = I - g(V) with an output pole, tau_o dV/dt = X - V, with C and
 tau_o fitted to Zt, f3dB and the phase at f3dB of the same AC run, and X falls no faster than the
 steepest fall of tia_out after a 20 ns, 500 uA step in the characterisation deck. At tt the 500 uA
 tPHL error fell to 0.12 ns and the 20 uA delay error to 0.007 ns, and every 500 uA edge of the PRBS15

@@ -118,7 +118,7 @@ The model agrees with the extracted transistors within 0.007 ns on the 20 uA del
 
 ## Model
 
-model/photorx_model.sv is a real-number model for system simulation in Icarus Verilog or Verilator. Each amplifier is C dX/dt = I - g(X), with g the inverse of the receiver's DC compression curve, followed by an output pole and a limit on its falling slew rate; the comparator has two trip points and a delay that grows with the logarithm of 1 / overdrive at each edge, and the buffer its own rising and falling delays. The model, model_records and trim_model benches fit every parameter from transistor simulations at the run's own corner, so the model follows the circuit. doc/model.rst gives the equations, the parameters and the model's limits.
+model/photorx_model.sv is a real-number model for system simulation in Icarus Verilog or Verilator. Each amplifier is C dX/dt = I - g(V) with an output pole, tau_o dV/dt = X - V, where g is the inverse of the receiver's DC compression curve and X falls no faster than the output stage can pull it down; the comparator has two trip points and a delay that grows with the logarithm of 1 / overdrive at each edge, and the buffer its own rising and falling delays. The model, model_records and trim_model benches fit every parameter from transistor simulations at the run's own corner, so the model follows the circuit. doc/model.rst gives the equations, the parameters and the model's limits.
 
 The PRBS15 records on the model are run by `make model_records`, which calls `signoff sim signoff/photorx.toml model_records --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`. Its run on commit 17acf05 gave these pulse-width distortions, in ns, with their bit errors:
 
