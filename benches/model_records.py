@@ -6,59 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 import model_fit
 import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 NAME = "model_records"
-PRBS15_BITS = 32767
 RATES = {"50m": 50e6, "100m": 100e6}
 LIGHTS = {"5u": 5e-6, "500u": 500e-6}
-IDLE_S = 0.3e-6
-LEAD_DARK_BITS = 15
-TAIL_DARK_BITS = 4
-
-
-def prbs15(count=PRBS15_BITS):
-    # x^15 + x^14 + 1, from a seed of ones as the PRBS7 records start
-    stages = [1] * 15
-    bits = []
-    for _ in range(count):
-        bits.append(stages[14])
-        stages = [stages[14] ^ stages[13]] + stages[:14]
-    return np.array(bits, dtype=int)
-
-
-def schedule(rate, count=PRBS15_BITS):
-    """The PRBS7 records' framing around a PRBS15 sequence: a marker bit, dark lead, the bits, dark tail."""
-    period = 1.0 / rate
-    bits = np.concatenate(([1], np.zeros(LEAD_DARK_BITS, int), prbs15(count), np.zeros(TAIL_DARK_BITS, int)))
-    starts = IDLE_S + period * np.arange(bits.size)
-    first = 1 + LEAD_DARK_BITS
-    previous = np.concatenate(([0], bits[:-1]))
-    changes = np.flatnonzero(bits != previous)
-    return prbs.Schedule(
-        period=period,
-        prbs_start=starts[first],
-        prbs_end=starts[first] + count * period,
-        centres=starts[first:first + count] + period / 2,
-        values=bits[first:first + count],
-        edges=starts[changes],
-        rising=bits[changes] == 1,
-        end=IDLE_S + bits.size * period,
-    )
-
-
-def light_points(plan):
-    times, values = [0.0], [0.0]
-    for edge, rising in zip(plan.edges, plan.rising):
-        times += [edge - prbs.EDGE_S / 2, edge + prbs.EDGE_S / 2]
-        values += [0.0, 1.0] if rising else [1.0, 0.0]
-    times.append(plan.end)
-    values.append(0.0)
-    return np.array(times), np.array(values)
 
 
 def compile_verilator(folder):
@@ -82,11 +36,11 @@ def main():
         program = compile_verilator(folder)
         figures = {}
         for rate_label, rate in RATES.items():
-            plan = schedule(rate)
+            plan = prbs.schedule(rate, "prbs15")
             for light_label, light in LIGHTS.items():
                 name = f"prbs15_{rate_label}_{light_label}"
                 model_fit.progress(NAME, f"model: {name}")
-                record = model_fit.run_record(folder, program, *light_points(plan), light, name)
+                record = model_fit.run_record(folder, program, *prbs.pwl_points(rate, plan=plan), light, name)
                 measured = model_fit.measure_model_record(record, plan, rate, name)
                 for key in ("errors", "pwd_ns", "tplh_ns", "tphl_ns"):
                     figures[f"model_{name}_{key}"] = measured[key]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""PRBS7 light pattern"""
+"""PRBS light patterns"""
 
 import sys
 from pathlib import Path
@@ -18,13 +18,16 @@ class Pattern(NamedTuple):
     lead_dark_bits: int
     prbs_bits: int
     tail_dark_bits: int
+    order: int = 7
 
 
 # The short pattern keeps the first 40 bits of PRBS7, which hold its runs of
-# seven ones and six zeros and a lone pulse after them
+# seven ones and six zeros and a lone pulse after them. PRBS15 carries the
+# model's long records in the same framing.
 PATTERNS = {
     "prbs7": Pattern(idle_s=0.3e-6, lead_dark_bits=15, prbs_bits=PRBS_BITS, tail_dark_bits=4),
     "short": Pattern(idle_s=0.3e-6, lead_dark_bits=10, prbs_bits=40, tail_dark_bits=4),
+    "prbs15": Pattern(idle_s=0.3e-6, lead_dark_bits=15, prbs_bits=32767, tail_dark_bits=4, order=15),
 }
 INCLUDES = [("prbs7", "50m"), ("prbs7", "100m"), ("short", "50m")]
 
@@ -45,28 +48,34 @@ class Schedule(NamedTuple):
     end: float
 
 
-def prbs7(count=PRBS_BITS):
-    # Stages 7 and 6 feed stage 1 and the output is stage 7, so the
-    # sequence opens with the seven ones of the seed.
-    stages = [1] * 7
+def sequence(order, count):
+    """x^order + x^(order-1) + 1. The last two stages feed stage 1 and the output is
+    the last stage, so the sequence opens with the ones of the seed."""
+    stages = [1] * order
     bits = []
     for _ in range(count):
-        bits.append(stages[6])
-        stages = [stages[6] ^ stages[5]] + stages[:6]
+        bits.append(stages[-1])
+        stages = [stages[-1] ^ stages[-2]] + stages[:-1]
     return np.array(bits, dtype=int)
 
 
-def pattern(name="prbs7"):
+def prbs7(count=PRBS_BITS):
+    return sequence(7, count)
+
+
+def pattern(name="prbs7", count=None):
     shape = PATTERNS[name]
-    return np.concatenate(([1], np.zeros(shape.lead_dark_bits, int), prbs7(shape.prbs_bits),
+    count = shape.prbs_bits if count is None else count
+    return np.concatenate(([1], np.zeros(shape.lead_dark_bits, int), sequence(shape.order, count),
                            np.zeros(shape.tail_dark_bits, int)))
 
 
-def schedule(rate, name="prbs7"):
+def schedule(rate, name="prbs7", count=None):
+    """Bit centres, values and edges of a pattern; count shortens its sequence."""
     shape = PATTERNS[name]
     period = 1.0 / rate
-    bits = pattern(name)
-    count = shape.prbs_bits
+    count = shape.prbs_bits if count is None else count
+    bits = pattern(name, count)
     starts = shape.idle_s + period * np.arange(bits.size)
     first = 1 + shape.lead_dark_bits
 
@@ -86,8 +95,8 @@ def schedule(rate, name="prbs7"):
     )
 
 
-def pwl_points(rate, name="prbs7"):
-    plan = schedule(rate, name)
+def pwl_points(rate, name="prbs7", plan=None):
+    plan = schedule(rate, name) if plan is None else plan
     times = [0.0]
     values = [0.0]
 

@@ -12,7 +12,6 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model_fit  # noqa: E402
-import model_records  # noqa: E402
 import prbs  # noqa: E402
 
 PARAMETERS = CASES / "model_tt.params"
@@ -104,7 +103,7 @@ def test_trip_points_refuse_a_swapped_pair():
 
 def model_record(path, rise, fall, plan, rate):
     """A dout record in the testbench's own format, each light edge delayed."""
-    light_times, light_values = prbs.pwl_points(rate) if plan is None else model_records.light_points(plan)
+    light_times, light_values = prbs.pwl_points(rate, plan=plan)
     rows = [(t, v, None) for t, v in zip(light_times, light_values)]
     plan = plan or prbs.schedule(rate)
     for edge, rising in zip(plan.edges, plan.rising):
@@ -147,14 +146,14 @@ def test_model_record_missing_or_garbled(tmp_path):
 
 
 def test_prbs15_is_maximal():
-    bits = model_records.prbs15(2 * model_records.PRBS15_BITS)
+    bits = prbs.sequence(15, 2 * 32767)
     assert np.array_equal(bits[:32767], bits[32767:])
     assert int(bits[:32767].sum()) == 16384
     assert not np.array_equal(bits[:32767], np.roll(bits[:32767], 1))
 
 
 def test_prbs15_record_delays(tmp_path):
-    plan = model_records.schedule(100e6, count=200)
+    plan = prbs.schedule(100e6, "prbs15", count=200)
     path = model_record(tmp_path / "record.dat", 3e-9, 4e-9, plan, 100e6)
     figures = model_fit.measure_model_record(path, plan, 100e6, "prbs15")
     assert figures["errors"] == 0
