@@ -689,20 +689,21 @@ The model's comparator delay grows with the log of the overdrive
 
 A charge model of the comparator (t0 + Q / overdrive) missed the transistors' step delays by up to
 0.6 ns between 5 and 400 mV. The delay grows with the logarithm of 1 / overdrive, as a regenerating
-stage's does, so the model uses t0 + tau ln(1 + Vk / overdrive), which fits within about 0.1 ns at tt.
-The first steps of the fit started from 405 mV on the other side of the trip point, where the input
+stage's does, so the model uses t0 + tau ln(1 + Vk / overdrive), which fits within about 0.1 ns at tt
+(scratch fits of the comparator steps at tt, before commit 558da6f). The first steps of the fit started from 405 mV on the other side of the trip point, where the input
 stage recovers slowly, and gave a 6.2 ns delay for a 400 mV step. The steps now start 50 mV beyond
 the other trip point, the dark level, as each edge does in operation.
 
 Characterising the model took a minute a corner
 -----------------------------------------------
 
-The first fit biased the comparator decks from a second copy of the receiver and took 62 s at tt. The
-comparator is now biased at the dark level of ref_out that the receiver deck has just measured, and
-the fit takes about 25 s. Icarus then spent most of a record in a linear search of the compression
-table on every step. The model keeps the segment index of the last step and walks from it, which is
-six times faster. PRBS15 records run in Verilator, where a record takes seconds against about
-15 minutes in Icarus.
+The first fit biased the comparator decks from a second copy of the receiver and took 62 s at tt
+(scratch runs of the fit before commit 558da6f). The comparator is now biased at the dark level of
+ref_out that the receiver deck has just measured, and the fit takes about 25 s. Icarus then spent most
+of a record in a linear search of the compression table on every step. The model keeps the segment
+index of the last step and walks from it, which is six times faster. The PRBS15 records still run in
+Verilator, about fifty times faster than in Icarus: the four records and the fit of one corner took
+about two minutes (model_records at the five corners, 562 s, on commit 633fc97).
 
 Verilator and Icarus read the model differently
 -----------------------------------------------
@@ -720,7 +721,8 @@ XSPICE devices tighten the truncation bound of the cosimulated search
 
 With the trim logic in d_cosim, ngspice reports "Reducing trtol to 1 for xspice 'A' devices", so the
 trtol of 3 that the threshold deck sets for its slow ramps does not hold in the trim_cosim deck. The
-search and its ramps converged at reltol 1e-4 with no early stop. d_cosim maps a vector with the first
+search and its ramps converged at reltol 1e-4 with no early stop (trim_cosim in the CI run of
+commit 17acf05). d_cosim maps a vector with the first
 node as its most significant bit (checked on a scratch counter), and the dac bridges start at 0 V
 (out_undef 0), so the logic's unknown outputs before reset reach the DAC's buffers as a low level
 rather than mid-rail.
@@ -731,8 +733,8 @@ A one-pole model fell 1 ns late after strong light
 The first model gave each amplifier one node, C dV/dt = I - g(V) with C = 1 / (2 pi Zt f3dB). At tt its
 20 uA delay agreed with the transistors within 0.18 ns, but on the 40-bit record at 500 uA its tPHL was
 7.18 ns against 6.17 ns (model bench at commit 558da6f), and its PRBS15 records at 500 uA read 3.2 ns of
-distortion at tt and 4.5 ns at ff_hot. Scratch runs of the same record with tia_out, ref_out, iin and
-the photodiode node saved showed three things. The input node recovers within 1.5 ns, so the
+distortion at tt and 4.5 ns at ff_hot. Scratch runs of the same record at tt with tia_out, ref_out, iin and
+the photodiode node saved (before commit 633fc97) showed three things. The input node recovers within 1.5 ns, so the
 photodiode's recharge does not set the fall. tia_out comes down at an almost constant 0.14 to 0.18 V/ns,
 a slew limit of the output stage, where the one-pole model fell with the tens of picoseconds of its
 compressed slope. tia_out then undershoots the dark level by 30 mV about 5.5 ns after the light goes

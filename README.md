@@ -54,7 +54,7 @@ The trim logic, photorx_trim:
 
 ## Results
 
-The extracted columns come from the CI run of commit 17acf05: `.ci/run` in a fresh clone with an empty HOME and nothing else running, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 16.2 minutes on 8 cores. Later commits changed only documents, the datasheet's table script and signoff/pending. In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic"; the model's rows come from the model fitted at each corner, and the logic's rows from the RTL and the routed trim logic. The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 6` with every bench but model and trim_model, the threshold row's 160 runs among them, on commit 50c1706 (the same circuits, benches and logic), with tia simulated from its schematic, which has no wire loads now that the core is drawn. Every bench runs at the solver tolerance at which its figures converged (see Testbenches). The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
+The extracted columns come from the CI run of commit 17acf05: `.ci/run` in a fresh clone with an empty HOME and nothing else running, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 16.2 minutes on 8 cores. Later commits changed only documents, the datasheet's table script, signoff/pending, and the code that builds the PRBS15 pattern of the model's records, which now shares benches/prbs.py with the PRBS7 records and gives the same bits and light edges (compared array by array, and the tt records of `make model_records` read the same figures). In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic"; the model's rows come from the model fitted at each corner, and the logic's rows from the RTL and the routed trim logic. The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 6` with every bench but model and trim_model, the threshold row's 160 runs among them, on commit 50c1706 (the same circuits, benches and logic), with tia simulated from its schematic, which has no wire loads now that the core is drawn. Every bench runs at the solver tolerance at which its figures converged (see Testbenches). The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
 
 | Row | Limit | tt, schematic | Worst, schematic | tt, extracted | Worst, extracted |
 |---|---|---|---|---|---|
@@ -114,7 +114,7 @@ Two project rows are still missed and stand in signoff/pending with their attemp
 
 The untrimmed offset (3 sigma, 40 samples) is at most 43 % of 2.5 uA on the extracted core and 54 % on the schematic, whose amplifiers draw their own mismatch (the runs named above). The mismatch draws of the bias and the DAC changed when their parallel units became m=N devices, which draw each width offset once for all N units (design notes), so the samples are not those of earlier releases. The trim leaves at most 7.8 % extracted and 8.4 % on the schematic.
 
-The model agrees with the extracted transistors within 0.007 ns on the 20 uA delay (model_tpd) and 0.12 ns on the falling delay after 500 uA. The search around the model lands within one code of the ideal code at every corner for ideal codes of 1, 10, 20 and 30, and raises trim_fail for both parts beyond the DAC's range; the search on transistors with the logic cosimulated lands on the ideal code, 20, at tt. The trim logic passes its testbench and reset test, and its routed block keeps 58.7 ns of setup slack and 0.074 ns of hold slack with a 5 % derate, with no route violation. The fault hysteresis_source_width (the comparator's hysteresis source drawn at twice its width) moves the fitted hysteresis from 10.8 to 20.0 mV, out of its window of 2.4 to 12 mV, and fails model_hysteresis, and trim_mean_rounds_down (the mean of the two searches without its rounding bit) fails the logic bench with 563 failures (fault runs of the CI run of 17acf05).
+In the CI run of 17acf05 the model agrees with the extracted transistors within 0.007 ns on the 20 uA delay (model_tpd) and 0.12 ns on the falling delay after 500 uA. The search around the model lands within one code of the ideal code at every corner for ideal codes of 1, 10, 20 and 30, and raises trim_fail for both parts beyond the DAC's range; the search on transistors with the logic cosimulated lands on the ideal code, 20, at tt. The trim logic passes its testbench and reset test, and its routed block keeps 58.7 ns of setup slack and 0.074 ns of hold slack with a 5 % derate, with no route violation. The fault hysteresis_source_width (the comparator's hysteresis source drawn at twice its width) moves the fitted hysteresis from 10.8 to 20.0 mV, out of its window of 2.4 to 12 mV, and fails model_hysteresis, and trim_mean_rounds_down (the mean of the two searches without its rounding bit) fails the logic bench with 563 failures (fault runs of the CI run of 17acf05).
 
 ## Model
 
