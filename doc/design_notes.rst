@@ -758,3 +758,14 @@ An ngspice run started by hand outside a sign-off run folder does not find the s
 the kit's OSDI models, so set SPICE_USERINIT_DIR to the run's spice folder. A node that leaves a
 subcircuit through a port keeps its top-level name in the saved vectors: save v(xafe.tia_out), not
 v(xafe.xcore.tia_out); only inner nodes appear as xafe.xcore.*.
+
+The CPU table first missed the command benches
+----------------------------------------------
+
+doc/cpu_table.py first took a run folder to be one holding run.log.cmd, which only deck benches write.
+The first clean-clone run of the new CI (commit 1b47a6d) therefore printed 51.8 CPU-minutes and left out
+the threshold row, the model, the trim searches, the logic and the flow, which write command.log.cmd. The
+table now counts both, and takes a run's start from the files in its own folder, because the flow's
+folder holds copies with older times; tests cover both cases. The same run showed doc/datasheet_table.py
+stopping on the logic and flow rows, whose values carry no netlist ("configured"): those rows are now
+named by their view, the RTL or the routed logic, and any other row without a netlist still fails.
