@@ -766,6 +766,6 @@ doc/cpu_table.py first took a run folder to be one holding run.log.cmd, which on
 The first clean-clone run of the new CI (commit 1b47a6d) therefore printed 51.8 CPU-minutes and left out
 the threshold row, the model, the trim searches, the logic and the flow, which write command.log.cmd. The
 table now counts both, and takes a run's start from the files in its own folder, because the flow's
-folder holds copies with older times; tests cover both cases. The same run showed doc/datasheet_table.py
-stopping on the logic and flow rows, whose values carry no netlist ("configured"): those rows are now
+folder holds copies with older times; tests cover both cases. Run on the CI run of 17acf05,
+doc/datasheet_table.py stopped on the logic and flow rows, whose values carry no netlist ("configured"): those rows are now
 named by their view, the RTL or the routed logic, and any other row without a netlist still fails.
