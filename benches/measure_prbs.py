@@ -134,7 +134,28 @@ def peak_excursion(time, values, start, stop):
     return np.max(np.abs(np.concatenate((values[inside], ends)) - median))
 
 
-def measure(path, rate, vdd, name="prbs7"):
+def stage_skews(time, light_times, light_rising, period, dout_delays, amplifier, decision, vdd):
+    """Rising minus falling delay of each stage, over the edges where every stage switched:
+    the light and amplifier up to tia_out crossing ref_out, the comparator up to its
+    decision crossing vdd/2, and the buffer up to dout."""
+    amp_times, amp_rising = crossings(time, amplifier, 0.0)
+    decision_times, decision_rising = crossings(time, decision, vdd / 2)
+    stages = [match_edges(light_times, light_rising, found, rising, period, time[-1])
+              for found, rising in ((amp_times, amp_rising), (decision_times, decision_rising))]
+    front, decided = stages
+    every = ~np.isnan(front) & ~np.isnan(decided) & ~np.isnan(dout_delays)
+    if not (every & light_rising).any() or not (every & ~light_rising).any():
+        raise MeasureError("no rising or no falling light edge has a crossing at every stage")
+    parts = {
+        "skew_front_ns": front,
+        "skew_cmp_ns": decided - front,
+        "skew_buf_ns": dout_delays - decided,
+    }
+    return {name: float(np.mean(delay[every & light_rising]) - np.mean(delay[every & ~light_rising])) * 1e9
+            for name, delay in parts.items()}
+
+
+def measure(path, rate, vdd, name="prbs7", stages=False):
     plan = prbs.schedule(rate, name)
     names, data = read_record(path)
     progress(f"read {data.shape[0]} points from {path}")
@@ -145,6 +166,9 @@ def measure(path, rate, vdd, name="prbs7"):
     dout = column(names, data, "dout")
     ref_out = column(names, data, "ref_out")
     supply = -column(names, data, "vvdd")
+    if stages:
+        amplifier = column(names, data, "tia_out") - ref_out
+        decision = column(names, data, "decision")
     if time[-1] < plan.prbs_end:
         raise MeasureError(f"record ends at {time[-1] * 1e6:.4g} us, before the "
                            f"{name} bits end at {plan.prbs_end * 1e6:.4g} us")
@@ -174,6 +198,12 @@ def measure(path, rate, vdd, name="prbs7"):
     if beyond:
         progress(f"{beyond} sample times fall after the record and count as errors")
 
+    # Split the mean distortion between the stages
+    skews = {}
+    if stages:
+        skews = stage_skews(time, light_times, light_rising, plan.period, delays,
+                            amplifier, decision, vdd)
+
     # Pair adjacent light edges
     both = found[:-1] & found[1:]
     pair_widths = np.abs(delays[1:] - delays[:-1])[both]
@@ -200,6 +230,8 @@ def measure(path, rate, vdd, name="prbs7"):
     report("idd_ma", window_mean(time, supply, plan.prbs_start, plan.prbs_end) * 1e3)
     report("ref_excursion_mv",
            peak_excursion(time, ref_out, plan.prbs_start, plan.prbs_end) * 1e3)
+    for figure, value in skews.items():
+        report(figure, value)
     return unmeasured
 
 
@@ -236,6 +268,8 @@ def main(argv=None):
     parser.add_argument("--rate", type=float, required=True, help="bit rate in b/s")
     parser.add_argument("--pattern", choices=sorted(prbs.PATTERNS), default="prbs7",
                         help="light pattern of the record")
+    parser.add_argument("--stages", action="store_true",
+                        help="also split the distortion at tia_out and the comparator's decision")
     record_arguments(parser, "prbs.dat")
     arguments = parser.parse_args(argv)
 
@@ -244,7 +278,7 @@ def main(argv=None):
         if not arguments.rate > 0:
             raise MeasureError(f"bit rate {arguments.rate} is not positive")
         unmeasured = measure(arguments.data, arguments.rate, supply_voltage(arguments.vdd),
-                             arguments.pattern)
+                             arguments.pattern, arguments.stages)
     except MeasureError as error:
         print(f"{NAME}: {error}", file=sys.stderr)
         return 1

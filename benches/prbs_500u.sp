@@ -11,9 +11,10 @@ vvdd vsupply 0 {vdd}
 * bound: at 500 uA and ff_hot, reltol 1e-5 with trtol 1 gave the falling delay
 * within 0.02 ns of reltol 1e-7 (design notes, solver tolerance)
 option trtol=1
-save v(stim) v(dout) v(xafe.ref_out) i(vvdd)
+* Keep tia_out and the decision to split the distortion between the stages
+save v(stim) v(dout) v(xafe.ref_out) i(vvdd) v(xafe.tia_out) v(xafe.xcore.decision)
 tran 0.5n 3.25u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata prbs.dat v(stim) v(dout) v(xafe.ref_out) i(vvdd)
+wrdata prbs.dat v(stim) v(dout) v(xafe.ref_out) i(vvdd) v(xafe.tia_out) v(xafe.xcore.decision)
 .endc

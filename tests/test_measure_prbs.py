@@ -379,3 +379,83 @@ def test_missing_supply_voltage(tmp_path):
     result, figures = run("--rate", "50e6", "--data", str(path), env={"PATH": "/usr/bin:/bin"})
     assert result.returncode != 0 and not figures
     assert "SIGNOFF_VDD" in result.stderr
+
+
+# Distortion split between the stages
+
+STAGE_HEADER = "time v(stim) v(dout) v(xafe.ref_out) i(vvdd) v(xafe.tia_out) v(xafe.xcore.decision)"
+
+
+def ramps(edges, low, high, ramp):
+    level = low
+    times, values = [0.0], [low]
+    for moment, rising in sorted(edges):
+        new = high if rising else low
+        times += [moment - ramp / 2, moment + ramp / 2]
+        values += [level, new]
+        level = new
+    return np.array(times), np.array(values)
+
+
+def staged_record(path, front, comparator, buffer, header=STAGE_HEADER):
+    """tia_out crosses ref_out (0.55 V) front[rising] after each light edge, the decision
+    follows comparator[rising] later and dout buffer[rising] after that."""
+    delay = {True: 0.0, False: 0.0}
+    edges = {}
+    for name, stage in (("tia", front), ("decision", comparator), ("dout", buffer)):
+        delay = {rising: delay[rising] + stage[rising] for rising in (True, False)}
+        edges[name] = [(edge + delay[bool(rising)], bool(rising))
+                       for edge, rising in zip(PLAN.edges, PLAN.rising)]
+    waves = {"tia": ramps(edges["tia"], 0.50, 0.60, 1e-9),
+             "decision": ramps(edges["decision"], 0.0, VDD, 0.2e-9),
+             "dout": ramps(edges["dout"], 0.0, VDD, DOUT_RAMP_S)}
+    time = base_grid([wave[0] for wave in waves.values()])
+    stim = prbs.light(time, RATE)
+    level = {name: np.interp(time, *wave) for name, wave in waves.items()}
+    data = np.column_stack((time, stim, level["dout"], np.full_like(time, 0.55),
+                            np.full_like(time, -2.9e-3), level["tia"], level["decision"]))
+    np.savetxt(path, data, fmt="%.9e", header=header, comments="")
+    return path
+
+
+def measure_stages(path):
+    return run("--rate", f"{RATE:g}", "--stages", "--data", str(path), "--vdd", f"{VDD:g}")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_stage_skews(tmp_path, sign):
+    front = {True: 2e-9 - sign * 1e-9, False: 2e-9 + sign * 1e-9}
+    comparator = {True: 2.25e-9 + sign * 0.25e-9, False: 2.25e-9 - sign * 0.25e-9}
+    buffer = {True: 0.3e-9 if sign > 0 else 0.2e-9, False: 0.2e-9 if sign > 0 else 0.3e-9}
+    result, figures = measure_stages(staged_record(tmp_path / "prbs.dat", front, comparator, buffer))
+    assert result.returncode == 0
+    assert figures["skew_front_ns"] == pytest.approx(-2 * sign, abs=0.01)
+    assert figures["skew_cmp_ns"] == pytest.approx(0.5 * sign, abs=0.01)
+    assert figures["skew_buf_ns"] == pytest.approx(0.1 * sign, abs=0.01)
+    total = figures["skew_front_ns"] + figures["skew_cmp_ns"] + figures["skew_buf_ns"]
+    assert figures["pwd_mean_ns"] == pytest.approx(abs(total), abs=0.01)
+
+
+def test_stages_without_their_columns_fail(tmp_path):
+    path = delayed_record(tmp_path / "prbs.dat", 5e-9, 5e-9)
+    result, figures = measure_stages(path)
+    assert result.returncode != 0 and not figures
+    assert "tia_out" in result.stderr
+
+
+def test_stage_that_never_switches_fails(tmp_path):
+    path = staged_record(tmp_path / "prbs.dat", {True: 1e-9, False: 1e-9},
+                         {True: 2e-9, False: 2e-9}, {True: 0.2e-9, False: 0.2e-9})
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 6] = 0.0
+    np.savetxt(path, data, fmt="%.9e", header=STAGE_HEADER, comments="")
+    result, figures = measure_stages(path)
+    assert result.returncode != 0 and not figures
+    assert "every stage" in result.stderr
+
+
+def test_stages_are_left_out_without_the_option(tmp_path):
+    path = staged_record(tmp_path / "prbs.dat", {True: 1e-9, False: 3e-9},
+                         {True: 2e-9, False: 2e-9}, {True: 0.2e-9, False: 0.2e-9})
+    result, figures = measure(path)
+    assert result.returncode == 0 and "skew_front_ns" not in figures
