@@ -15,12 +15,16 @@ TRIM_TEMP = 27
 TRIM_VDD = 1.2
 RELTOL = 1e-4
 
-# Light ramps in uA, slowly up through the threshold and back down; the range
-# covers untrimmed thresholds from -80 % to +100 %
-RAMP_LOW = 0.5
-RAMP_HIGH = 5.0
+# Light ramps in uA, slowly up through the threshold and back down at 9 uA/us.
+# Each ramp spans 3 uA from its own low level: the trimmed ramp from 1 uA, and
+# the ramp at code 20 about the threshold that the trim code predicts, one LSB
+# of 0.125 uA for each code from 20, never below 0.5 uA.
+RAMP_SPAN = 3.0
+RAMP_SLOPE = 9e6
 RAMP_SETTLE_S = 100e-9
-RAMP_S = 0.5e-6
+TRIMMED_LOW = 1.0
+LOWEST = 0.5
+LSB = 0.125
 
 # Each search step holds its preset code, then its trial code until the
 # decision; at tt the comparator settled within 30 ns of the step
@@ -34,11 +38,14 @@ TRIAL_S = 70e-9
 TRIAL_MAX_STEP = "4n"
 RAMP_MAX_STEP = "5n"
 RETRY_MAX_STEP = "1n"
-# Ten trials, two ramps
-TRANSIENTS = 12
+# Five trials in the first deck; five trials and two ramps in the second
+TRIALS = 5
+TRANSIENTS = 2 * TRIALS + 2
+GUESS_BEGIN = "guess_begin"
+GUESS_END = "guess_end"
 
 
-def deck(header, netlist, temp, vdd, noise=""):
+def circuit(header, netlist, noise=""):
     return f"""* threshold trim and trip points
 .include "{header}"
 .include "{netlist}"
@@ -72,7 +79,11 @@ cdout dout 0 0.5p
 * A tighter truncation-error bound keeps the step from collapsing at the
 * comparator's flip on the slow ramps at -40 C (default 7)
 .options trtol=3
+"""
 
+
+def trim_mode():
+    return f"""
 .control
 set num_threads=1
 * The trip points lie on slow ramps and the decisions come tens of
@@ -87,12 +98,47 @@ set supply = {TRIM_VDD}
 alter vvdd dc=$supply
 alter vten dc=$supply
 alter iitest dc={TARGET}
-{search()}
+"""
+
+
+def first_deck(header, netlist, noise=""):
+    """The search from code 0, then the operating point at code 31 that the second
+    search starts from, printed between markers."""
+    return expand(circuit(header, netlist, noise) + trim_mode() + f"""{search("first", 0)}
+echo trim_first = $first
+
+* operating point at code 31 for the second search's node guesses
+set preset = 31
+set trial = 31
+set_code
+op
+echo {GUESS_BEGIN}
+print all
+echo {GUESS_END}
+.endc
+.end
+""")
+
+
+def second_deck(header, netlist, temp, vdd, first, noise=""):
+    """The search from code 31, the trim code, and both trip points."""
+    return expand(circuit(header, netlist, noise) + trim_mode() + f"""set first = {first}
+{search("second", 31)}
+let sum = floor(($first + $second) / 2 + 0.5)
+set code = "$&sum"
+echo trim_second = $second
+echo trim_code = $code
 
 * trip points at code 20 before trim, mission mode
 alter iitest dc=0
 alter vten dc=0
 alter vlighton dc=1
+let low = {1e6 * TARGET - RAMP_SPAN / 2:g} + ({NOMINAL_CODE} - $code) * {LSB:g}
+if low < {LOWEST:g}
+  let low = {LOWEST:g}
+end
+echo ramp_nominal = "$&low"
+{light_alter("$&low")}
 set preset = {NOMINAL_CODE}
 set trial = {NOMINAL_CODE}
 set_code
@@ -103,31 +149,48 @@ echo trip_nominal = $rising $falling
 option temp={temp}
 set supply = {vdd}
 alter vvdd dc=$supply
+{light_alter(f"{TRIMMED_LOW:g}")}
 set preset = $code
 set trial = $code
 set_code
 trip_points
 echo trip_trimmed = $rising $falling
 .endc
-"""
+.end
+""")
 
 
-def ramp_points():
-    """(time, light in uA) of the ramp: settle low, rise, fall."""
-    rise_end = RAMP_SETTLE_S + RAMP_S
-    return [(0.0, RAMP_LOW), (RAMP_SETTLE_S, RAMP_LOW), (rise_end, RAMP_HIGH), (rise_end + RAMP_S, RAMP_LOW)]
+def ramp_points(low=TRIMMED_LOW, span=RAMP_SPAN):
+    """(time, light in uA) of the ramp from low: settle low, rise, fall."""
+    high = low + span
+    rise_end = RAMP_SETTLE_S + span / RAMP_SLOPE
+    return [(0.0, low), (RAMP_SETTLE_S, low), (rise_end, high), (rise_end + span / RAMP_SLOPE, low)]
 
 
-def ramp_pwl():
-    return " ".join(f"{time:.6g} {light:.6g}" for time, light in ramp_points())
+def light_alter(low):
+    """Control lines that move the light ramp to start from low, a number or a vector."""
+    times = [time for time, _ in ramp_points()]
+    return "\n".join([
+        f"let high = {low} + {RAMP_SPAN:g}",
+        f"alter @vlight[pwl] = [ {times[0]:.9g} {low} {times[1]:.9g} {low} {times[2]:.9g} $&high {times[3]:.9g} {low} ]",
+    ])
 
 
-def light_at(time):
-    """Light on the ramp at a trip time; a time off its half of the ramp fails."""
-    points = ramp_points()
-    for (start, low), (end, high) in zip(points, points[1:]):
-        if start < time < end and end > start and low != high:
-            return low + (high - low) * (time - start) / (end - start)
+def nominal_low(code):
+    """Low level of the ramp at code 20, centred on the threshold that the trim code predicts."""
+    return max(LOWEST, 1e6 * TARGET + (NOMINAL_CODE - code) * LSB - RAMP_SPAN / 2)
+
+
+def ramp_pwl(low=TRIMMED_LOW, span=RAMP_SPAN):
+    return " ".join(f"{time:.9g} {light:.9g}" for time, light in ramp_points(low, span))
+
+
+def light_at(time, low=TRIMMED_LOW, span=RAMP_SPAN):
+    """Light on the ramp from low at a trip time; a time off its half of the ramp fails."""
+    points = ramp_points(low, span)
+    for (start, before), (end, after) in zip(points, points[1:]):
+        if start < time < end and before != after:
+            return before + (after - before) * (time - start) / (end - start)
     raise ValueError(f"the trip at {time:g} s is not on a slope of the light ramp")
 
 
@@ -141,28 +204,19 @@ def bit_sources():
     return "\n".join(lines)
 
 
-def search():
-    """Both searches, unrolled: the first from code 0 keeps a bit while dout stays high,
-    the second from code 31 keeps a bit where dout goes high."""
-    lines = []
-    for name, preset in (("first", 0), ("second", 31)):
-        lines += ["", f"* search from code {preset}", f"set {name} = 0", f"set preset = {preset}"]
-        for weight in (16, 8, 4, 2, 1):
-            lines += [
-                f"let sum = ${name} + {weight}",
-                'set trial = "$&sum"',
-                "run_trial",
-                "if decision > 0.5",
-                f"  set {name} = $trial",
-                "end",
-            ]
-    lines += [
-        "let sum = floor(($first + $second) / 2 + 0.5)",
-        'set code = "$&sum"',
-        "echo trim_first = $first",
-        "echo trim_second = $second",
-        "echo trim_code = $code",
-    ]
+def search(name, preset):
+    """One search, unrolled: from code 0 it keeps a bit while dout stays high, from
+    code 31 it keeps a bit where dout goes high."""
+    lines = [f"* search from code {preset}", f"set {name} = 0", f"set preset = {preset}"]
+    for weight in (16, 8, 4, 2, 1):
+        lines += [
+            f"let sum = ${name} + {weight}",
+            'set trial = "$&sum"',
+            "run_trial",
+            "if decision > 0.5",
+            f"  set {name} = $trial",
+            "end",
+        ]
     return "\n".join(lines)
 
 
@@ -181,11 +235,11 @@ def transient(step, stop, max_step):
     ]
 
 
-def check_transients(log):
+def check_transients(log, count=TRANSIENTS):
     """Every transient reached its end, and every early stop was run again."""
     ends = re.findall(r"(?m)^transient_end = (\S+) (\S+)\s*$", log)
-    if len(ends) != TRANSIENTS:
-        raise ValueError(f"the log reports {len(ends)} transients, not {TRANSIENTS}")
+    if len(ends) != count:
+        raise ValueError(f"the log reports {len(ends)} transients, not {count}")
     for reached, stop in ends:
         if float(reached) < float(stop) * (1 - 1e-6):
             raise ValueError(f"a transient stopped at {reached} s before its end at {stop} s")
@@ -279,19 +333,44 @@ def run_deck(folder, name, text):
     return log
 
 
-def guessed(folder, text):
-    """text with node guesses from its own operating point in trim mode."""
-    return with_nodesets(text, nodesets(run_deck(folder, "guess", guess_deck(text))))
+def marked(log):
+    """The lines between the guess markers of a log."""
+    match = re.search(rf"(?ms)^{GUESS_BEGIN}\s*$(.*?)^{GUESS_END}\s*$", log)
+    if not match:
+        raise ValueError("the first search's log has no operating point at code 31")
+    return match[1]
 
 
-def trip_currents(rise_time, fall_time):
-    """Light in A at the rising and falling trips, each on its own slope of the ramp."""
-    rise_end = ramp_points()[2][0]
+def search_result(log, name):
+    match = re.search(rf"(?m)^{name} = (\d+)\s*$", log)
+    if not match:
+        raise ValueError(f"the ngspice log has no line {name}")
+    return int(match[1])
+
+
+def run(folder, header, netlist, temp, vdd, noise=""):
+    """Both searches and the trip points, each search deck started from node guesses
+    in its own comparator state; returns both logs, joined.
+
+    Node guesses from code 0 leave every operating point at code 31 to gmin
+    stepping, about 0.6 s each, so the second search runs in a deck of its own
+    with guesses from the first deck's last operating point at code 31."""
+    first_text = first_deck(header, netlist, noise)
+    guesses = nodesets(run_deck(folder, "guess", guess_deck(first_text)))
+    first_log = run_deck(folder, "first", with_nodesets(first_text, guesses))
+    check_transients(first_log, TRIALS)
+    second_text = second_deck(header, netlist, temp, vdd, search_result(first_log, "trim_first"), noise)
+    return first_log + run_deck(folder, "threshold", with_nodesets(second_text, nodesets(marked(first_log))))
+
+
+def trip_currents(rise_time, fall_time, low=TRIMMED_LOW, span=RAMP_SPAN):
+    """Light in A at the rising and falling trips, each on its own slope of the ramp from low."""
+    rise_end = ramp_points(low, span)[2][0]
     if not rise_time < rise_end:
         raise ValueError(f"the rising trip at {rise_time:g} s lies on the falling slope")
     if not fall_time > rise_end:
         raise ValueError(f"the falling trip at {fall_time:g} s lies on the rising slope")
-    return 1e-6 * light_at(rise_time), 1e-6 * light_at(fall_time)
+    return 1e-6 * light_at(rise_time, low, span), 1e-6 * light_at(fall_time, low, span)
 
 
 def parse(log):
@@ -301,19 +380,28 @@ def parse(log):
     # A transient that stops early leaves its last point for the next lines to read
     check_transients(log)
     found = {}
-    for name in ("trim_first", "trim_second", "trim_code", "trip_nominal", "trip_trimmed"):
+    for name in ("trim_first", "trim_second", "trim_code", "ramp_nominal", "trip_nominal", "trip_trimmed"):
         match = re.search(rf"(?m)^{name} = (.+)$", log)
         if not match:
             raise ValueError(f"the ngspice log has no line {name}")
         found[name] = [float(word) for word in match[1].split()]
         if len(found[name]) != (2 if name.startswith("trip") else 1):
             raise ValueError(f"the line {name} has the wrong number of values")
-    nominal = trip_currents(*found["trip_nominal"])
+
+    # the trim code and the ramp at code 20 follow from both searches
+    first, second, code = (int(found[name][0]) for name in ("trim_first", "trim_second", "trim_code"))
+    if code != (first + second + 1) >> 1:
+        raise ValueError(f"the trim code {code} is not the rounded mean of {first} and {second}")
+    low = found["ramp_nominal"][0]
+    if abs(low - nominal_low(code)) > 1e-6:
+        raise ValueError(f"the ramp at code {NOMINAL_CODE} starts from {low:g} uA, not {nominal_low(code):g} uA")
+
+    nominal = trip_currents(*found["trip_nominal"], low)
     trimmed = trip_currents(*found["trip_trimmed"])
     return {
-        "code": int(found["trim_code"][0]),
-        "search_first": int(found["trim_first"][0]),
-        "search_second": int(found["trim_second"][0]),
+        "code": code,
+        "search_first": first,
+        "search_second": second,
         "threshold_ua": 0.5e6 * sum(trimmed),
         "trip_gap_ua": 1e6 * (trimmed[0] - trimmed[1]),
         "offset_pct": 100 * (0.5 * sum(nominal) - TARGET) / TARGET,
@@ -332,10 +420,9 @@ def main():
         temp = float(os.environ["SIGNOFF_TEMP"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         folder = Path(os.environ["SIGNOFF_DIR"])
-        text = expand(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temp, vdd)) + ".end\n"
         print(f"threshold: trim at {TRIM_TEMP} C and {TRIM_VDD} V, trip points at {temp:g} C and {vdd:g} V", flush=True)
         try:
-            log = run_deck(folder, "threshold", guessed(folder, text))
+            log = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temp, vdd)
         except (RuntimeError, ValueError) as error:
             print(f"threshold: {error}", file=sys.stderr)
             return 1

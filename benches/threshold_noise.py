@@ -78,10 +78,7 @@ def main():
         samples = noise_source.shaped_noise(frequency, density, band, step, count, seed)
         samples[0] = 0.0
         progress(f"seed {seed}: {np.std(samples) * 1e9:.4g} nA rms, {count} points")
-        text = threshold.expand(threshold.deck(header, netlist, temp, vdd,
-                                               noise_source_line(samples, step))) + ".end\n"
-        guesses = threshold.nodesets(threshold.run_deck(folder, "guess", threshold.guess_deck(text)))
-        figures = threshold.parse(threshold.run_deck(folder, "threshold", threshold.with_nodesets(text, guesses)))
+        figures = threshold.parse(threshold.run(folder, header, netlist, temp, vdd, noise_source_line(samples, step)))
         progress(f"seed {seed}: code {figures['code']}, threshold {figures['threshold_ua']:.4g} uA")
     except (RuntimeError, ValueError, noise_source.SpectrumError) as error:
         print(f"threshold_noise: {error}", file=sys.stderr)

@@ -34,6 +34,10 @@ SEARCH_MAX_STEP = "4n"
 # synchroniser, so dout is read a little earlier than that.
 DECISION_BEFORE_END = 250e-9
 
+# Light ramps from 0.5 to 5 uA and back, wide enough for the codes around the result
+RAMP_LOW = 0.5
+RAMP_SPAN_UA = 4.5
+
 # Codes around the result whose trip points are measured, widened until the
 # minimum error is bracketed
 RAMP_SPAN = 2
@@ -119,7 +123,7 @@ wrdata search.dat {" ".join(SEARCH_COLUMNS)}
 
 def ramp_deck(header, netlist, vdd, codes):
     lines = [f"* trip points at codes {' '.join(str(code) for code in codes)}",
-             circuit(header, netlist, vdd).replace("vlight light 0 0", f"vlight light 0 pwl({threshold.ramp_pwl()})"),
+             circuit(header, netlist, vdd).replace("vlight light 0 0", f"vlight light 0 pwl({threshold.ramp_pwl(RAMP_LOW, RAMP_SPAN_UA)})"),
              "* mission mode, tester idle",
              "vten ten_in 0 0",
              "xbten ten ten_in vsupply 0 sg13g2_buf_1",
@@ -128,7 +132,7 @@ def ramp_deck(header, netlist, vdd, codes):
         lines += [f"vdac{bit} dac{bit}_in 0 0", f"xbdac{bit} dac{bit} dac{bit}_in vsupply 0 sg13g2_buf_1"]
     lines += [".options trtol=3", "", ".control", "set num_threads=1", f"option reltol={RELTOL}",
               f"let half = {vdd / 2:g}", 'set half = "$&half"']
-    stop = threshold.ramp_points()[-1][0]
+    stop = threshold.ramp_points(RAMP_LOW, RAMP_SPAN_UA)[-1][0]
     for code in codes:
         lines += ["", f"* code {code}"]
         lines += [f"alter vdac{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
@@ -234,7 +238,7 @@ def trip_thresholds(log):
             raise ValueError(f"a ramp stopped at {reached} s before its end at {stop} s")
     thresholds = {}
     for code, rising, falling in trips:
-        currents = threshold.trip_currents(float(rising), float(falling))
+        currents = threshold.trip_currents(float(rising), float(falling), RAMP_LOW, RAMP_SPAN_UA)
         thresholds[int(code)] = 0.5 * sum(currents)
     return thresholds
 

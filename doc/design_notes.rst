@@ -769,3 +769,65 @@ table now counts both, and takes a run's start from the files in its own folder,
 folder holds copies with older times; tests cover both cases. Run on the CI run of 17acf05,
 doc/datasheet_table.py stopped on the logic and flow rows, whose values carry no netlist ("configured"): those rows are now
 named by their view, the RTL or the routed logic, and any other row without a netlist still fails.
+
+The threshold bench's second search stepped every operating point
+-----------------------------------------------------------------
+
+Each threshold run repeats both searches before its trip points, so the row's 160 runs took about
+half of the CI run's CPU time. ngspice's own account of one run (``rusage`` after every analysis,
+sample 1 at -40 C and 1.32 V, 16.7 s in all) split it as follows.
+
+========================================  ========  ===================
+Part                                      Seconds   Time points
+========================================  ========  ===================
+Parsing, in two ngspice processes         1.3
+Node guesses, trim mode at code 0         0.3
+Five trials from code 0 (operating
+points, then transients)                  3.8       1 170
+Five trials from code 31                  7.0       1 271
+Two trip ramps (operating points, then
+transients)                               5.2       1 116
+========================================  ========  ===================
+
+The reference record (prbs_20u at tt, alone) took 65 s on the same machine. A trial that flips the
+comparator takes about 250 time points and one that does not about 100, of which about 35 fall in the
+2 ns after the DAC code changes. The node guesses come from code 0, where dout is high, so every
+operating point at code 31 needed gmin stepping (about 580 iterations, 0.6 s, against 4 iterations
+at code 0), and the trials from code 31 cost almost twice as much as those from code 0.
+
+The second search now runs in a deck of its own, started from node guesses that the first deck
+prints from an operating point at code 31 after its last trial; the first search's result is handed
+to it. Every trial's operating point then converges in 4 iterations. The trip ramps keep their slope
+of 9 uA/us but span 3 uA instead of 4.5 uA: the trimmed ramp starts from 1 uA, and the ramp at code 20
+is centred on the threshold that the trim code predicts, since each code from the trimmed one moves the
+threshold by about one LSB. On sample 1 the narrower ramps moved the thresholds by less than 0.0001 uA.
+At twice and four times the slope the threshold moved by at most 0.04 % of 2.5 uA (0.9 uA of light
+across the hysteresis at 9 uA/us), so the delays cancel in the mean as intended, but the trip gap grew
+from 0.76 to 0.88 and 1.09 uA; the slope was kept so that trip_gap_ua keeps its meaning.
+
+On the eight extreme points of samples 1 and 2, run one configuration after the other in the same
+hour (``signoff sim`` with two runs at once), a run took 14.7 s against 17.0 s, and the reference record
+65.7 s, so the row's 160 runs come to about 36 times the reference against 41. The two search decks
+took 4.9 and 8.6 s against 15.8 s for the former single deck, and the extra parse and the operating
+point at code 31 take back about 1.3 s of the 3 s saved in the trials. In 42 runs (30 samples at -40 C
+and 1.32 V, and samples 1 to 4 at all four extremes) the codes and both searches were the same as
+before, and error_pct and offset_pct differed by at most 0.006 percentage points. The aim of 10 times
+the reference is not met: the trials and ramps that remain are spent at the DAC edges and the
+comparator's flips, which every trial and ramp must resolve.
+
+These alternatives were tried and dropped:
+
+- The whole search in one transient, its trial codes built in the testbench from latched decisions
+  and driven through the DAC bits' buffers, took 3 128 time points against 2 441 for the ten separate
+  trials, because every trial that flips the comparator is followed by a preset that flips it back.
+- photorx_trim in d_cosim at a 10 ns clock took 7 423 time points (27.8 s) for the search alone; the
+  XSPICE bridges lower the truncation bound to 1 and every clock edge is a breakpoint.
+- Stopping a transient at each decision and resuming it: after a resume, ngspice 45 stepped over the
+  breakpoints of sources altered at the stop (scratch deck with an RC load), which is the likely cause
+  of the early stops at DAC edges reported above for that method.
+- Starting the second search's transients with uic from the code-31 operating point left the receiver
+  off its DC state at the first point (ref_out at 0.557 V against 0.531 V).
+- reltol 1e-3 for the search alone changed the first search of sample 1 at -40 C and 1.32 V from 22 to
+  21, and a truncation bound of 7 for the trials changed the second search of sample 8 at -40 C and
+  1.32 V from 15 to 16. In both the deciding trial lies within a fraction of an LSB of the comparator's
+  trip, so those trials keep the deck's tolerance and bound.

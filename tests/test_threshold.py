@@ -12,24 +12,26 @@ import threshold  # noqa: E402
 
 POINTS = threshold.ramp_points()
 RISE_START, RISE_END, FALL_END = POINTS[1][0], POINTS[2][0], POINTS[3][0]
-SPAN = threshold.RAMP_HIGH - threshold.RAMP_LOW
+SPAN = threshold.RAMP_SPAN
 
 
-def time_on_rise(light):
-    return RISE_START + (light - threshold.RAMP_LOW) / SPAN * (RISE_END - RISE_START)
+def time_on_rise(light, low=threshold.TRIMMED_LOW):
+    return RISE_START + (light - low) / SPAN * (RISE_END - RISE_START)
 
 
-def time_on_fall(light):
-    return RISE_END + (threshold.RAMP_HIGH - light) / SPAN * (FALL_END - RISE_END)
+def time_on_fall(light, low=threshold.TRIMMED_LOW):
+    return RISE_END + (low + SPAN - light) / SPAN * (FALL_END - RISE_END)
 
 
-COMPLETE = ["transient_end = 8E-08 8e-08"] * 10 + ["transient_end = 1.1E-06 1.1e-06"] * 2
+END = f"transient_end = {FALL_END:.9g} {FALL_END:.9g}"
+COMPLETE = ["transient_end = 8E-08 8e-08"] * 10 + [END] * 2
 
 
-def log_text(code=20, nominal=(2.6, 2.4), trimmed=(2.55, 2.45), first=21, second=19, transients=COMPLETE):
+def log_text(code=20, nominal=(2.6, 2.4), trimmed=(2.55, 2.45), first=21, second=19, transients=COMPLETE, low=None):
+    low = threshold.nominal_low(code) if low is None else low
     return "\n".join(transients + [
-        f"trim_first = {first}", f"trim_second = {second}", f"trim_code = {code}",
-        f"trip_nominal = {time_on_rise(nominal[0]):.9g} {time_on_fall(nominal[1]):.9g}",
+        f"trim_first = {first}", f"trim_second = {second}", f"trim_code = {code}", f"ramp_nominal = {low:g}",
+        f"trip_nominal = {time_on_rise(nominal[0], low):.9g} {time_on_fall(nominal[1], low):.9g}",
         f"trip_trimmed = {time_on_rise(trimmed[0]):.9g} {time_on_fall(trimmed[1]):.9g}",
     ])
 
@@ -61,6 +63,42 @@ def test_error_is_magnitude_after_trim():
 def test_search_results_are_kept_apart():
     figures = threshold.parse(log_text(code=20, first=22, second=18))
     assert (figures["code"], figures["search_first"], figures["search_second"]) == (20, 22, 18)
+    figures = threshold.parse(log_text(code=20, first=18, second=22))
+    assert (figures["search_first"], figures["search_second"]) == (18, 22)
+
+
+def test_code_is_rounded_mean_of_searches():
+    assert threshold.parse(log_text(code=21, first=22, second=19))["code"] == 21
+    with pytest.raises(ValueError):
+        threshold.parse(log_text(code=20, first=22, second=19))
+    with pytest.raises(ValueError):
+        threshold.parse(log_text(code=22, first=22, second=19))
+
+
+def test_ramps_keep_their_slope_and_span():
+    assert threshold.RAMP_SPAN / (RISE_END - RISE_START) == pytest.approx(9e6, rel=1e-9)
+    points = threshold.ramp_points(1.5)
+    assert [light for _, light in points] == [1.5, 1.5, 4.5, 1.5]
+    assert threshold.light_at(0.5 * (RISE_START + RISE_END), 1.5) == pytest.approx(3.0, rel=1e-9)
+    assert threshold.light_at(0.5 * (RISE_END + FALL_END), 1.5) == pytest.approx(3.0, rel=1e-9)
+    assert threshold.light_at(RISE_START + 0.25 * (RISE_END - RISE_START), 1.5) == pytest.approx(2.25, rel=1e-9)
+
+
+def test_nominal_ramp_centres_on_predicted_threshold():
+    assert threshold.nominal_low(20) == pytest.approx(1.0)
+    assert threshold.nominal_low(16) == pytest.approx(1.5)
+    assert threshold.nominal_low(23) == pytest.approx(0.625)
+    assert threshold.nominal_low(28) == pytest.approx(0.5)
+
+
+def test_nominal_trips_are_read_on_their_own_ramp():
+    figures = threshold.parse(log_text(code=16, first=17, second=15, nominal=(3.3, 2.9)))
+    assert figures["offset_pct"] == pytest.approx(24.0, rel=1e-5)
+
+
+def test_nominal_ramp_off_its_code_fails():
+    with pytest.raises(ValueError):
+        threshold.parse(log_text(code=16, first=17, second=15, low=1.0))
 
 
 def test_trip_on_the_wrong_slope_fails():
@@ -79,9 +117,10 @@ def test_trip_off_the_ramp_fails():
 
 
 def test_missing_line_fails():
-    text = "\n".join(line for line in log_text().split("\n") if not line.startswith("trip_trimmed"))
-    with pytest.raises(ValueError):
-        threshold.parse(text)
+    for name in ("trip_trimmed", "ramp_nominal", "trim_second"):
+        text = "\n".join(line for line in log_text().split("\n") if not line.startswith(name))
+        with pytest.raises(ValueError):
+            threshold.parse(text)
 
 
 def test_missing_trip_value_fails():
@@ -101,7 +140,7 @@ def test_transient_stopped_early_and_run_again_passes():
 def test_transient_stopped_early_fails(tmp_path):
     # a stop that was not run again, a retry that stopped short too, and a missing transient
     cases = [COMPLETE[:-1] + [STALLED, COMPLETE[-1]],
-             COMPLETE[:-1] + [STALLED, "transient_retry", "transient_end = 3.82E-07 1.1e-06"],
+             COMPLETE[:-1] + [STALLED, "transient_retry", f"transient_end = 3.82E-07 {FALL_END:.9g}"],
              COMPLETE[:-1]]
     for transients in cases:
         done = run_script(tmp_path, log_text(transients=transients))
@@ -128,7 +167,50 @@ def test_clean_log_prints_figures(tmp_path):
     assert figures["code"] == "20"
 
 
-def test_search_unrolls_both_directions():
-    text = threshold.search()
-    assert text.count("run_trial") == 10
-    assert "set preset = 0" in text and "set preset = 31" in text
+def test_search_unrolls_one_direction():
+    for name, preset in (("first", 0), ("second", 31)):
+        text = threshold.search(name, preset)
+        assert text.count("run_trial") == 5
+        assert f"set preset = {preset}" in text and f"set {name} = $trial" in text
+
+
+def test_decks_split_the_searches():
+    first = threshold.first_deck("header.spice", "cells.spice")
+    second = threshold.second_deck("header.spice", "cells.spice", -40, 1.32, 22)
+    assert first.count("\ntran ") == 5 and second.count("\ntran ") == 7
+    assert "set preset = 0" in first and first.index("set preset = 31") > first.rindex("\ntran ")
+    assert first.index("\nop\n") < first.index(threshold.GUESS_BEGIN) < first.index("print all")
+    assert "set first = 22" in second and "set preset = 31" in second
+    assert "option temp=-40" in second and "set supply = 1.32" in second
+
+
+GUESS = "guess_begin\nv(xafe.n1) = 1\n" + "\n".join(f"n{index} = 0.{index}" for index in range(12)) + "\nguess_end\n"
+
+
+def test_second_deck_starts_from_the_code_31_guesses(tmp_path, monkeypatch):
+    decks = {}
+
+    def fake_run(folder, name, text):
+        decks[name] = text
+        if name == "guess":
+            return "\n".join(f"g{index} = 1.{index}" for index in range(12))
+        if name == "first":
+            return "\n".join(COMPLETE[:5]) + "\ntrim_first = 23\n" + GUESS
+        return "second"
+
+    monkeypatch.setattr(threshold, "run_deck", fake_run)
+    assert threshold.run(tmp_path, "header.spice", "cells.spice", 125, 1.08).endswith("second")
+    assert ".nodeset v(g3)=1.3" in decks["first"] and ".nodeset v(n3)=0.3" not in decks["first"]
+    assert ".nodeset v(n3)=0.3" in decks["threshold"] and ".nodeset v(g3)=1.3" not in decks["threshold"]
+    assert "set first = 23" in decks["threshold"]
+
+
+def test_first_deck_without_its_guesses_fails(tmp_path, monkeypatch):
+    logs = {"guess": "\n".join(f"g{index} = 1" for index in range(12)),
+            "first": "\n".join(COMPLETE[:5]) + "\ntrim_first = 23\n"}
+    monkeypatch.setattr(threshold, "run_deck", lambda folder, name, text: logs.get(name, ""))
+    with pytest.raises(ValueError):
+        threshold.run(tmp_path, "header.spice", "cells.spice", 125, 1.08)
+    logs["first"] = "\n".join(COMPLETE[:4]) + "\ntrim_first = 23\n" + GUESS
+    with pytest.raises(ValueError):
+        threshold.run(tmp_path, "header.spice", "cells.spice", 125, 1.08)

@@ -170,7 +170,7 @@ photorx_trim (rtl/photorx_trim.sv, described in doc/trim_logic.rst) runs the two
 | fault trim_mean_rounds_down | logic | 1 | 0.0 | 0.0 |
 | all | all | 430 | 112.5 | 69.6 |
 
-The whole is 70 times the prbs_20u run at tt, against an aim of 60. The CI run of e43610c, whose circuits, benches and figures are the same, took 15.7 minutes and 109.2 CPU-minutes, and its prbs_20u run at tt 107.5 s against 97.0 s, so its ratio read 61. A single reference run moves by about a tenth between runs that share the machine's cores. The threshold row's 160 runs take about 30 of the 60 to 70, because each run repeats the two-sided search at 27 C and 1.2 V before its trip points; the aim is an open item.
+The whole is 70 times the prbs_20u run at tt, against an aim of 60. The CI run of e43610c, whose circuits, benches and figures are the same, took 15.7 minutes and 109.2 CPU-minutes, and its prbs_20u run at tt 107.5 s against 97.0 s, so its ratio read 61. A single reference run moves by about a tenth between runs that share the machine's cores. The threshold row's 160 runs took about 30 of the 60 to 70, because each run repeats the two-sided search at 27 C and 1.2 V before its trip points. Each search now starts from node guesses in its own comparator state and the trip ramps are shorter, which makes a run about 14 % cheaper (design notes, "The threshold bench's second search stepped every operating point"); the row is still about 36 times the reference on its own, and the aim is an open item.
 
 ## Crossings
 
@@ -295,7 +295,7 @@ Simulated from the schematic instead (the receiver's configuration without the l
 
 Every testbench feeds the receiver through real source impedances: VDD through 1 Ohm, iref from 10 uA with 10 MOhm and 1 pF, the digital inputs through the kit's sg13g2_buf_1, and the photodiode as 2 pF behind 100 Ohm. dout drives 0.5 pF.
 
-The pulse-width distortion pwd_ns is the largest |tPLH - tPHL| over every pair of adjacent edges, so a single pulse that misses shows even when the means agree. Delays run from the 50 % point of the light to dout crossing vdd/2. The threshold is the mean of the rising and falling trip points. The searches run as short transients from a preset code, each trial held for 70 ns, and the trip points come from a ramp of light up and down, 0.5 us each way, whose equal delays on both slopes cancel in the mean. A transient of the threshold bench that stops early runs once more with a finer step, and a run fails unless every transient reached its end.
+The pulse-width distortion pwd_ns is the largest |tPLH - tPHL| over every pair of adjacent edges, so a single pulse that misses shows even when the means agree. Delays run from the 50 % point of the light to dout crossing vdd/2. The threshold is the mean of the rising and falling trip points. The searches run as short transients whose operating point holds the preset code, each trial held for 70 ns. Each search runs in a deck of its own, started from node guesses in its own comparator state (an operating point at code 0 for the first and at code 31 for the second), so that no trial's operating point needs gmin stepping. The trip points come from a ramp of light up and down at 9 uA/us over 3 uA, whose equal delays on both slopes cancel in the mean: at the trimmed code it starts from 1 uA, and at code 20 it is centred on the threshold that the trim code predicts (one LSB of 0.125 uA for each code from 20). A transient of the threshold bench that stops early runs once more with a finer step, and a run fails unless every transient reached its end.
 
 The benches run at the solver tolerance at which their figures have converged (design notes, "Solver tolerance and the strong-light falling edge"): reltol 1e-5 from signoff/photorx.toml, with the truncation bound trtol at 1 in the records at 50, 150 and 500 uA, whose falling edge after strong light came up to 0.5 ns early at reltol 1e-4 and 0.1 ns early at 1e-5 with the default bound; the 5 uA records, the threshold bench and the noise bench run at 1e-4.
 
