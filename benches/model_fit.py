@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -23,7 +24,8 @@ DARK_CODE = 20
 STEP_LIGHT_A = 500e-6
 STEP_RISE_S = 2e-9
 STEP_WIDTH_S = 20e-9
-STEP_STOP_S = 40e-9
+STEP_STOP_S = 30e-9
+STEP_MAX_S = 40e-12
 SLEW_WINDOW_S = 0.5e-9
 
 # Comparator steps beyond each trip point, in V
@@ -72,6 +74,7 @@ def receiver_deck(header, netlist, vdd):
         codes += [f"alter vdac{bit} dc={level * vdd:g}" for bit, level in enumerate(code_bits(code))]
         codes += ["op", f'echo dac_level = {code} "$&v(xafe.ref_out)"']
     codes = "\n".join(codes)
+    step = f"tran 10p {STEP_STOP_S:g} 0 {STEP_MAX_S:g}"
     return f"""* model characterisation, receiver
 {includes(header, netlist)}
 vvdd vsupply 0 {{vdd}}
@@ -94,7 +97,9 @@ cdout dout 0 0.5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-4
+* Every operating point of this deck starts from nothing and fails the plain
+* Newton attempt, so go straight to stepping
+option reltol=1e-4 noopiter
 
 * small-signal response in the dark
 op
@@ -111,10 +116,13 @@ echo small_signal = "$&zt_low" "$&bw" "$&phase_bw"
 {sweeps}
 
 * fall after strong light
-tran 10p {STEP_STOP_S:g} 0 20p
+{step}
 wrdata step.dat v(xafe.tia_out)
 
 * dummy output against DAC code
+* Source stepping finds each code's operating point in about half the
+* iterations of gmin stepping, which must settle the DAC's idle branches
+option gminsteps=0
 {codes}
 .endc
 .end
@@ -297,9 +305,12 @@ def parse_receiver(log):
     match = re.search(r"(?m)^small_signal = (\S+) (\S+) (\S+)\s*$", log)
     if not match:
         raise FitError("the receiver log has no small_signal line")
-    zt, bandwidth, phase = float(match[1]), float(match[2]), float(match[3])
-    levels = dict((int(code), float(level)) for code, level in
-                  re.findall(r"(?m)^dac_level = (\d+) (\S+)\s*$", log))
+    try:
+        zt, bandwidth, phase = float(match[1]), float(match[2]), float(match[3])
+        levels = dict((int(code), float(level)) for code, level in
+                      re.findall(r"(?m)^dac_level = (\d+) (\S+)\s*$", log))
+    except ValueError:
+        raise FitError("the receiver log holds a small-signal figure or dummy level that is not a number") from None
     if sorted(levels) != list(range(32)):
         raise FitError(f"the receiver log gives the dummy level at {len(levels)} of 32 codes")
     return zt, bandwidth, phase, np.array([levels[code] for code in range(32)])
@@ -353,10 +364,17 @@ def write_parameters(path, values, current, voltage):
 
 # Runs
 
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(folder, name, text):
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
+    before = child_seconds()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    progress(name, f"{child_seconds() - before:.1f} CPU seconds in ngspice")
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted", log):

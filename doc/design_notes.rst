@@ -831,3 +831,75 @@ These alternatives were tried and dropped:
   21, and a truncation bound of 7 for the trials changed the second search of sample 8 at -40 C and
   1.32 V from 15 to 16. In both the deciding trial lies within a fraction of an LSB of the comparator's
   trip, so those trials keep the deck's tolerance and bound.
+
+The model's characterisation cost a minute a corner
+---------------------------------------------------
+
+The model bench, the five trim_model runs and the fault hysteresis_source_width together took 4.8
+times the reference record in the CI run of 17acf05, because every run characterises the model at
+its own corner. Timed tool by tool on commit b183289 (``signoff sim signoff/photorx.toml
+model --corner tt`` and ``trim_model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``, the fault on a
+patched copy, the reference record 64.8 s alone on the same machine), a run split as follows, in CPU
+seconds.
+
+==========================================  ========  ========  ============  ============
+Part                                        model tt  trim tt   trim ss_cold  trim ff_cold
+==========================================  ========  ========  ============  ============
+Receiver deck                               19.7      20.5      21.0          32.5
+Comparator ramp                             0.9       0.8       0.9           0.8
+Comparator steps                            4.2       4.2       4.0           4.1
+Model in Icarus (records or trim searches)  7.7       12.6      12.5          13.7
+Transistor records, 20 and 500 uA           99.9
+==========================================  ========  ========  ============  ============
+
+In the receiver deck the 32 operating points of the DAC codes took 11.1 s and the 40 ns step 6.4 s.
+Every operating point of the deck starts from nothing, fails the plain Newton attempt after about
+100 iterations and then needs dynamic gmin stepping (about 200 iterations), because the DAC's idle
+branches leave nodes that only leakage defines. The step ran at a 20 ps limit for 40 ns, although the
+steepest fall ends about 3 ns after the light goes off (24.5 to 25 ns at tt, ss_cold and ff_hot).
+The trim testbench stepped the model every 100 ps for 104 us of searches.
+
+Fix: the receiver deck skips the plain Newton attempt (noopiter) and finds the DAC codes' operating
+points by source stepping (gminsteps=0, set after the other analyses), the step stops at 30 ns with
+a 40 ps limit, and the trim testbench steps the model every 250 ps. Below 7 uA, the most that a trim
+search puts into either amplifier, the inner node's time constant is at least 0.9 ns at every
+corner. The transistor records of the model bench are unchanged, since model_tpd is defined on the
+same 20 uA record as prbs_20u.
+
+=========================================  =========  ========  =================  ================
+Bench                                      Before, s  After, s  Ratio, before      Ratio, after
+=========================================  =========  ========  =================  ================
+model, tt                                  134.4      115.0     2.07               1.77
+trim_model, five corners                   202.8      99.1      3.13               1.53
+trim_model, fault hysteresis_source_width  37.0       20.6      0.57               0.32
+All three                                  374.2      234.7     5.77               3.62
+=========================================  =========  ========  =================  ================
+
+The ratios are to the reference record. The three come to 63 % of their former CPU time and
+trim_model alone to 49 %. Half is not reached, because the model bench's two transistor records took 92 to 100 s of its 115 to 134 s (the 20 uA
+record alone read 64 and 70 s in the two runs, so the reference moves by a tenth here too).
+
+At all five corners every fitted parameter agrees within 0.41 % with the former fit, and within
+0.01 % except fall_slew_v_per_s (0.28 to 0.41 % higher, from the 40 ps limit; 20 ps at 30 ns gave
+the former value exactly and 30 and 50 ps gave 0.21 and 0.53 %). dummy_offset_a moved by at most
+0.041 nA, which is 1 uV at ref_out, the resolution at which the deck prints a level. The curve
+agrees within 1 nV. Every trim search ended on the same code with the same flags at every corner,
+model_hyst_mv reads 10.8 mV at tt and 3.43 mV at ss_cold as before, and the fault still moves it to
+19.97 mV. On the model bench at tt tpd_error_ns went from 0.00751 to 0.00747 ns (model_tpd) and
+tphl_500u_error_ns from 0.118 to 0.128 ns.
+
+These alternatives were tried and dropped:
+
+- One DC sweep over the codes, each DAC bit from a behavioural source of the swept value, needed
+  about 400 iterations a code (13.2 s against 11.1 s), and sweeps in steps of 0.1 and 0.25 of a code
+  with the bits ramped between codes needed more.
+- Node guesses from an operating point in a first deck, as the threshold bench uses, brought the
+  first operating point down to 8 iterations, but every DAC code still needed gmin stepping (18.4 s
+  for the deck).
+- The fixed gmin ladder (gminsteps of 2 or 4) took 9 625 iterations for the 32 codes (9.8 and 10.3 s)
+  against 6 440 (7.0 s) for dynamic gmin stepping and 3 161 (3.7 s) for source stepping.
+- The step without a limit took 3 043 time points against 853, because ngspice then limits the step
+  to the print step of 10 ps.
+- Comparator steps every 50 ns instead of 100 ns, or with a 0.2 ns limit instead of 0.1 ns, each saved
+  0.8 s a run but moved step delays by up to 11 ps and a fitted knee by one step of its grid (2.3 %),
+  so both were kept.

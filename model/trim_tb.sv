@@ -23,8 +23,10 @@ module trim_tb;
   logic       decision;
   logic       dout;
 
-  // The search decides only at its trials' last clocks, so a coarse step serves
-  photorx_model #(.PARAMETERS("model.params"), .STEP_PS(100.0)) model (
+  // The search decides only at its trials' last clocks, so a coarse step serves.
+  // Below 7 uA the inner node's time constant is at least 0.9 ns at every corner,
+  // well above the step.
+  photorx_model #(.PARAMETERS("model.params"), .STEP_PS(250.0)) model (
       .iph(0.0), .itest(TEST_CURRENT), .offset(offset), .ten(ten), .dac(dac),
       .tia_out(tia_out), .ref_out(ref_out), .decision(decision), .dout(dout));
 

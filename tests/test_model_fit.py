@@ -68,6 +68,57 @@ def test_fall_slew_of_a_known_ramp():
         model_fit.fall_slew(time, voltage, 39.8e-9)
 
 
+def receiver_log(levels, order=1):
+    lines = ["Note: Starting source stepping", "small_signal = 19439.2 1.02803E+08 -1.32471"]
+    lines += [f"dac_level = {code} {levels[code]:.6g}" for code in range(32)][::order]
+    lines += ["Note: Source stepping completed"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_receiver_log_of_a_known_dummy(order):
+    levels = 0.455 + 2.2e-3 * np.arange(32)
+    zt, bandwidth, phase, found = model_fit.parse_receiver(receiver_log(levels, order))
+    assert (zt, bandwidth, phase) == (19439.2, 102.803e6, -1.32471)
+    assert np.allclose(found, levels, atol=1e-6)
+    assert found[20] == pytest.approx(0.499, abs=1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    lambda log: log.replace("dac_level = 27 0.5144\n", ""),
+    lambda log: log.replace("dac_level = 27 0.5144\n", "dac_level = 27 0Note: Starting source stepping\n"),
+    lambda log: log.replace("dac_level = 5 0.466", "dac_level = 5 0.46x"),
+    lambda log: log.replace("small_signal = 19439.2", "small_signal = 1943x.2"),
+    lambda log: log.replace("small_signal", "small"),
+])
+def test_receiver_log_missing_or_garbled(change):
+    log = receiver_log(0.455 + 2.2e-3 * np.arange(32))
+    assert "dac_level = 27 0.5144\n" in log and "dac_level = 5 0.466" in log
+    with pytest.raises(model_fit.FitError):
+        model_fit.parse_receiver(change(log))
+
+
+def test_receiver_deck_steps_the_dac_after_the_other_analyses():
+    deck = model_fit.receiver_deck("header.spice", "cells.spice", 1.2)
+    control = deck[deck.index(".control"):]
+    assert control.count("gminsteps=0") == 1
+    for analysis in ("ac dec", "dc ilight", "tran "):
+        assert control.index(analysis) < control.index("gminsteps=0")
+    assert control.index("gminsteps=0") < control.index("\nop\necho dac_level = 0 ")
+    assert control.count("echo dac_level") == 32
+    assert f"tran 10p {model_fit.STEP_STOP_S:g} 0 {model_fit.STEP_MAX_S:g}" in control
+
+
+def test_fall_slew_inside_the_shortened_step():
+    # The transistors fall steepest about 2.5 ns after the light goes off
+    light_off = model_fit.STEP_RISE_S + model_fit.STEP_WIDTH_S
+    time = np.arange(0, model_fit.STEP_STOP_S + 1e-12, 20e-12)
+    voltage = np.interp(time, [0, light_off + 2.5e-9, light_off + 4.5e-9, model_fit.STEP_STOP_S],
+                        [0.85, 0.85, 0.49, 0.46])
+    assert model_fit.fall_slew(time, voltage, light_off) == pytest.approx(0.18e9, rel=1e-3)
+    assert model_fit.STEP_STOP_S - (light_off + 4.5e-9) >= 2 * model_fit.SLEW_WINDOW_S
+
+
 def test_dac_fit_through_the_curve():
     current = np.linspace(-4e-6, 20e-6, 97)
     voltage = 0.4 + 20e3 * current
@@ -201,6 +252,18 @@ def test_search_that_always_answers_20_fails(tmp_path):
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     assert int(figures["code_error"]) > 1
     assert int(figures["fail_missed"]) > 0
+
+
+def test_search_on_the_model_lands_within_one_code(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "trim_model.py"), "--parameters", str(PARAMETERS),
+                           "--folder", str(tmp_path)], capture_output=True, text=True)
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert int(figures["code_error"]) <= 1
+    assert int(figures["fail_missed"]) == 0
+    assert "code 10, done 1, fail 0" in done.stdout
+    assert "code 20, done 1, fail 0" in done.stdout
 
 
 def test_trim_bench_fails_without_logic(tmp_path):
