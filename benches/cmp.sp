@@ -92,7 +92,7 @@ alterparam ramp_on=0
 alterparam trip=$trip_up
 reset
 alter vbase dc = $level
-save v(inp) v(inn) v(dout) v(vdd) i(vmeter)
+save v(inp) v(inn) v(out) v(dout) v(vdd) i(vmeter)
 tran 0.05n 310n
 let vd = v(inp) - v(inn)
 let vh = 0.5 * v(vdd)[0]
@@ -117,7 +117,8 @@ foreach od 5 40 400
     let tr_{$od}mv_ns = (out_r - in_r) * 1e9
     let tf_{$od}mv_ns = (out_f - in_f) * 1e9
     print tr_{$od}mv_ns tf_{$od}mv_ns
-    let worst = max(worst, abs(tr_{$od}mv_ns - tf_{$od}mv_ns))
+    let skew_{$od}mv_ns = tr_{$od}mv_ns - tf_{$od}mv_ns
+    let worst = max(worst, abs(skew_{$od}mv_ns))
     let fastest = min(fastest, min(tr_{$od}mv_ns, tf_{$od}mv_ns))
     let slowest = max(slowest, max(tr_{$od}mv_ns, tf_{$od}mv_ns))
   else
@@ -131,6 +132,22 @@ if missing = 0
   let skew_ns = worst
   let spread_ns = slowest - fastest
   print skew_ns spread_ns
+  print skew_40mv_ns skew_400mv_ns
+end
+
+* Delay of outbuf alone on the 40 mV edges, from out to dout
+foreach name in buf_in_r buf_in_f buf_out_r buf_out_f
+  let $name = -1
+end
+meas tran buf_in_r when v(out)=vh rise=1 from=105n to=155n > /dev/null
+meas tran buf_out_r when v(dout)=vh rise=1 from=105n to=155n > /dev/null
+meas tran buf_in_f when v(out)=vh fall=1 from=155n to=205n > /dev/null
+meas tran buf_out_f when v(dout)=vh fall=1 from=155n to=205n > /dev/null
+if (buf_in_r > 0) & (buf_out_r > 0) & (buf_in_f > 0) & (buf_out_f > 0)
+  let buf_rise_ns = (buf_out_r - buf_in_r) * 1e9
+  let buf_fall_ns = (buf_out_f - buf_in_f) * 1e9
+  let buf_skew_ns = buf_rise_ns - buf_fall_ns
+  print buf_rise_ns buf_fall_ns buf_skew_ns
 end
 let hyst_mv = ($trip_up - $trip_down) * 1e3
 let offset_mv = 0.5 * ($trip_up + $trip_down) * 1e3
@@ -141,4 +158,32 @@ meas tran idd_high avg i(vmeter) from=140n to=159n > /dev/null
 meas tran idd_low avg i(vmeter) from=190n to=209n > /dev/null
 let idd_cmp_ua = 1e6 * max(idd_high, idd_low)
 print idd_cmp_ua
+
+* Hold both inputs at the dark level of ref_out after a start in the dark,
+* where the state is unique, and take the smallest drain-source voltage of
+* the input stage's current sources: the tails MT1 and MT2, the hysteresis
+* source MH and the level shifters' sources MIP and MIN
+alterparam trip=0
+alterparam od1=0
+reset
+alter vbase dc = $level
+save v(inp) v(inn) v(vdd_cmp) v(xcmp.s1) v(xcmp.s2) v(xcmp.hs) v(xcmp.xa) v(xcmp.xb)
+tran 0.05n 60n
+let vds_mt1 = v(vdd_cmp) - v(xcmp.s1)
+let vds_mt2 = v(vdd_cmp) - v(xcmp.s2)
+let vds_mh = v(vdd_cmp) - v(xcmp.hs)
+let vds_mip = v(vdd_cmp) - v(xcmp.xa)
+let vds_mis = v(vdd_cmp) - v(xcmp.xb)
+foreach name in least_mt1 least_mt2 least_mh least_mip least_mis
+  let $name = -1
+end
+meas tran least_mt1 min vds_mt1 from=50n to=59n > /dev/null
+meas tran least_mt2 min vds_mt2 from=50n to=59n > /dev/null
+meas tran least_mh min vds_mh from=50n to=59n > /dev/null
+meas tran least_mip min vds_mip from=50n to=59n > /dev/null
+meas tran least_mis min vds_mis from=50n to=59n > /dev/null
+if (least_mt1 > 0) & (least_mt2 > 0) & (least_mh > 0) & (least_mip > 0) & (least_mis > 0)
+  let tail_headroom_mv = 1e3 * min(min(least_mt1, least_mt2), min(least_mh, min(least_mip, least_mis)))
+  print tail_headroom_mv
+end
 .endc

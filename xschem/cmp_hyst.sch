@@ -80,7 +80,7 @@ C {lab_pin.sym} 60 420 0 1 {name=l20 lab=vdd}
 T {matches MT1} 100 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 560 0 0 {name=MH
 l=0.5u
-w=27.5u
+w=21u
 ng=14
 m=1
 model=sg13_lv_pmos
@@ -90,11 +90,11 @@ C {lab_pin.sym} 60 530 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 560 0 0 {name=l22 lab=pb}
 C {lab_pin.sym} 60 590 0 1 {name=l23 lab=hs}
 C {lab_pin.sym} 60 560 0 1 {name=l24 lab=vdd}
-T {17 uA for the hysteresis} 100 540 0 0 0.2 0.2 {}
+T {13 uA for the hysteresis, about 10 mV at tt} 100 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 700 0 0 {name=MT3
 l=0.5u
-w=48u
-ng=24
+w=32u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -103,7 +103,7 @@ C {lab_pin.sym} 60 670 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 20 700 0 0 {name=l26 lab=pb}
 C {lab_pin.sym} 60 730 0 1 {name=l27 lab=t2}
 C {lab_pin.sym} 60 700 0 1 {name=l28 lab=vdd}
-T {30 uA for stage 2} 100 680 0 0 0.2 0.2 {}
+T {20 uA for stage 3} 100 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 840 0 0 {name=MT4
 l=0.5u
 w=48u
@@ -116,7 +116,7 @@ C {lab_pin.sym} 60 810 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 20 840 0 0 {name=l30 lab=pb}
 C {lab_pin.sym} 60 870 0 1 {name=l31 lab=t3}
 C {lab_pin.sym} 60 840 0 1 {name=l32 lab=vdd}
-T {30 uA for stage 3} 100 820 0 0 0.2 0.2 {}
+T {30 uA for stage 4} 100 820 0 0 0.2 0.2 {}
 T {Stage 1} 520 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -140 0 0 {name=M1
 l=0.5u
@@ -127,7 +127,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 580 -170 0 1 {name=l33 lab=s1}
-C {lab_pin.sym} 540 -140 0 0 {name=l34 lab=inp}
+C {lab_pin.sym} 540 -140 0 0 {name=l34 lab=lp}
 C {lab_pin.sym} 580 -110 0 1 {name=l35 lab=an}
 C {lab_pin.sym} 580 -140 0 1 {name=l36 lab=s1}
 T {48 um x 0.5 um keeps 3 sigma of the pair
@@ -141,7 +141,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 580 -30 0 1 {name=l37 lab=s2}
-C {lab_pin.sym} 540 0 0 0 {name=l38 lab=inn}
+C {lab_pin.sym} 540 0 0 0 {name=l38 lab=ln}
 C {lab_pin.sym} 580 30 0 1 {name=l39 lab=ap}
 C {lab_pin.sym} 580 0 0 1 {name=l40 lab=s2}
 T {matches M1} 620 -20 0 0 0.2 0.2 {}
@@ -181,7 +181,7 @@ after strong light delays the rising edge as the 500 uA fall needs} 400 1700 0 0
 T {Source capacitors} 0 1620 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 560 280 0 0 {name=RL1
 w=0.5u
-l=6.5u
+l=13u
 model=rppd
 body=vss
 spiceprefix=X
@@ -190,10 +190,10 @@ m=1
 }
 C {lab_pin.sym} 560 250 0 1 {name=l43 lab=an}
 C {lab_pin.sym} 560 310 0 1 {name=l44 lab=vss}
-T {about 3.5 kOhm, low gain keeps stage 1 wide} 620 260 0 0 0.2 0.2 {}
+T {about 7 kOhm, a gain near 2 that stays linear past 50 mV} 620 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 560 420 0 0 {name=RL2
 w=0.5u
-l=6.5u
+l=13u
 model=rppd
 body=vss
 spiceprefix=X
@@ -232,37 +232,37 @@ C {lab_pin.sym} 1060 0 0 0 {name=l52 lab=ob}
 C {lab_pin.sym} 1100 30 0 1 {name=l53 lab=s2}
 C {lab_pin.sym} 1100 0 0 1 {name=l54 lab=vdd}
 T {into s2 while out is high} 1140 -20 0 0 0.2 0.2 {}
-T {Stage 2} 1040 140 0 0 0.3 0.3 {}
+T {Stage 3} 1040 140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 240 0 0 {name=M3
-l=0.5u
-w=24u
-ng=6
+l=0.25u
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1100 210 0 1 {name=l55 lab=t2}
-C {lab_pin.sym} 1060 240 0 0 {name=l56 lab=ap}
+C {lab_pin.sym} 1060 240 0 0 {name=l56 lab=bp}
 C {lab_pin.sym} 1100 270 0 1 {name=l57 lab=xn}
 C {lab_pin.sym} 1100 240 0 1 {name=l58 lab=vdd}
-T {no degeneration, limits at a few tens of mV
-at the input} 1140 220 0 0 0.2 0.2 {}
+T {small gates keep the stage-2 pole high;
+fully steered once stage 2 limits} 1140 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 380 0 0 {name=M4
-l=0.5u
-w=24u
-ng=6
+l=0.25u
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1100 350 0 1 {name=l59 lab=t2}
-C {lab_pin.sym} 1060 380 0 0 {name=l60 lab=an}
+C {lab_pin.sym} 1060 380 0 0 {name=l60 lab=bn}
 C {lab_pin.sym} 1100 410 0 1 {name=l61 lab=xp}
 C {lab_pin.sym} 1100 380 0 1 {name=l62 lab=vdd}
 T {matches M3} 1140 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1080 520 0 0 {name=RL3
 w=0.5u
-l=34.7u
+l=52u
 model=rppd
 body=vss
 spiceprefix=X
@@ -271,10 +271,10 @@ m=1
 }
 C {lab_pin.sym} 1080 490 0 1 {name=l63 lab=xn}
 C {lab_pin.sym} 1080 550 0 1 {name=l64 lab=vss}
-T {about 18 kOhm} 1140 500 0 0 0.2 0.2 {}
+T {about 27 kOhm, 20 uA gives the same swing as before} 1140 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1080 660 0 0 {name=RL4
 w=0.5u
-l=34.7u
+l=52u
 model=rppd
 body=vss
 spiceprefix=X
@@ -286,16 +286,17 @@ C {lab_pin.sym} 1080 690 0 1 {name=l66 lab=vss}
 T {matches RL3} 1140 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 800 0 0 {name=CX
 model=cap_cmim
-w=4.4u
-l=4.4u
+w=3.6u
+l=3.6u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1080 770 0 1 {name=l67 lab=xp}
 C {lab_pin.sym} 1080 830 0 1 {name=l68 lab=xn}
-T {sets the noise bandwidth near 120 MHz,
-the widest that the hysteresis allows} 1140 780 0 0 0.2 0.2 {}
-T {Stage 3} 1560 -240 0 0 0.3 0.3 {}
+T {sets the noise bandwidth near 120 MHz, the widest
+that the hysteresis allows; two thirds of the area
+because RL3 and RL4 are 1.5 times longer} 1140 780 0 0 0.2 0.2 {}
+T {Stage 4} 1560 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -140 0 0 {name=M5
 l=0.25u
 w=8u
@@ -492,3 +493,166 @@ C {lab_pin.sym} 520 1530 0 1 {name=l136 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 1500 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1000 1470 0 1 {name=l137 lab=s2}
 C {lab_pin.sym} 1000 1530 0 1 {name=l138 lab=vss}
+T {Input level shifters} 2600 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -140 0 0 {name=MIP
+l=0.5u
+w=16u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2660 -170 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} 2620 -140 0 0 {name=l302 lab=pb}
+C {lab_pin.sym} 2660 -110 0 1 {name=l303 lab=xa}
+C {lab_pin.sym} 2660 -140 0 1 {name=l304 lab=vdd}
+T {10 uA, matches MP} 2700 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 0 0 0 {name=MIN
+l=0.5u
+w=16u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2660 -30 0 1 {name=l305 lab=vdd}
+C {lab_pin.sym} 2620 0 0 0 {name=l306 lab=pb}
+C {lab_pin.sym} 2660 30 0 1 {name=l307 lab=xb}
+C {lab_pin.sym} 2660 0 0 1 {name=l308 lab=vdd}
+T {matches MIP} 2700 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 140 0 0 {name=MFP
+l=0.5u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2660 110 0 1 {name=l309 lab=xa}
+C {lab_pin.sym} 2620 140 0 0 {name=l310 lab=inp}
+C {lab_pin.sym} 2660 170 0 1 {name=l311 lab=lp}
+C {lab_pin.sym} 2660 140 0 1 {name=l312 lab=vss}
+T {follower, lp sits one V_GS below tia_out,
+about 0.15 to 0.2 V at every corner, because the
+amplifiers' dark level tracks the NMOS V_GS} 2700 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 280 0 0 {name=MFN
+l=0.5u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2660 250 0 1 {name=l313 lab=xb}
+C {lab_pin.sym} 2620 280 0 0 {name=l314 lab=inn}
+C {lab_pin.sym} 2660 310 0 1 {name=l315 lab=ln}
+C {lab_pin.sym} 2660 280 0 1 {name=l316 lab=vss}
+T {matches MFP} 2700 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 420 0 0 {name=MKP
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2660 390 0 1 {name=l317 lab=lp}
+C {lab_pin.sym} 2620 420 0 0 {name=l318 lab=xa}
+C {lab_pin.sym} 2660 450 0 1 {name=l319 lab=vss}
+C {lab_pin.sym} 2660 420 0 1 {name=l320 lab=vss}
+T {sinks the follower's current through its
+feedback, so lp falls as fast as it rises; lp stops
+about xa above tia_out's step, which bounds
+the swing after strong light} 2700 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 560 0 0 {name=MKN
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2660 530 0 1 {name=l321 lab=ln}
+C {lab_pin.sym} 2620 560 0 0 {name=l322 lab=xb}
+C {lab_pin.sym} 2660 590 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} 2660 560 0 1 {name=l324 lab=vss}
+T {matches MKP} 2700 540 0 0 0.2 0.2 {}
+T {Stage 2} 3120 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -140 0 0 {name=MTG
+l=0.5u
+w=32u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3180 -170 0 1 {name=l325 lab=vdd}
+C {lab_pin.sym} 3140 -140 0 0 {name=l326 lab=pb}
+C {lab_pin.sym} 3180 -110 0 1 {name=l327 lab=tg}
+C {lab_pin.sym} 3180 -140 0 1 {name=l328 lab=vdd}
+T {20 uA} 3220 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 0 0 0 {name=MGA
+l=0.25u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3180 -30 0 1 {name=l329 lab=tg}
+C {lab_pin.sym} 3140 0 0 0 {name=l330 lab=an}
+C {lab_pin.sym} 3180 30 0 1 {name=l331 lab=bp}
+C {lab_pin.sym} 3180 0 0 1 {name=l332 lab=vdd}
+T {gain of about 4 without a capacitor, so that
+40 mV at the input already limits stage 3} 3220 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 140 0 0 {name=MGB
+l=0.25u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3180 110 0 1 {name=l333 lab=tg}
+C {lab_pin.sym} 3140 140 0 0 {name=l334 lab=ap}
+C {lab_pin.sym} 3180 170 0 1 {name=l335 lab=bn}
+C {lab_pin.sym} 3180 140 0 1 {name=l336 lab=vdd}
+T {matches MGA} 3220 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3160 280 0 0 {name=RG1
+w=0.5u
+l=28u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3160 250 0 1 {name=l337 lab=bp}
+C {lab_pin.sym} 3160 310 0 1 {name=l338 lab=vss}
+T {about 15 kOhm} 3220 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3160 420 0 0 {name=RG2
+w=0.5u
+l=28u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3160 390 0 1 {name=l339 lab=bn}
+C {lab_pin.sym} 3160 450 0 1 {name=l340 lab=vss}
+T {matches RG1} 3220 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3160 560 0 0 {name=CG1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 3160 530 0 1 {name=l341 lab=bp}
+C {lab_pin.sym} 3160 590 0 1 {name=l342 lab=vss}
+T {bp and bn run to stage 3} 3220 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3160 700 0 0 {name=CG2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 3160 670 0 1 {name=l343 lab=bn}
+C {lab_pin.sym} 3160 730 0 1 {name=l344 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2640 700 0 0 {name=CF1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2640 670 0 1 {name=l345 lab=lp}
+C {lab_pin.sym} 2640 730 0 1 {name=l346 lab=vss}
+T {lp and ln run across the pair} 2700 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2640 840 0 0 {name=CF2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2640 810 0 1 {name=l347 lab=ln}
+C {lab_pin.sym} 2640 870 0 1 {name=l348 lab=vss}
