@@ -23,7 +23,7 @@ The main amplifier turns the photocurrent into a voltage. Its dummy copy, the sa
 
 The amplifier has three stages: an NMOS common-source input stage (M1), a 1:2 PMOS current mirror (M2, M3), and an NMOS common-source stage (M5) with 5 kOhm of local feedback (R1). R_F is a 21 kOhm rppd resistor. A subthreshold PMOS across R_F (MAGC) takes over the feedback current from about 100 mV of output swing, which gives the 40 dB of input range, and a second PMOS across R1 (MAGC2), on the same gate bias, lowers the amplifier's gain as the output rises, so that the loop gain stays flat over the gain-control region. Stage 3 has a small fixed load (M6, about 300 uA) and a PMOS boost (M12) that sources the light current under strong light: M9 copies a sixth of the stage-1 current, M10 sinks a little more than that, and the difference flows in the diode M11, which M12 mirrors 48 times. In the dark the boost idles near 200 uA, and at 500 uA it sources up to 1.2 mA. The sink bias of M4, M7 and M10 comes through 50 kOhm and 1.4 pF inside the cell, which keeps the bias mirror's noise out of the amplifier.
 
-The comparator has three stages. A PMOS input pair with its own tails and 560 Ohm between their sources forms a wide stage of low gain; 0.5 pF of cmim on each source holds the reference-side source still for the input's edge, so that ref_out barely moves. 17 uA steered into one source by the output sets the hysteresis (about 10 mV). An undegenerated PMOS pair limits the signal, and the cmim across its outputs xp and xn sets the comparator's noise bandwidth (about 120 MHz). A third PMOS pair with mirrors on both sides pulls o3 from rail to rail. outbuf is a tapered inverter chain with a rising-edge delay line of four 0.64 um inverters, which centres the distortion of the 5 uA and the 150 to 500 uA records.
+The comparator has four stages. Each input first passes a flipped voltage follower (an NMOS follower whose sink is driven from its own drain), which puts the gate of the PMOS input pair one NMOS V_GS below the amplifier output, about 0.15 to 0.2 V at every corner, because the amplifiers' dark level itself tracks the NMOS V_GS. The tails of the pair and the hysteresis source therefore keep at least 0.3 V at 1.08 V. The follower sinks as hard as it sources, and its output stops about 0.2 V above the reference side after strong light, which bounds the swing that the comparator must recover from. The PMOS input pair with its own tails and 560 Ohm between their sources forms a wide stage of low gain, and 0.5 pF of cmim on each source holds the reference-side source still for the input's edge, so that ref_out barely moves. 13 uA steered into one source by the output sets the hysteresis (about 10 mV). A second PMOS pair with resistor loads and no capacitor adds a gain of about 4, so that 40 mV of overdrive already limits the third pair, whose outputs xp and xn carry the cmim that sets the noise bandwidth (about 120 MHz). A fourth PMOS pair with mirrors on both sides pulls o3 from rail to rail. outbuf is a tapered chain of four inverters whose rising and falling delays agree within 10 ps.
 
 ## Ports
 
@@ -281,7 +281,7 @@ Simulated from the schematic instead (the receiver's configuration without the l
 | loop | main loop gain by Tian's method, broken between fb and in, at the DC light of the row | vdc, pm_deg, crossover_mhz, loop_dc, out_level, load_headroom |
 | loop_dummy | dummy loop gain at code 20 | pm_deg |
 | loop_dac | loop gain of the DAC's gate-line helper, broken at the follower's gate | pm_deg, loop_dc |
-| cmp | comparator and outbuf on steps from the dark level to 5, 40 and 400 mV beyond the rising trip, inputs through 250 Ohm, reference from a receiver in the dark | tr_5mv_ns to tf_400mv_ns, skew_ns, spread_ns, hyst_mv, offset_mv |
+| cmp | comparator and outbuf on steps from the dark level to 5, 40 and 400 mV beyond the rising trip, inputs through 250 Ohm, reference from a receiver in the dark | tr_5mv_ns to tf_400mv_ns, skew_ns, spread_ns, skew_40mv_ns, skew_400mv_ns (rising minus falling), buf_rise_ns, buf_fall_ns, buf_skew_ns (outbuf alone), hyst_mv, offset_mv, idd_cmp_ua, tail_headroom_mv (least drain-source voltage of the input stage's current sources with both inputs at the dark level of ref_out) |
 | startup | VDD ramp of 1 us with 2.5 uA forced on itest and ten low, 5 uA of light at 2 us | settle_us |
 | threshold | both trim searches at 27 C and 1.2 V, then trip points at the run's own supply and temperature | error_pct, offset_pct, code |
 | threshold_noise | the trim at tt with a seeded noise current at the photodiode, one run for each of three seeds (`at = {noise_seed = [...]}`) | error_pct, code, noise_rms_na |
