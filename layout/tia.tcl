@@ -24,7 +24,7 @@ array set device {
 set res_width 0.5
 array set resistor {
     RB {100.0 10}
-    R1 {10.0 2}
+    R1 {30.0 4}
     RF {41.0 4}
 }
 

@@ -161,7 +161,7 @@ C {lab_pin.sym} 1180 -100 0 1 {name=l47 lab=vdd}
 T {about 300 uA fixed load} 1220 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1160 80 0 0 {name=R1
 w=0.5u
-l=10u
+l=30u
 model=rppd
 body=vss
 spiceprefix=X
@@ -170,7 +170,9 @@ m=1
 }
 C {lab_pin.sym} 1160 50 0 1 {name=l48 lab=out}
 C {lab_pin.sym} 1160 110 0 1 {name=l49 lab=n2}
-T {5 kOhm local feedback} 1220 100 0 0 0.2 0.2 {}
+T {15 kOhm local feedback, for a loop gain that brings the
+output back quickly after strong light, as far as the
+phase margin at 10 to 20 uA allows} 1220 100 0 0 0.2 0.2 {}
 T {output boost} 1100 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 280 0 0 {name=M9
 l=0.25u

@@ -21,7 +21,7 @@ dalen-photorx is an optical receiver macro in IHP SG13G2 that recovers 50 Mb/s N
 
 The main amplifier turns the photocurrent into a voltage. Its dummy copy, the same cell, is fed by the 5-bit DAC, so ref_out is the level that a photocurrent equal to the DAC current would give. The comparator therefore switches at a photocurrent equal to the DAC current, whatever the transimpedance. Mismatch between the two amplifiers and the comparator's offset are trimmed away with the DAC code at 27 C and 1.2 V. The receiver carries 3.7 pF of cmim across its supply.
 
-The amplifier has three stages: an NMOS common-source input stage (M1), a 1:2 PMOS current mirror (M2, M3), and an NMOS common-source stage (M5) with 5 kOhm of local feedback (R1). R_F is a 21 kOhm rppd resistor. A subthreshold PMOS across R_F (MAGC) takes over the feedback current from about 100 mV of output swing, which gives the 40 dB of input range, and a second PMOS across R1 (MAGC2), on the same gate bias, lowers the amplifier's gain as the output rises, so that the loop gain stays flat over the gain-control region. Stage 3 has a small fixed load (M6, about 300 uA) and a PMOS boost (M12) that sources the light current under strong light: M9 copies a sixth of the stage-1 current, M10 sinks a little more than that, and the difference flows in the diode M11, which M12 mirrors 48 times. In the dark the boost idles near 200 uA, and at 500 uA it sources up to 1.2 mA. The sink bias of M4, M7 and M10 comes through 50 kOhm and 1.4 pF inside the cell, which keeps the bias mirror's noise out of the amplifier.
+The amplifier has three stages: an NMOS common-source input stage (M1), a 1:2 PMOS current mirror (M2, M3), and an NMOS common-source stage (M5) with 15 kOhm of local feedback (R1). R_F is a 21 kOhm rppd resistor. A subthreshold PMOS across R_F (MAGC) takes over the feedback current from about 100 mV of output swing, which gives the 40 dB of input range, and a second PMOS across R1 (MAGC2), on the same gate bias, lowers the amplifier's gain as the output rises, so that the loop gain stays flat over the gain-control region. Stage 3 has a small fixed load (M6, about 300 uA) and a PMOS boost (M12) that sources the light current under strong light: M9 copies a sixth of the stage-1 current, M10 sinks a little more than that, and the difference flows in the diode M11, which M12 mirrors 48 times. In the dark the boost idles near 200 uA, and at 500 uA it sources up to 1.2 mA. The sink bias of M4, M7 and M10 comes through 50 kOhm and 1.4 pF inside the cell, which keeps the bias mirror's noise out of the amplifier.
 
 The comparator has three stages. A PMOS input pair with its own tails and 560 Ohm between their sources forms a wide stage of low gain; 0.5 pF of cmim on each source holds the reference-side source still for the input's edge, so that ref_out barely moves. 17 uA steered into one source by the output sets the hysteresis (about 10 mV). An undegenerated PMOS pair limits the signal, and the cmim across its outputs xp and xn sets the comparator's noise bandwidth (about 120 MHz). A third PMOS pair with mirrors on both sides pulls o3 from rail to rail. outbuf is a tapered inverter chain with a rising-edge delay line of four 0.64 um inverters, which centres the distortion of the 5 uA and the 150 to 500 uA records.
 
@@ -229,7 +229,7 @@ The amplifier core is drawn by a Magic script, layout/tia.tcl, which places ever
 
 ![Layout of the amplifier core](doc/img/tia_layout.png)
 
-The NMOS devices lie in a row below a metal 2 channel and the PMOS devices in a row above it, with the bias devices at the left and the output stage at the right. Every device sits in its own guard ring. Stage 1 (M1) has a dummy gate at each end, and the stage-2 mirror is one row of finger pairs in the order M3 M2 M3 M3 M2 M3, with a dummy gate at each end. The boost diode M11 sits beside the twelve fingers of M12, and M12 lies partly over M5, so that two metal 3 risers carry the output current of both rows. R_F is four rppd segments of 10.25 um, R1 two of 5 um and RB ten of 10 um, joined on metal 2. The gain-control PMOS share a well tied to out, with R_F directly below MAGC, so the feedback path stays short. CB is a 30 um by 30 um cmim at the left edge, with RB beside it. Its top plate comes down to the sink_gate track through a via stack beside the plate, and its bottom plate is tied to the guard ring of MB on metal 5. The plot is drawn by `$PYTHON_EXE doc/plot_layout.py`.
+The NMOS devices lie in a row below a metal 2 channel and the PMOS devices in a row above it, with the bias devices at the left and the output stage at the right. Every device sits in its own guard ring. Stage 1 (M1) has a dummy gate at each end, and the stage-2 mirror is one row of finger pairs in the order M3 M2 M3 M3 M2 M3, with a dummy gate at each end. The boost diode M11 sits beside the twelve fingers of M12, and M12 lies partly over M5, so that two metal 3 risers carry the output current of both rows. R_F is four rppd segments of 10.25 um, R1 four of 7.5 um and RB ten of 10 um, joined on metal 2. The gain-control PMOS share a well tied to out, with R_F directly below MAGC, so the feedback path stays short. CB is a 30 um by 30 um cmim at the left edge, with RB beside it. Its top plate comes down to the sink_gate track through a via stack beside the plate, and its bottom plate is tied to the guard ring of MB on metal 5. The plot is drawn by `$PYTHON_EXE doc/plot_layout.py`.
 
 | Port | Layer |
 |---|---|
