@@ -93,7 +93,7 @@ alterparam trip=$trip_up
 reset
 alter vbase dc = $level
 save v(inp) v(inn) v(out) v(dout) v(vdd) i(vmeter)
-tran 0.05n 310n
+tran 0.05n 310n 0 0.5n
 let vd = v(inp) - v(inn)
 let vh = 0.5 * v(vdd)[0]
 
@@ -168,7 +168,7 @@ alterparam od1=0
 reset
 alter vbase dc = $level
 save v(inp) v(inn) v(vdd_cmp) v(xcmp.s1) v(xcmp.s2) v(xcmp.hs) v(xcmp.xa) v(xcmp.xb)
-tran 0.05n 60n
+tran 0.05n 60n 0 0.5n
 let vds_mt1 = v(vdd_cmp) - v(xcmp.s1)
 let vds_mt2 = v(vdd_cmp) - v(xcmp.s2)
 let vds_mh = v(vdd_cmp) - v(xcmp.hs)

@@ -903,3 +903,94 @@ These alternatives were tried and dropped:
 - Comparator steps every 50 ns instead of 100 ns, or with a 0.2 ns limit instead of 0.1 ns, each saved
   0.8 s a run but moved step delays by up to 11 ps and a fitted knee by one step of its grid (2.3 %),
   so both were kept.
+
+outbuf's delay line only split the difference
+---------------------------------------------
+
+Failing case: pwd_5u_code23 read 3.83 ns at ss_cold, and every other distortion row sat within 0.15 ns
+of its limit (pwd_5u 2.85 ns at ss_cold, pwd_500u 2.86 ns and pwd_150u 2.90 ns at ff_hot, CI run of
+7a4f23b). Cause: outbuf delayed the rising edge through four 0.64 um inverters (1.29 ns at tt, 1.54 ns at
+ss_cold, 2.06 ns at ss_hot, 0.87 ns at ff_cold and 1.26 ns at ff_hot, the comparator bench with and
+without the line on commit 7d8f9cf). That delay tracks the logic's speed, not the amplifier's slow fall
+after strong light nor the comparator's slow rise at small overdrive, so it could only balance the two
+ends of the input range against each other. Without it and with no other change, pwd_500u read 4.10 ns at
+ff_hot and pwd_5u_code23 2.31 ns at ss_cold.
+
+Fix: outbuf is four plain inverters whose rising and falling delays into 0.5 pF differ by at most 10 ps at
+every corner (buffer_skew row), and the two causes were shortened in the amplifier and the comparator
+(the next notes). The budget of the distortion in the README gives each stage its share, and the PRBS
+records now print each stage's share (skew_front_ns, skew_cmp_ns, skew_buf_ns: the rising minus the
+falling delay of the light and amplifier up to tia_out crossing ref_out, of the comparator up to its
+decision, and of the buffer up to dout, averaged over the record's edges).
+
+The amplifier's slow fall after strong light
+---------------------------------------------
+
+Failing case: with the delay line gone, pwd_500u read 4.10 ns and pwd_150u 4.14 ns at ff_hot. Lone
+pulses on the extracted core at ff_hot, with every node saved (scratch decks that reproduce the records'
+distortion within 0.01 ns), gave the fall after 500 uA in ns from the light's 50 % point: the light
+passes 2.5 uA at 0.62, the input has recovered 90 % of its drop at 0.89 and n1 at 1.02, the gain-control
+PMOS carries less than a tenth of its current at 1.16, but tia_out crosses ref_out only at 3.12, and the
+boost's diode node is then still 65 mV short of its dark level (50 % recovered at 2.32, 90 % at 5.23).
+The photodiode's 2 pF is recharged within about 1 ns and vagc moves by 5 mV, so neither sets the tail. The
+boost node's late current (about 300 uA into the output) and the loop's own slow settling do. Making the
+boost faster alone made the tail longer, because tia_out then fell before the input had overshot.
+
+Fix: R1, the local feedback of stage 3, went from 5 to 15 kOhm (rppd 0.5 x 30 um, four segments in the
+layout). The loop's gain rises, so the output recovers faster, and the phase margin falls. Every change
+that was tried traded about 0.07 ns of distortion at 500 uA and ff_hot for each degree of phase margin,
+so R1 stops at 15 kOhm, where the worst margin is 55.5 degrees (10 uA, ss_cold, 1.32 V). The amplifier's
+share (falling minus rising delay from the light passing 2.5 uA to tia_out crossing ref_out) fell at
+ff_hot from 1.28 to 0.43 ns at 20 uA and from 1.99 to 1.28 ns at 500 uA, and the bandwidth in the dark
+rose to at least 147 MHz. Tried and dropped (500 uA, ff_hot, with R1 as stated): a faster boost (3.56 ns
+against 3.12 ns of crossing at 5 kOhm, 51 degrees at 15 kOhm), the boost's idle doubled (3.42 ns),
+its gain lowered (3.28 ns), M9 doubled (2.64 ns, but 53 degrees), MAGC2 removed or narrowed (16 to 38
+degrees at 100 to 250 uA), series resistance in MAGC2 (24 to 29 degrees), M1 at 36 um (input level
+0.213 V), shorter mirrors in stage 2 spent on a larger R1 (worse at the same margin), a capacitor across
+RF (3.35 and 3.88 ns), and R1 at 17.5 and 20 kOhm (2.80 and 2.73 ns at 55.0 and 53.9 degrees, too little
+margin for the gain).
+
+The comparator's tails ran out of headroom at ss_cold, again
+------------------------------------------------------------
+
+Failing case: comparator_noise read 3.39 at ss_cold and 1.08 V (CI run of 7a4f23b). The dark level of
+ref_out runs from 0.377 V (ff, 125 C, 1.32 V) to 0.604 V (ss, -40 C, 1.08 V) in scratch operating points
+over process, temperature and supply, because it follows the NMOS gate voltage of the amplifier's input
+stage, and the PMOS input pair's tails kept about 35 mV at the top of that range.
+
+Fix: a flipped voltage follower on each input (NMOS 10/0.5 um at 10 uA, with its own PMOS source and NMOS
+feedback device) shifts the input down by an NMOS gate voltage, which tracks the amplifier's own, so the
+input pair's gates sit near 0.15 to 0.2 V at every corner and its tails keep at least 330 mV. The
+hysteresis source was narrowed from 27.5 to 21 um to keep about 11 mV at tt, since it now gets its full
+current. Plain source followers with 20 uA sinks converged everywhere but fell at the sink's current (tf
+at 400 mV 5.3 to 6.3 ns), and wider feedback devices pushed the follower into triode at ff_hot (hysteresis
+15.3 mV).
+
+The comparator's delay depended on the overdrive
+------------------------------------------------
+
+Failing case: at 40 mV beyond the trip the comparator and buffer rose 2.0 ns slower than they fell at
+ss_cold (5.47 against 3.47 ns), and after 400 mV they fell up to 0.95 ns slower than they rose (ff_hot),
+on the comparator bench without the delay line (commit 7d8f9cf). Cause: at small overdrive the signal
+reached the band-limiting stage with little gain, and after a large overdrive that stage's outputs had
+been driven far out and took long to come back.
+
+Fix: a wideband gain stage of about 4 (PMOS 8/0.25 um pair, 15 kOhm loads, 20 uA, no capacitor) sits
+between the degenerated input stage and the band-limiting stage, whose pair became 8/0.25 um with 27 kOhm
+loads and 3.6 um of cmim across them (the same noise bandwidth). The rising delay changes by 0.09 to
+0.61 ns between 40 and 400 mV (0.49 to 1.06 ns before). Tried and dropped: doubled stage-1 loads with a
+halved stage-2 pair (-0.72 ns at 400 mV, tt), larger stage-1 swing (-1.12 ns at 400 mV, ff_hot), short
+dense followers at 15 uA (-1.24 ns), and a wider output mirror (-0.80 ns).
+
+The receiver's operating point at ss, -40 C and 1.32 V
+-------------------------------------------------------
+
+The comparator bench at ss_cold and 1.32 V stops in its first operating point ("timestep too small")
+with the new comparator, and the receiver's dark operating point fails at 4 of 30 scratch points of
+process, temperature and supply, all at ss and -40 C. A 1 us supply ramp at that point settles cleanly,
+the comparator alone converges there, and the followers alone or the gain stage alone converge at all 30
+points, so the failure is numerical. Source stepping, noopiter, a smaller gmin, more iterations and node
+guesses for the outputs did not help. Every bench of the sign-off converges at its points, ss_cold at
+1.32 V among them (loop, loop_dummy, loop_dac, ac_0u, startup and noise), and the comparator bench's rows
+run at the corners' own supplies, so no row is affected; the comparator bench is not run at ss_cold and
+1.32 V.
