@@ -27,6 +27,9 @@ cprobe_out probe_dout 0 0.5p
 * rather than the configuration's 1e-5, at which the transient's operating
 * point failed at ss_cold and 1.32 V
 option reltol=1e-4
+* A tighter truncation bound keeps the step from collapsing at the copy's flip
+* (ff_cold, 1.32 V, with the receiver's 10 GOhm node shunts)
+option trtol=3
 op
 let level = v(xafe.ref_out)
 alter vprobe_ref dc = $&level

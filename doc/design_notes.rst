@@ -985,12 +985,32 @@ dense followers at 15 uA (-1.24 ns), and a wider output mirror (-0.80 ns).
 The receiver's operating point at ss, -40 C and 1.32 V
 -------------------------------------------------------
 
-The comparator bench at ss_cold and 1.32 V stops in its first operating point ("timestep too small")
-with the new comparator, and the receiver's dark operating point fails at 4 of 30 scratch points of
-process, temperature and supply, all at ss and -40 C. A 1 us supply ramp at that point settles cleanly,
-the comparator alone converges there, and the followers alone or the gain stage alone converge at all 30
-points, so the failure is numerical. Source stepping, noopiter, a smaller gmin, more iterations and node
-guesses for the outputs did not help. Every bench of the sign-off converges at its points, ss_cold at
-1.32 V among them (loop, loop_dummy, loop_dac, ac_0u, startup and noise), and the comparator bench's rows
-run at the corners' own supplies, so no row is affected; the comparator bench is not run at ss_cold and
-1.32 V.
+Failing case: with the new comparator, the comparator bench at ss_cold and 1.32 V stopped in its first
+operating point ("timestep too small"), the receiver's dark operating point failed at 4 of 30 scratch
+points of process, temperature and supply, all at ss and -40 C, and in the first sign-off run of the new
+circuits (before CI) the records at 20, 50, 150 and 500 uA at ss_cold failed the same way. Every start
+ended in NaN at every node: gmin stepping, source stepping and the pseudo-transient all failed. The 5 uA
+records at ss_cold, which run at reltol 1e-4, converged. A 1 us supply ramp at that point settles cleanly,
+the comparator alone converges there, and its followers alone or its gain stage alone converge at all 30
+points, so the failure is numerical. noopiter, source stepping first, a smaller gmin, more iterations
+and node guesses for the outputs did not help.
+
+Fix: the sign-off's rshunt went from 1 TOhm to 10 GOhm (1 GOhm and 10 GOhm converge, 100 and 300 GOhm
+do not). The shunt draws 50 pA from the photodiode node at 0.5 V, 0.002 % of the threshold, and moves the
+dark level of tia_out at ss_cold by less than a millivolt between 1 and 10 GOhm. The comparator bench at
+ss_cold and 1.32 V then reads skews of 0.31 and 0.10 ns at 40 and 400 mV, 11.6 mV of hysteresis and
+549 mV of tail headroom (scratch run of its deck with rshunt changed). rshunt is a solver setting of the
+reference record prbs_20u too; its effect on that run's time is given under the CPU table.
+
+The comparator bench cost a minute a corner
+-------------------------------------------
+
+Failing case: with rows at every corner, the comparator bench became part of CI, and each run took about
+55 s on 8 busy cores (5 CPU-minutes for its five runs in the sign-off run before CI, about four times the
+reference record). Cause: its step transient of 310 ns and its 60 ns hold kept the 0.05 ns print step as
+their largest step through the quiet holds between the edges. A slower trip ramp was not the cost: a ramp
+of 50 mV/us instead of 10 mV/us saved nothing and moved the hysteresis by 0.5 mV.
+
+Fix: both transients step at most 0.5 ns. A pair of runs at tt and ss_cold took 41 s instead of 55 s, and
+every delay moved by at most 5 ps (tr_5mv_ns at most 0.01 ns), the hysteresis, offset, current and
+headroom not at all (scratch signoff sim runs before and after, the same commit otherwise).

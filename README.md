@@ -25,6 +25,20 @@ The amplifier has three stages: an NMOS common-source input stage (M1), a 1:2 PM
 
 The comparator has four stages. Each input first passes a flipped voltage follower (an NMOS follower whose sink is driven from its own drain), which puts the gate of the PMOS input pair one NMOS V_GS below the amplifier output, about 0.15 to 0.2 V at every corner, because the amplifiers' dark level itself tracks the NMOS V_GS. The tails of the pair and the hysteresis source therefore keep at least 0.3 V at 1.08 V. The follower sinks as hard as it sources, and its output stops about 0.2 V above the reference side after strong light, which bounds the swing that the comparator must recover from. The PMOS input pair with its own tails and 560 Ohm between their sources forms a wide stage of low gain, and 0.5 pF of cmim on each source holds the reference-side source still for the input's edge, so that ref_out barely moves. 13 uA steered into one source by the output sets the hysteresis (about 10 mV). A second PMOS pair with resistor loads and no capacitor adds a gain of about 4, so that 40 mV of overdrive already limits the third pair, whose outputs xp and xn carry the cmim that sets the noise bandwidth (about 120 MHz). A fourth PMOS pair with mirrors on both sides pulls o3 from rail to rail. outbuf is a tapered chain of four inverters whose rising and falling delays agree within 10 ps.
 
+## Distortion budget
+
+The pulse-width distortion tPLH - tPHL of a record is the sum of each stage's rising delay minus its falling delay. The light itself takes the first share: the receiver switches where the photocurrent crosses the threshold I_th, not at the 50 % point of its 1 ns edge (1.25 ns from 0 to 100 %), so the light's share is 1.25 ns x (2 I_th / I - 1). It is 0 at 5 uA and code 20, +0.19 ns at codes 23 and -0.19 ns at code 17, and -1.12 to -1.24 ns from 50 to 500 uA, where every pulse comes out wider. The other shares are the amplifier's (from the photocurrent crossing I_th to tia_out crossing ref_out), the comparator's (to its decision) and the buffer's (to dout). Each is given an allowance so that the four sum to at most 2.5 ns, the aim for every record:
+
+| Share | 5 uA, codes 17 to 23 | 50 to 500 uA | Held by |
+|---|---|---|---|
+| Light | 0.19 | 1.24 | the light's own edge |
+| Amplifier | 1.41 | 0.56 | the records' skew_front_ns less the light's share |
+| Comparator | 0.80 (40 mV beyond the trip) | 0.60 (400 mV) | rows cmp_skew_40mv and cmp_skew_400mv at every corner |
+| Buffer | 0.10 | 0.10 | row buffer_skew at every corner |
+| Sum | 2.50 | 2.50 | |
+
+Every record except prbs_20u prints its shares (skew_front_ns, skew_cmp_ns and skew_buf_ns, averaged over its edges), and the comparator bench steps the comparator and buffer alone. Where each share landed is given under Results. The fixed rising-edge delay line that outbuf carried before this release is gone, because a delay that tracks neither the amplifier's tail nor the comparator's overdrive could only trade the two ends of the input range against each other (design notes).
+
 ## Ports
 
 | Port | Direction | Description |
