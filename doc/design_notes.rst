@@ -1014,3 +1014,13 @@ of 50 mV/us instead of 10 mV/us saved nothing and moved the hysteresis by 0.5 mV
 Fix: both transients step at most 0.5 ns. A pair of runs at tt and ss_cold took 41 s instead of 55 s, and
 every delay moved by at most 5 ps (tr_5mv_ns at most 0.01 ns), the hysteresis, offset, current and
 headroom not at all (scratch signoff sim runs before and after, the same commit otherwise).
+
+The noise bench's comparator copy stopped at ff_cold and 1.32 V
+---------------------------------------------------------------
+
+Failing case: the CI run of commit 1f41683, the first with 10 GOhm node shunts, stopped one of the noise
+bench's eleven runs (ff_cold, 1.32 V) with "timestep too small" at the comparator copy's flip on its slow
+ramp, so comparator_noise had no value there and CI failed. The same point had run with 1 TOhm in the
+sign-off run before. Fix: the noise deck runs its transient with trtol 3, as the comparator bench already
+does for the same flip. The point then reads a hysteresis over noise of 9.86 (9.87 with 1 TOhm and the
+default bound, scratch runs of that run's deck), and the CI run of commit 15e4622 passed.

@@ -282,3 +282,56 @@ Findings on the verification plan
        both supplies, and the injected noise follows the input-referred spectrum up to the comparator's
        noise bandwidth. The row threshold_noise holds the noisy trim to 15 %.
      - See D4.
+
+Findings of the review of the drawn and extracted core
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, outcome
+   * - E1
+     - high
+     - CI took 189 CPU-minutes on one machine and 93 on another of the same kind, with the threshold row
+       at about half of it, and a later machine may have 2 cores within CI's 120 minutes.
+     - .ci/run prints each bench's CPU time and its ratio to the prbs_20u run at tt of the same run.
+       Each threshold search runs in a deck of its own from node guesses in its own comparator state,
+       with trip ramps of 3 uA at the same slope (14 % cheaper a run, codes identical and errors within
+       0.006 points on 42 runs against the former bench); the model's characterisation uses source
+       stepping and a shorter step record (37 % cheaper, parameters within 0.01 % but the falling slew
+       within 0.4 %); the comparator bench steps at most 0.5 ns in its holds (25 % cheaper, delays
+       within 5 ps).
+     - Not met. In the CI run of commit 15e4622 the whole took 130.3 CPU-minutes, 91 times its prbs_20u
+       run at tt (86.2 s), and the threshold row 62.3 of them (43 times). The four-stage comparator and the
+       amplifier with R1 at 15 kOhm made every receiver run slower, so the three cuts above did not
+       bring the whole down. The aim stands in signoff/pending with its attempts.
+   * - E2
+     - high
+     - Every distortion row stood on outbuf's fixed rising-edge delay line, within 0.15 ns of its
+       limit, and pwd_5u_code23 missed at 3.83 ns (ss_cold).
+     - The delay line is gone and outbuf's two delays agree within 10 ps. R1 of the amplifier went from
+       5 to 15 kOhm, which shortens the fall after strong light (the boost's diode node and the loop's
+       settling set it, not the photodiode's recharge nor the gain-control PMOS). The comparator gained
+       a wideband gain stage ahead of its band-limiting stage. A budget of the distortion in the README
+       gives each stage its share, and the comparator bench holds the comparator's and buffer's shares
+       at every corner.
+     - Same CI run: pwd_5u_code23 met at every corner (0.97 ns at its worst, ss_hot), every 5 uA record
+       below 1 ns, pwd_500u 2.92 ns and pwd_150u 2.51 ns at ff_hot, met but above the 2.5 ns aimed at,
+       tpd_20u at most 6.51 ns (ss_hot). The comparator's skew is +0.23 to +0.63 ns at 40 mV and -0.52
+       to +0.08 ns at 400 mV, the buffer's -0.010 to -0.006 ns. The amplifier's share after strong light
+       (1.1 to 1.3 ns) is above its allowance of 0.56 ns; the README gives every share.
+   * - E3
+     - high
+     - At ss_cold and 1.08 V the comparator's input tails kept about 35 mV, its hysteresis fell to
+       2.6 mV and comparator_noise read 3.39 against 6.
+     - A flipped voltage follower on each input shifts the input pair's gates one NMOS gate voltage
+       below the amplifier's output, which tracks the amplifiers' dark level, so the tails keep their
+       headroom at every corner and both supplies.
+     - Same CI run: comparator_noise at least 8.75 (ff_hot, 1.32 V) and 9.25 at tt, 1.08 V, at every
+       corner and both supplies; the comparator bench's tails keep at least 328 mV (ss_cold, row
+       cmp_tail_headroom at least 150 mV) and its hysteresis is 10.0 to 12.5 mV at the five corners.

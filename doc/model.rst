@@ -126,9 +126,8 @@ The trim_model bench places the offset so that the ideal code (the code whose mo
 mean of both trip currents, is nearest 2.5 uA) is 1, 10, 20 and 30, and then one offset that would
 need code -4 and one that would need code 35. code_error is the worst distance from the ideal over
 the first four, and fail_missed counts the last two that did not end with trim_fail asserted. Note
-that with the ideal code at 1 and 30 the search returns 0 and 31 with trim_fail asserted (CI run of
-commit 17acf05 at every corner but ss_cold, whose smaller hysteresis gives 1 with trim_fail and 30 without), as
-the logic defines it.
+that with the ideal code at 1 and 30 the search returns 0 and 31 with trim_fail asserted, as the
+logic defines it, which gives the code_error of 1 at every corner (CI run of commit 15e4622).
 
 Run the PRBS15 records at every corner with ``make model_records``. Each corner characterises its
 own parameters first.
@@ -136,20 +135,20 @@ own parameters first.
 Accuracy
 --------
 
-The model bench at tt (commit 633fc97) gave these delays, in ns:
+The model bench at tt (CI run of commit 15e4622) gave these delays, in ns:
 
 ====================  ======  ===========
 Record                Model   Transistors
 ====================  ======  ===========
-20 uA, tPLH           5.77    5.13
-20 uA, tPHL           6.45    6.45
-500 uA, tPLH          4.31    4.16
-500 uA, tPHL          6.05    6.17
-500 uA, pulse width   1.74    2.02
+20 uA, tPLH           4.40    4.09
+20 uA, tPHL           5.50    5.22
+500 uA, tPLH          3.36    3.30
+500 uA, tPHL          5.92    5.52
+500 uA, pwd           2.56    2.25
 ====================  ======  ===========
 
-tpd_error_ns is 0.007 and tphl_500u_error_ns is 0.12. Note that the rising edge at 20 uA is 0.6 ns
-late, because the output pole also slows the rise from the dark level.
+tpd_error_ns is 0.27 and tphl_500u_error_ns is 0.40. Both edges at 20 uA are about 0.3 ns late on the
+model, because the output pole also slows the rise from the dark level.
 
 The PRBS15 records on the model (model_records at the five corners, commit 633fc97) gave no errors.
 Their pulse-width distortion at 50 Mb/s, in ns, is:

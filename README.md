@@ -5,7 +5,7 @@ dalen-photorx is an optical receiver macro in IHP SG13G2 that recovers 50 Mb/s N
 ## Block diagram
 
 ```
-                     RF 21k rppd, AGC PMOS across it
+                     RF 21k rppd, AGC 58.9OS across it
                     +-----/\/\/-----+
                     |               |
  iin  --+-----------+---[ tia ]-----+--- tia_out --+
@@ -21,9 +21,9 @@ dalen-photorx is an optical receiver macro in IHP SG13G2 that recovers 50 Mb/s N
 
 The main amplifier turns the photocurrent into a voltage. Its dummy copy, the same cell, is fed by the 5-bit DAC, so ref_out is the level that a photocurrent equal to the DAC current would give. The comparator therefore switches at a photocurrent equal to the DAC current, whatever the transimpedance. Mismatch between the two amplifiers and the comparator's offset are trimmed away with the DAC code at 27 C and 1.2 V. The receiver carries 3.7 pF of cmim across its supply.
 
-The amplifier has three stages: an NMOS common-source input stage (M1), a 1:2 PMOS current mirror (M2, M3), and an NMOS common-source stage (M5) with 15 kOhm of local feedback (R1). R_F is a 21 kOhm rppd resistor. A subthreshold PMOS across R_F (MAGC) takes over the feedback current from about 100 mV of output swing, which gives the 40 dB of input range, and a second PMOS across R1 (MAGC2), on the same gate bias, lowers the amplifier's gain as the output rises, so that the loop gain stays flat over the gain-control region. Stage 3 has a small fixed load (M6, about 300 uA) and a PMOS boost (M12) that sources the light current under strong light: M9 copies a sixth of the stage-1 current, M10 sinks a little more than that, and the difference flows in the diode M11, which M12 mirrors 48 times. In the dark the boost idles near 200 uA, and at 500 uA it sources up to 1.2 mA. The sink bias of M4, M7 and M10 comes through 50 kOhm and 1.4 pF inside the cell, which keeps the bias mirror's noise out of the amplifier.
+The amplifier has three stages: an NMOS common-source input stage (M1), a 1:2 58.9OS current mirror (M2, M3), and an NMOS common-source stage (M5) with 15 kOhm of local feedback (R1). R_F is a 21 kOhm rppd resistor. A subthreshold 58.9OS across R_F (MAGC) takes over the feedback current from about 100 mV of output swing, which gives the 40 dB of input range, and a second 58.9OS across R1 (MAGC2), on the same gate bias, lowers the amplifier's gain as the output rises, so that the loop gain stays flat over the gain-control region. Stage 3 has a small fixed load (M6, about 300 uA) and a 58.9OS boost (M12) that sources the light current under strong light: M9 copies a sixth of the stage-1 current, M10 sinks a little more than that, and the difference flows in the diode M11, which M12 mirrors 48 times. In the dark the boost idles near 200 uA, and at 500 uA it sources up to 1.2 mA. The sink bias of M4, M7 and M10 comes through 50 kOhm and 1.4 pF inside the cell, which keeps the bias mirror's noise out of the amplifier.
 
-The comparator has four stages. Each input first passes a flipped voltage follower (an NMOS follower whose sink is driven from its own drain), which puts the gate of the PMOS input pair one NMOS V_GS below the amplifier output, about 0.15 to 0.2 V at every corner, because the amplifiers' dark level itself tracks the NMOS V_GS. The tails of the pair and the hysteresis source therefore keep at least 0.3 V at 1.08 V. The follower sinks as hard as it sources, and its output stops about 0.2 V above the reference side after strong light, which bounds the swing that the comparator must recover from. The PMOS input pair with its own tails and 560 Ohm between their sources forms a wide stage of low gain, and 0.5 pF of cmim on each source holds the reference-side source still for the input's edge, so that ref_out barely moves. 13 uA steered into one source by the output sets the hysteresis (about 10 mV). A second PMOS pair with resistor loads and no capacitor adds a gain of about 4, so that 40 mV of overdrive already limits the third pair, whose outputs xp and xn carry the cmim that sets the noise bandwidth (about 120 MHz). A fourth PMOS pair with mirrors on both sides pulls o3 from rail to rail. outbuf is a tapered chain of four inverters whose rising and falling delays agree within 10 ps.
+The comparator has four stages. Each input first passes a flipped voltage follower (an NMOS follower whose sink is driven from its own drain), which puts the gate of the 58.9OS input pair one NMOS V_GS below the amplifier output, about 0.15 to 0.2 V at every corner, because the amplifiers' dark level itself tracks the NMOS V_GS. The tails of the pair and the hysteresis source therefore keep at least 0.3 V at 1.08 V. The follower sinks as hard as it sources, and its output stops about 0.2 V above the reference side after strong light, which bounds the swing that the comparator must recover from. The 58.9OS input pair with its own tails and 560 Ohm between their sources forms a wide stage of low gain, and 0.5 pF of cmim on each source holds the reference-side source still for the input's edge, so that ref_out barely moves. 13 uA steered into one source by the output sets the hysteresis (about 10 mV). A second 58.9OS pair with resistor loads and no capacitor adds a gain of about 4, so that 40 mV of overdrive already limits the third pair, whose outputs xp and xn carry the cmim that sets the noise bandwidth (about 120 MHz). A fourth 58.9OS pair with mirrors on both sides pulls o3 from rail to rail. outbuf is a tapered chain of four inverters whose rising and falling delays agree within 10 ps.
 
 ## Distortion budget
 
@@ -68,67 +68,90 @@ The trim logic, photorx_trim:
 
 ## Results
 
-The extracted columns come from the CI run of commit 17acf05: `.ci/run` in a fresh clone with an empty HOME and nothing else running, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 16.2 minutes on 8 cores. Later commits changed only documents, the datasheet's table script, signoff/pending, and the code that builds the PRBS15 pattern of the model's records, which now shares benches/prbs.py with the PRBS7 records and gives the same bits and light edges (compared array by array, and the tt records of `make model_records` read the same figures). In those figures both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic"; the model's rows come from the model fitted at each corner, and the logic's rows from the RTL and the routed trim logic. The schematic columns come from `signoff sim signoff/photorx.toml BENCHES --schematic -j 6` with every bench but model and trim_model, the threshold row's 160 runs among them, on commit 50c1706 (the same circuits, benches and logic), with tia simulated from its schematic, which has no wire loads now that the core is drawn. Every bench runs at the solver tolerance at which its figures converged (see Testbenches). The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN`.
+The figures come from the CI run of commit 15e4622: `.ci/run` in a fresh clone with an empty HOME and nothing else running, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 18.1 minutes on 8 cores. Both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic"; the model's rows come from the model fitted at each corner, and the logic's rows from the RTL and the routed trim logic. The receiver with tia simulated from its schematic was not run for this release's circuits (the amplifier with R1 at 15 kOhm and the four-stage comparator), so the table has no schematic columns. Every bench runs at the solver tolerance at which its figures converged (see Testbenches). The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN` with an empty schematic run, less its two schematic columns.
 
-| Row | Limit | tt, schematic | Worst, schematic | tt, extracted | Worst, extracted |
-|---|---|---|---|---|---|
-| function_tt | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| ber_5u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| ber_500u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| pwd_5u | at most 3 | 1.656 | 2.808 ns, ss_cold, met | 1.667 | 2.8456 ns, ss_cold, met |
-| pwd_500u | at most 3 | 2.05 | 2.9048 ns, ff_hot, met | 2.018 | 2.86 ns, ff_hot, met |
-| tpd_20u | at most 12 | 6.444 | 8.1572 ns, ss_hot, met | 6.455 | 8.1607 ns, ss_hot, met |
-| zt_0u | at least 15 | 19.07 | 16.419 kOhm, ff_hot, met | 19.44 | 16.726 kOhm, ff_hot, met |
-| bw_0u | at least 40 | 104.4 | 79.101 MHz, ss_hot, met | 102.8 | 78.394 MHz, ss_hot, met |
-| pm_tia | at least 50 | 72.51 (iph=20u) | 71.479 deg, ss_hot iph=20u, met | 70.25 (iph=20u) | 69.218 deg, ss_hot iph=20u, met |
-| pm_dummy | at least 50 | 76.93 | 76.232 deg, ff_cold, met | 76.76 | 76.325 deg, ff_cold, met |
-| startup | at most 2 | 1.306 | 1.3081 us, ss_hot, met | 1.306 | 1.3082 us, ss_hot, met |
-| threshold | at most 15 | 8.377 (temp=-40 vdd=1.32 sample 1) | 8.3773 %, tt temp=-40 vdd=1.32 sample 1, met | 7.806 (temp=-40 vdd=1.32 sample 27) | 7.806 %, tt temp=-40 vdd=1.32 sample 27, met |
-| offset_before_trim (stretch) | no limit | 48.81 (temp=125 vdd=1.32, 3sigma of 40 samples) | -54.037 %, tt temp=-40 vdd=1.08, 3sigma of 40 samples, measured | 39.63 (temp=125 vdd=1.32, 3sigma of 40 samples) | -43.281 %, tt temp=-40 vdd=1.08, 3sigma of 40 samples, measured |
-| trim_model | at most 1 |  | not run | 1 | 1, tt, met |
-| trim_cosim | at most 1 | 0 | 0, tt, met | 0 | 0, tt, met |
-| idd | at most 3.5 | 3.187 | 3.1867 mA, tt, met | 3.186 | 3.1861 mA, tt, met |
-| model_tpd | at most 1.5 |  | not run | 0.007269 | 0.007269 ns, tt, met |
-| logic_bench | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| logic_reset | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| flow_setup | at least 0 | 58.74 | 58.744 ns, tt, met | 58.74 | 58.744 ns, tt, met |
-| flow_hold | at least 0 | 0.0735 | 0.0735 ns, tt, met | 0.0735 | 0.0735 ns, tt, met |
-| flow_route | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| pwd_100m_5u (stretch) | at most 2 | 1.681 | 1.6812 ns, tt, met | 1.691 | 1.6913 ns, tt, met |
-| pwd_100m_500u (stretch) | at most 2 | 2.048 | 2.0479 ns, tt, missed | 2.017 | 2.0166 ns, tt, missed |
-| ber_100m_5u (stretch) | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| ber_100m_500u (stretch) | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| noise (stretch) | at most 20 | 20.5 | 20.501 nA, tt, missed | 20.41 | 20.411 nA, tt, missed |
-| pwd_20u | at most 3 | 1.374 | 2.1141 ns, ff_hot, met | 1.329 | 2.061 ns, ff_hot, met |
-| pwd_50u | at most 3 | 1.89 | 2.7319 ns, ff_hot, met | 1.838 | 2.6631 ns, ff_hot, met |
-| pwd_150u | at most 3 | 2.099 | 2.9759 ns, ff_hot, met | 2.043 | 2.9048 ns, ff_hot, met |
-| pwd_5u_code17 | at most 3 | 0.819 | 1.8301 ns, ss_cold, met | 0.8368 | 1.8637 ns, ss_cold, met |
-| pwd_5u_code23 | at most 3 | 2.471 | 3.7786 ns, ss_cold, missed | 2.481 | 3.8291 ns, ss_cold, missed |
-| ber_50u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| ber_150u | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| ber_5u_code17 | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| ber_5u_code23 | at most 0 | 0 | 0, tt, met | 0 | 0, tt, met |
-| pm_tia_range | at least 50 | 72.49 (iph=20u vdd=1.08) | 71.479 deg, ss_hot iph=20u vdd=1.08, met | 70.28 (iph=20u vdd=1.32) | 69.193 deg, ss_hot iph=20u vdd=1.32, met |
-| loop_gain_500u | at least 3 | 14.81 (iph=500u vdd=1.08) | 9.322, ss_hot iph=500u vdd=1.08, met | 14.92 (iph=500u vdd=1.08) | 9.4111, ss_hot iph=500u vdd=1.08, met |
-| input_level | at least 0.2 | 0.3756 (iph=500u vdd=1.08) | 0.23351 V, ff_hot iph=500u vdd=1.08, met | 0.3761 (iph=500u vdd=1.08) | 0.2343 V, ff_hot iph=500u vdd=1.08, met |
-| pm_dummy_supply | at least 50 | 76.56 (vdd=1.08) | 75.249 deg, ff_cold vdd=1.08, met | 76.3 (vdd=1.08) | 75.129 deg, ff_cold vdd=1.08, met |
-| pm_dac | at least 50 | 65.4 (vdd=1.32) | 55.472 deg, ff_hot vdd=1.32, met | 65.4 (vdd=1.32) | 55.472 deg, ff_hot vdd=1.32, met |
-| zt_0u_supply | at least 15 | 18.74 (vdd=1.08) | 15.806 kOhm, ff_hot vdd=1.08, met | 19.1 (vdd=1.08) | 16.091 kOhm, ff_hot vdd=1.08, met |
-| bw_0u_supply | at least 40 | 100 (vdd=1.08) | 79.101 MHz, ss_hot vdd=1.08, met | 98.75 (vdd=1.08) | 78.394 MHz, ss_hot vdd=1.08, met |
-| startup_supply | at most 2 | 1.307 (vdd=1.08) | 1.3081 us, ss_hot vdd=1.08, met | 1.307 (vdd=1.08) | 1.3082 us, ss_hot vdd=1.08, met |
-| comparator_noise | at least 6 | 10.92 (vdd=1.08) | 3.4952, ss_cold vdd=1.08, missed | 10.74 (vdd=1.08) | 3.3893, ss_cold vdd=1.08, missed |
-| threshold_noise | at most 15 | 0.777 (noise_seed=2) | 0.77698 %, tt noise_seed=2, met | 0.8032 (noise_seed=3) | 0.80324 %, tt noise_seed=3, met |
-| idd_corners (stretch) | no limit | 3.187 | 3.1867 mA, tt, measured | 3.186 | 3.1861 mA, tt, measured |
-| trim_model_fail | at most 0 |  | not run | 0 | 0, tt, met |
-| model_hysteresis | at least 2.4, at most 12 |  | not run | 10.8 | 10.8 mV, tt, met |
+| Row | Limit | tt, extracted | Worst, extracted |
+|---|---|---|---|
+| function_tt | at most 0 | 0 | 0, tt, met |
+| ber_5u | at most 0 | 0 | 0, tt, met |
+| ber_500u | at most 0 | 0 | 0, tt, met |
+| pwd_5u | at most 3 | 0.3931 | 0.45934 ns, ss_cold, met |
+| pwd_500u | at most 3 | 2.253 | 2.9174 ns, ff_hot, met |
+| tpd_20u | at most 12 | 5.224 | 6.5077 ns, ss_hot, met |
+| zt_0u | at least 15 | 19.78 | 17.176 kOhm, ff_hot, met |
+| bw_0u | at least 40 | 180.9 | 141.63 MHz, ss_hot, met |
+| pm_tia | at least 50 | 61.1 (iph=20u) | 59.365 deg, ff_hot iph=20u, met |
+| pm_dummy | at least 50 | 64.57 | 62.491 deg, ff_hot, met |
+| startup | at most 2 | 1.306 | 1.3071 us, ss_hot, met |
+| threshold | at most 15 | 12.54 (temp=125 vdd=1.32 sample 15) | 12.536 %, tt temp=125 vdd=1.32 sample 15, met |
+| offset_before_trim (stretch) | no limit | 55.41 (temp=125 vdd=1.32, 3sigma of 40 samples) | -60.885 %, tt temp=-40 vdd=1.08, 3sigma of 40 samples, measured |
+| trim_model | at most 1 | 1 | 1, tt, met |
+| trim_cosim | at most 1 | 0 | 0, tt, met |
+| idd | at most 3.5 | 3.204 | 3.2041 mA, tt, met |
+| model_tpd | at most 1.5 | 0.2739 | 0.27393 ns, tt, met |
+| logic_bench | at most 0 | 0 | 0, tt, met |
+| logic_reset | at most 0 | 0 | 0, tt, met |
+| flow_setup | at least 0 | 58.74 | 58.744 ns, tt, met |
+| flow_hold | at least 0 | 0.0735 | 0.0735 ns, tt, met |
+| flow_route | at most 0 | 0 | 0, tt, met |
+| pwd_100m_5u (stretch) | at most 2 | 0.4007 | 0.40068 ns, tt, met |
+| pwd_100m_500u (stretch) | at most 2 | 2.285 | 2.2851 ns, tt, missed |
+| ber_100m_5u (stretch) | at most 0 | 0 | 0, tt, met |
+| ber_100m_500u (stretch) | at most 0 | 0 | 0, tt, met |
+| noise (stretch) | at most 20 | 19.91 | 19.907 nA, tt, met |
+| pwd_20u | at most 3 | 1.146 | 1.5697 ns, ff_hot, met |
+| pwd_50u | at most 3 | 1.547 | 2.0588 ns, ff_hot, met |
+| pwd_150u | at most 3 | 1.915 | 2.5081 ns, ff_hot, met |
+| pwd_5u_code17 | at most 3 | 0.08012 | 0.22853 ns, ff_hot, met |
+| pwd_5u_code23 | at most 3 | 0.7921 | 0.96909 ns, ss_hot, met |
+| ber_50u | at most 0 | 0 | 0, tt, met |
+| ber_150u | at most 0 | 0 | 0, tt, met |
+| ber_5u_code17 | at most 0 | 0 | 0, tt, met |
+| ber_5u_code23 | at most 0 | 0 | 0, tt, met |
+| pm_tia_range | at least 50 | 59.95 (iph=10u vdd=1.32) | 58.883 deg, ss_hot iph=20u vdd=1.32, met |
+| loop_gain_500u | at least 3 | 17.44 (iph=500u vdd=1.08) | 12.061, ss_hot iph=500u vdd=1.08, met |
+| input_level | at least 0.2 | 0.3888 (iph=500u vdd=1.32) | 0.25415 V, ff_hot iph=500u vdd=1.32, met |
+| pm_dummy_supply | at least 50 | 64.42 (vdd=1.32) | 62.427 deg, ff_hot vdd=1.08, met |
+| pm_dac | at least 50 | 65.4 (vdd=1.32) | 55.486 deg, ff_hot vdd=1.32, met |
+| zt_0u_supply | at least 15 | 19.44 (vdd=1.08) | 16.508 kOhm, ff_hot vdd=1.08, met |
+| bw_0u_supply | at least 40 | 176.8 (vdd=1.08) | 141.63 MHz, ss_hot vdd=1.08, met |
+| startup_supply | at most 2 | 1.306 (vdd=1.08) | 1.3071 us, ss_hot vdd=1.08, met |
+| cmp_skew_40mv | at least -0.8, at most 0.8 | 0.3462 | 0.6257 ns, ss_hot, met |
+| cmp_skew_400mv | at least -0.6, at most 0.6 | -0.0835 | -0.5195 ns, ff_hot, met |
+| buffer_skew | at least -0.1, at most 0.1 | -0.0075 | -0.0104 ns, ff_hot, met |
+| cmp_tail_headroom | at least 150 | 498.2 | 328.48 mV, ss_cold, met |
+| comparator_noise | at least 6 | 9.247 (vdd=1.08) | 8.7545, ff_hot vdd=1.32, met |
+| threshold_noise | at most 15 | 0.6094 (noise_seed=2) | 0.60942 %, tt noise_seed=2, met |
+| idd_corners (stretch) | no limit | 3.204 | 3.2041 mA, tt, measured |
+| trim_model_fail | at most 0 | 0 | 0, tt, met |
+| model_hysteresis | at least 2.4, at most 12 | 11.2 | 11.197 mV, tt, met |
 
-Every binding row is met at every corner, on the extracted core and on the schematic. The closest are the distortion rows after strong light at ff_hot: pwd_500u reads 2.86 ns extracted and 2.90 ns on the schematic, and the project row pwd_150u 2.90 and 2.98 ns, against 3 ns; pwd_5u reads 2.85 ns at ss_cold. At 500 uA and ff_hot the light's falling edge takes about 3.1 ns to bring tia_out back through ref_out and about 2 ns more through the comparator's first two stages (scratch runs of the 40-bit record with the comparator's nodes saved), and outbuf's delay line lengthens the rising edge to match; the 5 uA records need that line shortest, so the two ends are balanced (design notes). The reference ref_out moves by at most 2.7 mV during any record (ref_excursion_mv of the CI run named above, 500 uA at ff_hot), against 9.7 mV before the comparator's source capacitors (CI run of 333a7e9).
+Every binding row and every project row is met at every corner. The closest is the distortion after strong light at ff_hot: pwd_500u reads 2.92 ns and pwd_150u 2.51 ns against 3 ns, above the 2.5 ns that the distortion budget aims at, while every 5 uA record stays below 1 ns (pwd_5u_code23 0.97 ns at its worst). The shares of the budget landed as follows, in ns of tPLH - tPHL at each record's worst corner (the light's share is computed, the others are the records' skew figures):
 
-Two project rows are still missed and stand in signoff/pending with their attempts. pwd_5u_code23 reads 3.83 ns at ss_cold: at code 23 the 5 uA record leaves the comparator about 35 mV of overdrive at its rising edge, whose delay is set by the comparator's noise bandwidth, and the delay line that centres the falls at high light adds to it. comparator_noise reads 3.39 at ss_cold and 1.08 V: the dark level of ref_out is 0.60 V there, the tails of the comparator's PMOS input stage keep about 35 mV, and its hysteresis falls to 2.6 mV. Elsewhere that ratio is 9.6 or more. The stretch row on input-referred noise is missed by 0.4 nA, and the 100 Mb/s record at 500 uA misses its stretch limit by 0.02 ns (2.02 ns at tt). The aims beyond the rows land at 2.86 ns of pulse-width distortion (above the 2.5 ns aimed at; 3.83 ns with the missed code-23 row), 69.2 degrees of phase margin and 3.19 mA of supply current at tt.
+| Record, worst corner | Light | Amplifier | Comparator | Buffer | tPLH - tPHL, mean | pwd_ns |
+|---|---|---|---|---|---|---|
+| 5 uA, code 23, ss_hot | +0.19 | +0.21 | +0.55 | -0.01 | +0.95 | 0.97 |
+| 5 uA, code 20, ss_cold | 0 | +0.01 | +0.32 | 0 | +0.33 | 0.46 |
+| 50 uA, ff_hot | -1.12 | -0.71 | -0.20 | -0.01 | -2.05 | 2.06 |
+| 150 uA, ff_hot | -1.21 | -1.00 | -0.28 | -0.01 | -2.50 | 2.51 |
+| 500 uA, ff_hot | -1.24 | -1.30 | -0.36 | -0.01 | -2.91 | 2.92 |
+| 500 uA, ss_hot | -1.24 | -1.28 | +0.09 | -0.01 | -2.44 | 2.46 |
 
-The untrimmed offset (3 sigma, 40 samples) is at most 43 % of 2.5 uA on the extracted core and 54 % on the schematic, whose amplifiers draw their own mismatch (the runs named above). The mismatch draws of the bias and the DAC changed when their parallel units became m=N devices, which draw each width offset once for all N units (design notes), so the samples are not those of earlier releases. The trim leaves at most 7.8 % extracted and 8.4 % on the schematic.
+The amplifier takes more than its allowance of 0.56 ns after strong light (1.1 to 1.3 ns from 150 to 500 uA): its fall is set by the boost's diode node and the loop's own settling, and each further 0.07 ns costs about one degree of phase margin at 10 to 20 uA (design notes). The comparator's share at 400 mV is within its allowance at every corner and helps at every corner but ff_hot. The comparator bench's own steps read, at the corners' supplies:
 
-In the CI run of 17acf05 the model agrees with the extracted transistors within 0.007 ns on the 20 uA delay (model_tpd) and 0.12 ns on the falling delay after 500 uA. The search around the model lands within one code of the ideal code at every corner for ideal codes of 1, 10, 20 and 30, and raises trim_fail for both parts beyond the DAC's range; the search on transistors with the logic cosimulated lands on the ideal code, 20, at tt. The trim logic passes its testbench and reset test, and its routed block keeps 58.7 ns of setup slack and 0.074 ns of hold slack with a 5 % derate, with no route violation. The fault hysteresis_source_width (the comparator's hysteresis source drawn at twice its width) moves the fitted hysteresis from 10.8 to 20.0 mV, out of its window of 2.4 to 12 mV, and fails model_hysteresis, and trim_mean_rounds_down (the mean of the two searches without its rounding bit) fails the logic bench with 563 failures (fault runs of the CI run of 17acf05).
+| Corner | Rise / fall at 5 mV, ns | 40 mV | 400 mV | Skew at 40 mV | Skew at 400 mV | Buffer skew | Hysteresis, mV | Tail headroom, mV |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.79 / 3.13 | 3.72 / 3.37 | 3.51 / 3.59 | +0.35 | -0.08 | -0.007 | 11.0 | 498 |
+| ss_cold | 6.21 / 3.78 | 4.37 / 3.94 | 4.24 / 4.16 | +0.43 | +0.08 | -0.006 | 10.0 | 328 |
+| ss_hot | 7.78 / 3.83 | 4.81 / 4.18 | 4.25 / 4.50 | +0.63 | -0.25 | -0.009 | 11.5 | 375 |
+| ff_cold | 4.48 / 2.63 | 2.99 / 2.76 | 2.91 / 2.92 | +0.23 | -0.02 | -0.007 | 11.2 | 639 |
+| ff_hot | 5.74 / 2.96 | 3.64 / 3.21 | 3.02 / 3.54 | +0.43 | -0.52 | -0.010 | 12.5 | 687 |
+
+The untrimmed offset (3 sigma, 40 samples) is at most 61 % of 2.5 uA (43 % in the previous release, before the comparator's input followers and the new R1), and the trim leaves at most 12.5 % (125 C, 1.32 V, sample 15), within the 15 % limit. The reference ref_out moves by at most 3.6 mV during any record (ref_excursion_mv, 500 uA at ff_cold).
+
+One stretch row is missed: the 100 Mb/s record at 500 uA reads 2.29 ns at tt against 2 ns, for the same reason as the strong-light rows above. The stretch row on input-referred noise is now met (19.9 nA at tt against 20 nA). The phase margin is at least 58.9 degrees (ss_hot, 20 uA, 1.32 V) and the supply current 3.20 mA at tt.
+
+In the same CI run the model agrees with the extracted transistors within 0.27 ns on the 20 uA delay (model_tpd). The search around the model lands within one code of the ideal code at every corner for ideal codes of 1, 10, 20 and 30 and raises trim_fail for both parts beyond the DAC's range, and the search on transistors with the logic cosimulated lands on the ideal code at tt. The trim logic passes its testbench and reset test, and its routed block keeps 58.7 ns of setup slack and 0.074 ns of hold slack with a 5 % derate, with no route violation. The fault hysteresis_source_width (the comparator's hysteresis source drawn at twice its width) moves the fitted hysteresis out of its window of 2.4 to 12 mV and fails model_hysteresis, agc_replica_width fails zt_0u, and trim_mean_rounds_down fails the logic bench (fault runs of the same CI run).
 
 ## Model
 
@@ -152,39 +175,42 @@ photorx_trim (rtl/photorx_trim.sv, described in doc/trim_logic.rst) runs the two
 
 ## CPU time in CI
 
-.ci/run prints the CPU time of every bench of the sign-off runs, summed over its runs from each run folder's file times (every run is one thread, the flow included), and its ratio to the prbs_20u run at tt of the same CI run, because machines of this kind differ by two to one in speed. The table below is that printout from the CI run of 17acf05. It covers the benches and the faults' benches, not DRC, LVS, extraction or netlisting.
+.ci/run prints the CPU time of every bench of the sign-off runs, summed over its runs from each run folder's file times (every run is one thread, the flow included), and its ratio to the prbs_20u run at tt of the same CI run, because machines of this kind differ by two to one in speed. The table below is that printout from the CI run of 15e4622. It covers the benches and the faults' benches, not DRC, LVS, extraction or netlisting.
 
 | Configuration | Bench | Runs | CPU minutes | Ratio to reference |
 |---|---|---|---|---|
-| photorx | threshold | 160 | 48.8 | 30.2 |
-| photorx | prbs_500u | 5 | 14.3 | 8.8 |
-| photorx | prbs_20u | 5 | 8.6 | 5.3 |
-| photorx | loop | 145 | 5.3 | 3.3 |
-| photorx | trim_model | 5 | 4.0 | 2.5 |
-| photorx | prbs_5u | 5 | 4.0 | 2.5 |
-| photorx | threshold_noise | 3 | 3.2 | 2.0 |
-| photorx | prbs_150u | 5 | 3.0 | 1.9 |
-| photorx | prbs_50u | 5 | 3.0 | 1.8 |
-| photorx | model | 1 | 2.9 | 1.8 |
-| photorx | noise | 11 | 2.8 | 1.8 |
-| photorx | prbs100_500u | 1 | 2.6 | 1.6 |
-| photorx | startup | 15 | 2.5 | 1.5 |
-| photorx | flow | 1 | 1.4 | 0.9 |
-| photorx | prbs_5u_c23 | 5 | 1.2 | 0.7 |
-| photorx | prbs_5u_c17 | 5 | 1.1 | 0.7 |
-| photorx | trim_cosim | 1 | 0.9 | 0.6 |
-| fault hysteresis_source_width | trim_model | 1 | 0.8 | 0.5 |
-| photorx | prbs100_5u | 1 | 0.7 | 0.4 |
-| photorx | loop_dummy | 15 | 0.4 | 0.3 |
-| photorx | ac_0u | 15 | 0.4 | 0.2 |
-| photorx | loop_dac | 10 | 0.3 | 0.2 |
-| fault agc_replica_width | ac_0u | 5 | 0.2 | 0.1 |
+| photorx | threshold | 160 | 62.3 | 43.4 |
+| photorx | prbs_500u | 5 | 11.6 | 8.1 |
+| photorx | loop | 145 | 9.6 | 6.7 |
+| photorx | prbs_20u | 5 | 6.8 | 4.7 |
+| photorx | noise | 11 | 4.9 | 3.4 |
+| photorx | prbs_5u | 5 | 4.2 | 2.9 |
+| photorx | prbs_50u | 5 | 2.9 | 2.0 |
+| photorx | threshold_noise | 3 | 2.9 | 2.0 |
+| photorx | prbs_150u | 5 | 2.8 | 1.9 |
+| photorx | trim_model | 5 | 2.6 | 1.8 |
+| photorx | startup | 15 | 2.6 | 1.8 |
+| photorx | cmp | 5 | 2.6 | 1.8 |
+| photorx | model | 1 | 2.4 | 1.7 |
+| photorx | prbs100_500u | 1 | 2.2 | 1.5 |
+| photorx | flow | 1 | 1.4 | 1.0 |
+| photorx | ac_0u | 15 | 1.3 | 0.9 |
+| photorx | loop_dummy | 15 | 1.2 | 0.9 |
+| photorx | prbs_5u_c23 | 5 | 1.1 | 0.8 |
+| photorx | loop_dac | 10 | 1.1 | 0.7 |
+| photorx | trim_cosim | 1 | 1.1 | 0.7 |
+| photorx | prbs_5u_c17 | 5 | 1.0 | 0.7 |
+| photorx | prbs100_5u | 1 | 0.7 | 0.5 |
+| fault hysteresis_source_width | trim_model | 1 | 0.6 | 0.4 |
+| fault agc_replica_width | ac_0u | 5 | 0.4 | 0.3 |
 | tia | tia_alone | 3 | 0.0 | 0.0 |
-| photorx | logic | 1 | 0.0 | 0.0 |
 | fault trim_mean_rounds_down | logic | 1 | 0.0 | 0.0 |
-| all | all | 430 | 112.5 | 69.6 |
+| photorx | logic | 1 | 0.0 | 0.0 |
+| all | all | 435 | 130.3 | 90.8 |
 
-The whole is 70 times the prbs_20u run at tt, against an aim of 60. The CI run of e43610c, whose circuits, benches and figures are the same, took 15.7 minutes and 109.2 CPU-minutes, and its prbs_20u run at tt 107.5 s against 97.0 s, so its ratio read 61. A single reference run moves by about a tenth between runs that share the machine's cores. The threshold row's 160 runs took about 30 of the 60 to 70, because each run repeats the two-sided search at 27 C and 1.2 V before its trip points. Each search now starts from node guesses in its own comparator state and the trip ramps are shorter, which makes a run about 14 % cheaper (design notes, "The threshold bench's second search stepped every operating point"); the row is still about 36 times the reference on its own, and the aim is an open item.
+The whole is 91 times the prbs_20u run at tt (86.2 s), against an aim of 60, and stands in signoff/pending. The CI run took 18.1 minutes on 8 cores. The threshold row's 160 runs take 43 times the reference on their own. Each of them runs both trim searches at 27 C and 1.2 V before its trip points; the searches now run from node guesses in their own comparator state, with shorter trip ramps (14 % cheaper a run on the circuits before this release), the model's characterisation uses source stepping and a shorter step record (37 % cheaper), and the comparator bench steps coarsely through its quiet holds (25 % cheaper). The four-stage comparator and the amplifier with R1 at 15 kOhm made every receiver run slower, so the threshold row costs more than before (62 CPU-minutes against 49). A further saving needs a cheaper way through the DAC edges and comparator flips of each trial (design notes).
+
+The reference run's own solver settings changed in this release: rshunt went from 1 TOhm to 10 GOhm for the receiver's operating point at ss and -40 C (design notes). The record's deck is unchanged. In the sign-off run of the same circuits before CI with 1 TOhm the reference took 76 s, and in the CI run of commit 1f41683 with 10 GOhm 81 s (that run stopped on one point of the noise bench, whose deck then gained a tighter truncation bound), on the same machine with 8 jobs at once, within the tenth by which single runs move between runs.
 
 ## Crossings
 
@@ -243,7 +269,7 @@ The amplifier core is drawn by a Magic script, layout/tia.tcl, which places ever
 
 ![Layout of the amplifier core](doc/img/tia_layout.png)
 
-The NMOS devices lie in a row below a metal 2 channel and the PMOS devices in a row above it, with the bias devices at the left and the output stage at the right. Every device sits in its own guard ring. Stage 1 (M1) has a dummy gate at each end, and the stage-2 mirror is one row of finger pairs in the order M3 M2 M3 M3 M2 M3, with a dummy gate at each end. The boost diode M11 sits beside the twelve fingers of M12, and M12 lies partly over M5, so that two metal 3 risers carry the output current of both rows. R_F is four rppd segments of 10.25 um, R1 four of 7.5 um and RB ten of 10 um, joined on metal 2. The gain-control PMOS share a well tied to out, with R_F directly below MAGC, so the feedback path stays short. CB is a 30 um by 30 um cmim at the left edge, with RB beside it. Its top plate comes down to the sink_gate track through a via stack beside the plate, and its bottom plate is tied to the guard ring of MB on metal 5. The plot is drawn by `$PYTHON_EXE doc/plot_layout.py`.
+The NMOS devices lie in a row below a metal 2 channel and the 58.9OS devices in a row above it, with the bias devices at the left and the output stage at the right. Every device sits in its own guard ring. Stage 1 (M1) has a dummy gate at each end, and the stage-2 mirror is one row of finger pairs in the order M3 M2 M3 M3 M2 M3, with a dummy gate at each end. The boost diode M11 sits beside the twelve fingers of M12, and M12 lies partly over M5, so that two metal 3 risers carry the output current of both rows. R_F is four rppd segments of 10.25 um, R1 four of 7.5 um and RB ten of 10 um, joined on metal 2. The gain-control 58.9OS share a well tied to out, with R_F directly below MAGC, so the feedback path stays short. CB is a 30 um by 30 um cmim at the left edge, with RB beside it. Its top plate comes down to the sink_gate track through a via stack beside the plate, and its bottom plate is tied to the guard ring of MB on metal 5. The plot is drawn by `$PYTHON_EXE doc/plot_layout.py`.
 
 | Port | Layer |
 |---|---|
@@ -254,7 +280,7 @@ The NMOS devices lie in a row below a metal 2 channel and the PMOS devices in a 
 | out, ib | metal 2, channel tracks |
 | vagc | metal 2, gate strap of MAGC |
 
-The extracted netlist (`signoff extract signoff/tia.toml tia`, build/extracted/tia.spice) holds 137.5 fF of wiring capacitance. The loop's phase margin depends on the nets of the signal path, whose totals, coupling included, are listed below.
+The extracted netlist (`signoff extract signoff/tia.toml tia`, build/extracted/tia.spice) held 137.5 fF of wiring capacitance before R1 was lengthened, and a scratch extraction of the present core (commit 830a24e) 140.2 fF. The loop's phase margin depends on the nets of the signal path, whose totals, coupling included, are listed below.
 
 | Net | Wiring capacitance |
 |---|---|
@@ -267,11 +293,11 @@ signoff/tia.toml holds one row on the amplifier alone, benches/tia_alone.sp, wit
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| zt_alone: transimpedance, dark, extracted | at least 15 kOhm | 19.47 kOhm | 20.82 kOhm | 17.85 kOhm |
+| zt_alone: transimpedance, dark, extracted | at least 15 kOhm | 19.81 kOhm | 21.24 kOhm | 18.15 kOhm |
 
-Each resistor segment carries its own contacts, so the drawn resistors simulate above a single body of the same length: R_F by 2.0 % (21.38 against 20.96 kOhm at tt), R1 by 2.7 % and RB by 2.5 %.
+Each resistor segment carries its own contacts, so the drawn resistors simulate above a single body of the same length: R_F by 2.0 % (21.38 against 20.96 kOhm at tt) and RB by 2.5 %, measured before R1 went from 10 to 30 um; R1 (then 2.7 % above) was not measured again.
 
-The receiver's configuration names this layout, so its benches simulate the extracted core for both amplifiers. The table gives the worst point of each corner from runs made before the present comparator and the supply decoupling were added (the results table above has the CI run's figures) of `signoff sim signoff/photorx.toml loop --corner CORNER --at iph=0,5u,20u,35u,50u,70u,150u,500u --at vdd=1.08,1.32` and `signoff sim signoff/photorx.toml ac_0u --corner CORNER --at vdd=1.08,1.32`.
+The receiver's configuration names this layout, so its benches simulate the extracted core for both amplifiers. The table gives the worst point of each corner from runs made before the present comparator, the supply decoupling and R1 at 15 kOhm (the results table above has the CI run's figures, with the phase margin now at least 58.9 degrees) of `signoff sim signoff/photorx.toml loop --corner CORNER --at iph=0,5u,20u,35u,50u,70u,150u,500u --at vdd=1.08,1.32` and `signoff sim signoff/photorx.toml ac_0u --corner CORNER --at vdd=1.08,1.32`.
 
 | Corner | Phase margin, lowest | zt_0u, lowest | bw_0u, lowest |
 |---|---|---|---|
@@ -287,10 +313,10 @@ Simulated from the schematic instead (the receiver's configuration without the l
 
 | Bench | What it does | Figures |
 |---|---|---|
-| prbs_5u, prbs_20u, prbs_500u | 127 bits of PRBS7 at 50 Mb/s after 0.3 us of dark, one lone pulse and 15 dark bits, photocurrent with 1 ns edges | errors, tplh_ns, tphl_ns, pwd_ns, pwd_mean_ns, tpd_ns, idd_ma, ref_excursion_mv |
+| prbs_5u, prbs_20u, prbs_500u | 127 bits of PRBS7 at 50 Mb/s after 0.3 us of dark, one lone pulse and 15 dark bits, photocurrent with 1 ns edges | errors, tplh_ns, tphl_ns, pwd_ns, pwd_mean_ns, tpd_ns, idd_ma, ref_excursion_mv, and but for prbs_20u the stages' shares skew_front_ns, skew_cmp_ns, skew_buf_ns |
 | prbs_50u, prbs_150u | the first 40 bits of PRBS7 (its runs of seven ones and six zeros) after 0.3 us of dark, one lone pulse and 10 dark bits, code 20 | the same |
 | prbs_5u_c17, prbs_5u_c23 | the short record at 5 uA with the DAC at codes 17 and 23, 15 % below and above 2.5 uA | the same |
-| prbs100_5u, prbs100_500u | the 127-bit record at 100 Mb/s | errors, pwd_ns |
+| prbs100_5u, prbs100_500u | the 127-bit record at 100 Mb/s | the same |
 | ac_0u | transimpedance and -3 dB bandwidth in the dark | zt_kohm, bw_mhz |
 | loop | main loop gain by Tian's method, broken between fb and in, at the DC light of the row | vdc, pm_deg, crossover_mhz, loop_dc, out_level, load_headroom |
 | loop_dummy | dummy loop gain at code 20 | pm_deg |
@@ -311,7 +337,7 @@ Every testbench feeds the receiver through real source impedances: VDD through 1
 
 The pulse-width distortion pwd_ns is the largest |tPLH - tPHL| over every pair of adjacent edges, so a single pulse that misses shows even when the means agree. Delays run from the 50 % point of the light to dout crossing vdd/2. The threshold is the mean of the rising and falling trip points. The searches run as short transients whose operating point holds the preset code, each trial held for 70 ns. Each search runs in a deck of its own, started from node guesses in its own comparator state (an operating point at code 0 for the first and at code 31 for the second), so that no trial's operating point needs gmin stepping. The trip points come from a ramp of light up and down at 9 uA/us over 3 uA, whose equal delays on both slopes cancel in the mean: at the trimmed code it starts from 1 uA, and at code 20 it is centred on the threshold that the trim code predicts (one LSB of 0.125 uA for each code from 20). A transient of the threshold bench that stops early runs once more with a finer step, and a run fails unless every transient reached its end.
 
-The benches run at the solver tolerance at which their figures have converged (design notes, "Solver tolerance and the strong-light falling edge"): reltol 1e-5 from signoff/photorx.toml, with the truncation bound trtol at 1 in the records at 50, 150 and 500 uA, whose falling edge after strong light came up to 0.5 ns early at reltol 1e-4 and 0.1 ns early at 1e-5 with the default bound; the 5 uA records, the threshold bench and the noise bench run at 1e-4.
+The benches run at the solver tolerance at which their figures have converged (design notes, "Solver tolerance and the strong-light falling edge"): reltol 1e-5 from signoff/photorx.toml, with the truncation bound trtol at 1 in the records at 50, 150 and 500 uA, whose falling edge after strong light came up to 0.5 ns early at reltol 1e-4 and 0.1 ns early at 1e-5 with the default bound; the 5 uA records, the threshold bench and the noise bench run at 1e-4. Every node has 10 GOhm to ground (rshunt), without which the receiver's operating point at ss and -40 C runs into NaN from every start, and the noise bench's comparator copy and the comparator bench run with trtol 3, which keeps the step from collapsing at the comparator's flip.
 
 The noise bench takes the comparator's hysteresis from a copy of the comparator ramped through both trips at 20 and 10 mV per microsecond, extrapolated to zero slope. Its noise bandwidth is the integral of the squared response of v(xp) - v(xn) at the balance point over its low-frequency value, and the noise of tia_out against ref_out is integrated up to that bandwidth. The noisy threshold bench shapes a seeded current from the input-referred spectrum of the same noise run up to the comparator's noise bandwidth (benches/noise_source.py) and adds it at the photodiode.
 
