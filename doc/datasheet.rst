@@ -205,23 +205,22 @@ ff_hot   1           0            127.69       12.69
 The hysteresis is the comparator's, as the model fits it from a slow ramp. Its input followers keep the
 input stage's tails in saturation over the amplifiers' whole dark-level range, so it holds at every corner.
 
-PRBS15 records on the model at 50 and 100 Mb/s (``make model_records``, run on commit 17acf05) gave no bit
-errors at any corner. Their pulse-width distortion, in ns:
+PRBS15 records on the model at 50 and 100 Mb/s (``make model_records``, run on commit c5c93ad, the circuits of
+the CI run of 15e4622) gave no bit errors at any corner. Their pulse-width distortion, in ns:
 
 =======  ==========  ============  ===========  =============
 Corner   5 uA, 50M   500 uA, 50M   5 uA, 100M   500 uA, 100M
 =======  ==========  ============  ===========  =============
-tt       1.88        1.74          1.89         1.74
-ss_cold  3.45        0.10          3.45         0.10
-ss_hot   2.69        0.95          2.70         0.95
-ff_cold  1.42        2.03          1.42         2.03
-ff_hot   1.47        2.31          1.48         2.32
+tt       0.32        2.56          0.32         2.56
+ss_cold  0.28        2.38          0.28         2.38
+ss_hot   0.47        2.61          0.47         2.87
+ff_cold  0.28        2.39          0.28         2.43
+ff_hot   0.47        2.84          0.47         2.97
 =======  ==========  ============  ===========  =============
 
-The 5 uA record at ss_cold reads above 3 ns on the model, where the transistors' 127-bit record reads
-2.85 ns, because the model's rise from the dark level comes about 0.6 ns late. After 500 uA the model reads
-0.26 to 0.55 ns less distortion than the transistors. Use the model for function and timing of long
-records with these errors in mind.
+Against the transistors' 127-bit records of the same CI run, the model reads within 0.18 ns at 5 uA and
+within 0.34 ns at 500 uA, higher at 500 uA at every corner but ff_hot. Use the model for function and
+timing of long records with these errors in mind.
 
 Curves
 ------

@@ -150,20 +150,21 @@ Record                Model   Transistors
 tpd_error_ns is 0.27 and tphl_500u_error_ns is 0.40. Both edges at 20 uA are about 0.3 ns late on the
 model, because the output pole also slows the rise from the dark level.
 
-The PRBS15 records on the model (model_records at the five corners, commit 633fc97) gave no errors.
-Their pulse-width distortion at 50 Mb/s, in ns, is:
+The PRBS15 records on the model (model_records at the five corners, commit c5c93ad, the circuits of the
+CI run of 15e4622) gave no errors. Their pulse-width distortion at 50 Mb/s, in ns, is:
 
 =======  ======  ======
 Corner   5 uA    500 uA
 =======  ======  ======
-tt       1.88    1.74
-ss_cold  3.45    0.10
-ss_hot   2.69    0.95
-ff_cold  1.42    2.03
-ff_hot   1.47    2.32
+tt       0.32    2.56
+ss_cold  0.28    2.38
+ss_hot   0.47    2.61
+ff_cold  0.28    2.39
+ff_hot   0.47    2.84
 =======  ======  ======
 
-At 100 Mb/s every figure is within 0.02 ns of these.
+At 100 Mb/s the 5 uA records are within 0.01 ns of these and the 500 uA records up to 0.26 ns higher
+(ss_hot, ff_hot).
 
 Limits of the model
 -------------------

@@ -157,21 +157,21 @@ In the same CI run the model agrees with the extracted transistors within 0.27 n
 
 model/photorx_model.sv is a real-number model for system simulation in Icarus Verilog or Verilator. Each amplifier is C dX/dt = I - g(V) with an output pole, tau_o dV/dt = X - V, where g is the inverse of the receiver's DC compression curve and X falls no faster than the output stage can pull it down; the comparator has two trip points and a delay that grows with the logarithm of 1 / overdrive at each edge, and the buffer its own rising and falling delays. The model, model_records and trim_model benches fit every parameter from transistor simulations at the run's own corner, so the model follows the circuit. doc/model.rst gives the equations, the parameters and the model's limits.
 
-The PRBS15 records on the model are run by `make model_records`, which calls `signoff sim signoff/photorx.toml model_records --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`. Its run on commit 17acf05 gave these pulse-width distortions, in ns, with their bit errors:
+The PRBS15 records on the model are run by `make model_records`, which calls `signoff sim signoff/photorx.toml model_records --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`. Its run on commit c5c93ad (the circuits of the CI run of 15e4622) gave these pulse-width distortions, in ns, with their bit errors:
 
 | Corner | 5 uA, 50 Mb/s | 500 uA, 50 Mb/s | 5 uA, 100 Mb/s | 500 uA, 100 Mb/s | Bit errors | Transistors, 127 bits at 50 Mb/s, 5 and 500 uA |
 |---|---|---|---|---|---|---|
-| tt | 1.88 | 1.74 | 1.89 | 1.74 | 0 | 1.67, 2.02 |
-| ss_cold | 3.45 | 0.10 | 3.45 | 0.10 | 0 | 2.85, 0.36 |
-| ss_hot | 2.69 | 0.95 | 2.70 | 0.95 | 0 | 2.43, 1.37 |
-| ff_cold | 1.42 | 2.03 | 1.42 | 2.03 | 0 | 1.28, 2.29 |
-| ff_hot | 1.47 | 2.31 | 1.48 | 2.32 | 0 | 1.35, 2.86 |
+| tt | 0.32 | 2.56 | 0.32 | 2.56 | 0 | 0.39, 2.25 |
+| ss_cold | 0.28 | 2.38 | 0.28 | 2.38 | 0 | 0.46, 2.04 |
+| ss_hot | 0.47 | 2.61 | 0.47 | 2.87 | 0 | 0.46, 2.46 |
+| ff_cold | 0.28 | 2.39 | 0.28 | 2.43 | 0 | 0.35, 2.24 |
+| ff_hot | 0.47 | 2.84 | 0.47 | 2.97 | 0 | 0.30, 2.92 |
 
-The last column is pwd_5u and pwd_500u of the CI run of 17acf05, for comparison. The 5 uA record at ss_cold misses 3 ns on the model (3.45 ns) where the transistors' 127-bit record reads 2.85 ns: the model's output pole delays its rise from the dark level by about 0.6 ns (0.64 ns at 20 uA and tt in the model bench), which widens the 5 uA distortion, while at 500 uA the model reads 0.26 to 0.55 ns below the transistors. Read the model's distortion with those errors in mind; the rows are judged on transistors. The records at 100 Mb/s differ from those at 50 Mb/s by at most 0.01 ns, because the model keeps no memory longer than a few nanoseconds.
+The last column is pwd_5u and pwd_500u of the CI run of 15e4622, for comparison. The model follows the transistors within 0.18 ns at 5 uA and within 0.34 ns at 500 uA at every corner, reading high at 500 uA everywhere but ff_hot; its fall after strong light comes from a slew limit fitted on one 500 uA step (0.40 ns on the falling delay at tt in the model bench). Read the model's distortion with those errors in mind; the rows are judged on transistors. At 100 Mb/s the 500 uA records read up to 0.26 ns above those at 50 Mb/s at the hot and fast corners, and the others within 0.04 ns.
 
 ## Trim logic
 
-photorx_trim (rtl/photorx_trim.sv, described in doc/trim_logic.rst) runs the two searches of the trim procedure below on a clock of up to 10 MHz. Its testbench (benches/logic) checks it around a comparator with hysteresis and delay over 595 pairs of trip codes and the special cases of reset, start and ten, and the reset test counts unknown outputs. The flow bench takes it through the stock OpenROAD flow for ihp-sg13g2 (flow/): 253 cells after synthesis, routed with no DRC or antenna violation, setup slack 58.7 ns at the slow corner (1.08 V, 125 C) and hold slack 0.074 ns at the fast corner (1.32 V, -40 C) with a 5 % derate, and the testbench passes on the routed netlist (CI run of 17acf05).
+photorx_trim (rtl/photorx_trim.sv, described in doc/trim_logic.rst) runs the two searches of the trim procedure below on a clock of up to 10 MHz. Its testbench (benches/logic) checks it around a comparator with hysteresis and delay over 595 pairs of trip codes and the special cases of reset, start and ten, and the reset test counts unknown outputs. The flow bench takes it through the stock OpenROAD flow for ihp-sg13g2 (flow/): 253 cells after synthesis, routed with no DRC or antenna violation, setup slack 58.7 ns at the slow corner (1.08 V, 125 C) and hold slack 0.074 ns at the fast corner (1.32 V, -40 C) with a 5 % derate, and the testbench passes on the routed netlist (CI run of 15e4622).
 
 ## CPU time in CI
 
@@ -257,7 +257,7 @@ make main    # builds the netlists and the layout, then runs the 20 uA PRBS7 rec
 make test    # installs the Python packages, runs the measurement tests, then signoff run on both configurations
 ```
 
-`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` took 16.2 minutes on 8 cores in the CI run of 17acf05 named above. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes). `make logic` runs the trim logic's testbench and reset test, `make flow` takes the trim logic through the stock flow in build/flow, `make model_records` runs the model's PRBS15 records at the five corners, and `make datasheet DATASHEET_RUN=RUN/spec` draws the datasheet's curves and table from a sign-off run.
+`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` took 18.1 minutes on 8 cores in the CI run of 15e4622 named above. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes). `make logic` runs the trim logic's testbench and reset test, `make flow` takes the trim logic through the stock flow in build/flow, `make model_records` runs the model's PRBS15 records at the five corners, and `make datasheet DATASHEET_RUN=RUN/spec` draws the datasheet's curves and table from a sign-off run.
 
 ## Sign-off
 
