@@ -355,6 +355,12 @@ capacitors and the 0.64 um delay line), and every row is met at every crossing. 
 2.70 ns at ss_bcs_hot and 1.32 V, where the run on commit 333a7e9, before those changes, read 2.92 ns,
 and the run before it, at reltol 1e-4, 2.40 ns.
 
+The run of commit c5c93ad (the circuits of the CI run of 15e4622, with R1 at 15 kOhm, the four-stage
+comparator and no delay line in outbuf) replaced that table with the one below. The 500 uA record misses
+3 ns at ff_wcs_hot and 1.32 V (3.06 ns), past the corners of the specification, where ff_hot reads
+2.92 ns: the amplifier's fall after strong light is slowest with fast devices, hot, and slow resistors
+and capacitors. It stands in signoff/pending.
+
 .. list-table::
    :header-rows: 1
 
@@ -367,80 +373,80 @@ and the run before it, at reltol 1e-4, 2.40 ns.
    * - loop
      - Loop phase margin at 0, 5 and 500 uA DC, and at 20 and 50 uA where the gain control takes over
      - at least 50
-     - 68.673 deg
-     - ff_wcs_hot iph=20u vdd=1.08
+     - 57.631 deg
+     - ff_wcs_hot iph=20u vdd=1.32
      - met on the schematic
    * - loop
      - Loop phase margin from 0 to 500 uA DC at both ends of the supply range
      - at least 50
-     - 68.673 deg
-     - ff_wcs_hot iph=20u vdd=1.08
+     - 57.631 deg
+     - ff_wcs_hot iph=20u vdd=1.32
      - met on the schematic
    * - loop
      - Low-frequency loop gain at 500 uA DC, so that the amplifier stays in regulation
      - at least 3
-     - 9.4162 
+     - 12.405 
      - ss_bcs_hot iph=500u vdd=1.08
      - met on the schematic
    * - loop
      - DC level of the amplifier input, the photodiode's reverse bias, from 0 to 500 uA
      - at least 0.2
-     - 0.2371 V
-     - ff_wcs_hot iph=500u vdd=1.08
+     - 0.25435 V
+     - ff_wcs_hot iph=500u vdd=1.32
      - met on the schematic
    * - loop_dummy
      - Loop phase margin of the dummy amplifier, DAC at code 20
      - at least 50
-     - 76.032 deg
-     - ss_bcs_hot vdd=1.08
+     - 63.086 deg
+     - ss_bcs_hot vdd=1.32
      - met on the schematic
    * - loop_dummy
      - Dummy loop phase margin at both ends of the supply range
      - at least 50
-     - 76.032 deg
-     - ss_bcs_hot vdd=1.08
+     - 63.086 deg
+     - ss_bcs_hot vdd=1.32
      - met on the schematic
    * - loop_dac
      - Phase margin of the DAC's gate-line helper loop
      - at least 50
-     - 58.672 deg
+     - 58.684 deg
      - ss_bcs_hot vdd=1.32
      - met on the schematic
    * - startup
      - Output settled at its dark level after VDD reaches 90%
      - at most 2
-     - 1.3076 us
+     - 1.3065 us
      - ss_bcs_hot vdd=1.08
      - met on the schematic
    * - startup
      - Settled after VDD reaches 90 %, at both ends of the supply range
      - at most 2
-     - 1.3076 us
+     - 1.3065 us
      - ss_bcs_hot vdd=1.08
      - met on the schematic
    * - ac_0u
      - Transimpedance at 0 uA DC
      - at least 15
-     - 16.74 kOhm
+     - 17.138 kOhm
      - ss_bcs_hot vdd=1.08
      - met on the schematic
    * - ac_0u
      - -3 dB bandwidth at 0 uA DC
      - at least 40
-     - 82.173 MHz
-     - ss_bcs_hot vdd=1.08
+     - 146.02 MHz
+     - ff_wcs_hot vdd=1.08
      - met on the schematic
    * - ac_0u
      - Transimpedance at 0 uA DC at both ends of the supply range
      - at least 15
-     - 16.74 kOhm
+     - 17.138 kOhm
      - ss_bcs_hot vdd=1.08
      - met on the schematic
    * - ac_0u
      - -3 dB bandwidth at 0 uA DC at both ends of the supply range
      - at least 40
-     - 82.173 MHz
-     - ss_bcs_hot vdd=1.08
+     - 146.02 MHz
+     - ff_wcs_hot vdd=1.08
      - met on the schematic
    * - prbs_500u
      - Bit errors, 127 bits of PRBS7 at 50 Mb/s, 500 uA
@@ -449,11 +455,11 @@ and the run before it, at reltol 1e-4, 2.40 ns.
      - ff_wcs_cold vdd=1.08
      - met on the schematic
    * - prbs_500u
-     - Pulse-width distortion \|tPLH - tPHL\|, 500 uA
+     - Pulse-width distortion |tPLH - tPHL|, 500 uA
      - at most 3
-     - 2.695 ns
-     - ss_bcs_hot vdd=1.32
-     - met on the schematic
+     - 3.0609 ns
+     - ff_wcs_hot vdd=1.32
+     - missed on the schematic
 
 The comparator bench has no row, so its crossings are printed apart (build/crossings/cmp.log of the same
 run). Its delays at 40 mV beyond the trip lie between 4.11 and 6.28 ns on the rise (the delay line
@@ -1024,3 +1030,13 @@ ramp, so comparator_noise had no value there and CI failed. The same point had r
 sign-off run before. Fix: the noise deck runs its transient with trtol 3, as the comparator bench already
 does for the same flip. The point then reads a hysteresis over noise of 9.86 (9.87 with 1 TOhm and the
 default bound, scratch runs of that run's deck), and the CI run of commit 15e4622 passed.
+
+The comparator bench at the crossings
+-------------------------------------
+
+The comparator bench at the four crossings and both supplies (commit c5c93ad, the command line that the
+Makefile gives it) met every one of its rows but one: after 400 mV the comparator and buffer fall
+0.75 ns later than they rise at ff_wcs_hot and 1.32 V, against the budget's 0.6 ns. The skew at 40 mV
+stays within +0.27 to +0.70 ns, the buffer's within -0.012 to -0.006 ns, the tails keep at least 335 mV
+and the hysteresis lies between 8.4 mV (ss_bcs_cold, 1.08 V) and 15.5 mV (ff_wcs_hot, 1.32 V). The miss
+stands in signoff/pending with the 500 uA record's miss at the same crossing.

@@ -214,25 +214,25 @@ The reference run's own solver settings changed in this release: rshunt went fro
 
 ## Crossings
 
-`make crossings CROSSING_JOBS=8` runs each block's shortest bench at the four crossings of passives against transistors that the corners do not reach (MOS ff with resistors and capacitors wcs, MOS ss with them bcs, each at -40 and 125 C) and at 1.08 and 1.32 V, on the extracted core. The table below is its output on commit 9cf60fc (the circuits of this release), printed by `python3 doc/crossings_table.py build/crossings loop loop_dummy loop_dac startup ac_0u prbs_500u`; every row is met at every crossing. The comparator bench, which has no row, is summarised in the design notes.
+`make crossings CROSSING_JOBS=8` runs each block's shortest bench at the four crossings of passives against transistors that the corners do not reach (MOS ff with resistors and capacitors wcs, MOS ss with them bcs, each at -40 and 125 C) and at 1.08 and 1.32 V, on the extracted core. The table below is its output on commit c5c93ad (the circuits of the CI run of 15e4622), printed by `python3 doc/crossings_table.py build/crossings loop loop_dummy loop_dac startup ac_0u prbs_500u`. Every row is met at every crossing but one: the 500 uA record reads 3.06 ns at ff_wcs_hot and 1.32 V against 3 ns, which stands in signoff/pending. Because that miss stopped `make crossings` before its comparator step, the comparator bench ran at the crossings by the same command line that the Makefile gives it; it has no row there and is summarised in the design notes.
 
 | Bench | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| loop | Loop phase margin at 0, 5 and 500 uA DC, and at 20 and 50 uA where the gain control takes over | at least 50 | 68.673 deg | ff_wcs_hot iph=20u vdd=1.08 | met on the schematic |
-| loop | Loop phase margin from 0 to 500 uA DC at both ends of the supply range | at least 50 | 68.673 deg | ff_wcs_hot iph=20u vdd=1.08 | met on the schematic |
-| loop | Low-frequency loop gain at 500 uA DC, so that the amplifier stays in regulation | at least 3 | 9.4162 | ss_bcs_hot iph=500u vdd=1.08 | met on the schematic |
-| loop | DC level of the amplifier input, the photodiode's reverse bias, from 0 to 500 uA | at least 0.2 | 0.2371 V | ff_wcs_hot iph=500u vdd=1.08 | met on the schematic |
-| loop_dummy | Loop phase margin of the dummy amplifier, DAC at code 20 | at least 50 | 76.032 deg | ss_bcs_hot vdd=1.08 | met on the schematic |
-| loop_dummy | Dummy loop phase margin at both ends of the supply range | at least 50 | 76.032 deg | ss_bcs_hot vdd=1.08 | met on the schematic |
-| loop_dac | Phase margin of the DAC's gate-line helper loop | at least 50 | 58.672 deg | ss_bcs_hot vdd=1.32 | met on the schematic |
-| startup | Output settled at its dark level after VDD reaches 90% | at most 2 | 1.3076 us | ss_bcs_hot vdd=1.08 | met on the schematic |
-| startup | Settled after VDD reaches 90 %, at both ends of the supply range | at most 2 | 1.3076 us | ss_bcs_hot vdd=1.08 | met on the schematic |
-| ac_0u | Transimpedance at 0 uA DC | at least 15 | 16.74 kOhm | ss_bcs_hot vdd=1.08 | met on the schematic |
-| ac_0u | -3 dB bandwidth at 0 uA DC | at least 40 | 82.173 MHz | ss_bcs_hot vdd=1.08 | met on the schematic |
-| ac_0u | Transimpedance at 0 uA DC at both ends of the supply range | at least 15 | 16.74 kOhm | ss_bcs_hot vdd=1.08 | met on the schematic |
-| ac_0u | -3 dB bandwidth at 0 uA DC at both ends of the supply range | at least 40 | 82.173 MHz | ss_bcs_hot vdd=1.08 | met on the schematic |
+| loop | Loop phase margin at 0, 5 and 500 uA DC, and at 20 and 50 uA where the gain control takes over | at least 50 | 57.631 deg | ff_wcs_hot iph=20u vdd=1.32 | met on the schematic |
+| loop | Loop phase margin from 0 to 500 uA DC at both ends of the supply range | at least 50 | 57.631 deg | ff_wcs_hot iph=20u vdd=1.32 | met on the schematic |
+| loop | Low-frequency loop gain at 500 uA DC, so that the amplifier stays in regulation | at least 3 | 12.405 | ss_bcs_hot iph=500u vdd=1.08 | met on the schematic |
+| loop | DC level of the amplifier input, the photodiode's reverse bias, from 0 to 500 uA | at least 0.2 | 0.25435 V | ff_wcs_hot iph=500u vdd=1.32 | met on the schematic |
+| loop_dummy | Loop phase margin of the dummy amplifier, DAC at code 20 | at least 50 | 63.086 deg | ss_bcs_hot vdd=1.32 | met on the schematic |
+| loop_dummy | Dummy loop phase margin at both ends of the supply range | at least 50 | 63.086 deg | ss_bcs_hot vdd=1.32 | met on the schematic |
+| loop_dac | Phase margin of the DAC's gate-line helper loop | at least 50 | 58.684 deg | ss_bcs_hot vdd=1.32 | met on the schematic |
+| startup | Output settled at its dark level after VDD reaches 90% | at most 2 | 1.3065 us | ss_bcs_hot vdd=1.08 | met on the schematic |
+| startup | Settled after VDD reaches 90 %, at both ends of the supply range | at most 2 | 1.3065 us | ss_bcs_hot vdd=1.08 | met on the schematic |
+| ac_0u | Transimpedance at 0 uA DC | at least 15 | 17.138 kOhm | ss_bcs_hot vdd=1.08 | met on the schematic |
+| ac_0u | -3 dB bandwidth at 0 uA DC | at least 40 | 146.02 MHz | ff_wcs_hot vdd=1.08 | met on the schematic |
+| ac_0u | Transimpedance at 0 uA DC at both ends of the supply range | at least 15 | 17.138 kOhm | ss_bcs_hot vdd=1.08 | met on the schematic |
+| ac_0u | -3 dB bandwidth at 0 uA DC at both ends of the supply range | at least 40 | 146.02 MHz | ff_wcs_hot vdd=1.08 | met on the schematic |
 | prbs_500u | Bit errors, 127 bits of PRBS7 at 50 Mb/s, 500 uA | at most 0 | 0 | ff_wcs_cold vdd=1.08 | met on the schematic |
-| prbs_500u | Pulse-width distortion \|tPLH - tPHL\|, 500 uA | at most 3 | 2.695 ns | ss_bcs_hot vdd=1.32 | met on the schematic |
+| prbs_500u | Pulse-width distortion \|tPLH - tPHL\|, 500 uA | at most 3 | 3.0609 ns | ff_wcs_hot vdd=1.32 | missed on the schematic |
 
 ## Curves
 
