@@ -126,7 +126,7 @@ The figures come from the CI run of commit 15e4622: `.ci/run` in a fresh clone w
 | trim_model_fail | at most 0 | 0 | 0, tt, met |
 | model_hysteresis | at least 2.4, at most 12 | 11.2 | 11.197 mV, tt, met |
 
-Every binding row and every project row is met at every corner. The closest is the distortion after strong light at ff_hot: pwd_500u reads 2.92 ns and pwd_150u 2.51 ns against 3 ns, above the 2.5 ns that the distortion budget aims at, while every 5 uA record stays below 1 ns (pwd_5u_code23 0.97 ns at its worst). The shares of the budget landed as follows, in ns of tPLH - tPHL at each record's worst corner (the light's share is computed, the others are the records' skew figures):
+Every binding row and every project row is met at every corner. Past the corners, at the crossing of fast devices with slow resistors and capacitors at 125 C and 1.32 V, the 500 uA record reads 3.06 ns and the comparator's skew after 400 mV 0.75 ns, both missed and in signoff/pending (see Crossings). The closest is the distortion after strong light at ff_hot: pwd_500u reads 2.92 ns and pwd_150u 2.51 ns against 3 ns, above the 2.5 ns that the distortion budget aims at, while every 5 uA record stays below 1 ns (pwd_5u_code23 0.97 ns at its worst). The shares of the budget landed as follows, in ns of tPLH - tPHL at each record's worst corner (the light's share is computed, the others are the records' skew figures):
 
 | Record, worst corner | Light | Amplifier | Comparator | Buffer | tPLH - tPHL, mean | pwd_ns |
 |---|---|---|---|---|---|---|
