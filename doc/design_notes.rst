@@ -945,10 +945,12 @@ boost faster alone made the tail longer, because tia_out then fell before the in
 Fix: R1, the local feedback of stage 3, went from 5 to 15 kOhm (rppd 0.5 x 30 um, four segments in the
 layout). The loop's gain rises, so the output recovers faster, and the phase margin falls. Every change
 that was tried traded about 0.07 ns of distortion at 500 uA and ff_hot for each degree of phase margin,
-so R1 stops at 15 kOhm, where the worst margin is 55.5 degrees (10 uA, ss_cold, 1.32 V). The amplifier's
+so R1 stops at 15 kOhm. There the scratch loop sweeps of commit 830a24e read 55.5 degrees at worst
+(10 uA, ss_cold, 1.32 V) and the CI run of 15e4622 58.9 degrees (20 uA, ss_hot, 1.32 V); the two sweeps
+were not compared point by point. The amplifier's
 share (falling minus rising delay from the light passing 2.5 uA to tia_out crossing ref_out) fell at
-ff_hot from 1.28 to 0.43 ns at 20 uA and from 1.99 to 1.28 ns at 500 uA, and the bandwidth in the dark
-rose to at least 147 MHz. Tried and dropped (500 uA, ff_hot, with R1 as stated): a faster boost (3.56 ns
+ff_hot from 1.28 to 0.43 ns at 20 uA and from 1.99 to 1.28 ns at 500 uA (scratch lone pulses on commits 7d8f9cf and 830a24e), and the bandwidth in the dark
+rose to at least 141.6 MHz (ss_hot, CI run of 15e4622). Tried and dropped (500 uA, ff_hot, with R1 as stated): a faster boost (3.56 ns
 against 3.12 ns of crossing at 5 kOhm, 51 degrees at 15 kOhm), the boost's idle doubled (3.42 ns),
 its gain lowered (3.28 ns), M9 doubled (2.64 ns, but 53 degrees), MAGC2 removed or narrowed (16 to 38
 degrees at 100 to 250 uA), series resistance in MAGC2 (24 to 29 degrees), M1 at 36 um (input level

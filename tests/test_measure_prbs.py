@@ -443,9 +443,13 @@ def test_stages_without_their_columns_fail(tmp_path):
     assert "tia_out" in result.stderr
 
 
-def test_stage_that_never_switches_fails(tmp_path):
-    path = staged_record(tmp_path / "prbs.dat", {True: 1e-9, False: 1e-9},
+def plain_stages(path, front_fall=1e-9):
+    return staged_record(path, {True: 1e-9, False: front_fall},
                          {True: 2e-9, False: 2e-9}, {True: 0.2e-9, False: 0.2e-9})
+
+
+def test_stage_that_never_switches_fails(tmp_path):
+    path = plain_stages(tmp_path / "prbs.dat")
     data = np.loadtxt(path, skiprows=1)
     data[:, 6] = 0.0
     np.savetxt(path, data, fmt="%.9e", header=STAGE_HEADER, comments="")
@@ -455,7 +459,5 @@ def test_stage_that_never_switches_fails(tmp_path):
 
 
 def test_stages_are_left_out_without_the_option(tmp_path):
-    path = staged_record(tmp_path / "prbs.dat", {True: 1e-9, False: 3e-9},
-                         {True: 2e-9, False: 2e-9}, {True: 0.2e-9, False: 0.2e-9})
-    result, figures = measure(path)
+    result, figures = measure(plain_stages(tmp_path / "prbs.dat", front_fall=3e-9))
     assert result.returncode == 0 and "skew_front_ns" not in figures

@@ -23,7 +23,7 @@ The main amplifier turns the photocurrent into a voltage. Its dummy copy, the sa
 
 The amplifier has three stages: an NMOS common-source input stage (M1), a 1:2 58.9OS current mirror (M2, M3), and an NMOS common-source stage (M5) with 15 kOhm of local feedback (R1). R_F is a 21 kOhm rppd resistor. A subthreshold 58.9OS across R_F (MAGC) takes over the feedback current from about 100 mV of output swing, which gives the 40 dB of input range, and a second 58.9OS across R1 (MAGC2), on the same gate bias, lowers the amplifier's gain as the output rises, so that the loop gain stays flat over the gain-control region. Stage 3 has a small fixed load (M6, about 300 uA) and a 58.9OS boost (M12) that sources the light current under strong light: M9 copies a sixth of the stage-1 current, M10 sinks a little more than that, and the difference flows in the diode M11, which M12 mirrors 48 times. In the dark the boost idles near 200 uA, and at 500 uA it sources up to 1.2 mA. The sink bias of M4, M7 and M10 comes through 50 kOhm and 1.4 pF inside the cell, which keeps the bias mirror's noise out of the amplifier.
 
-The comparator has four stages. Each input first passes a flipped voltage follower (an NMOS follower whose sink is driven from its own drain), which puts the gate of the 58.9OS input pair one NMOS V_GS below the amplifier output, about 0.15 to 0.2 V at every corner, because the amplifiers' dark level itself tracks the NMOS V_GS. The tails of the pair and the hysteresis source therefore keep at least 0.3 V at 1.08 V. The follower sinks as hard as it sources, and its output stops about 0.2 V above the reference side after strong light, which bounds the swing that the comparator must recover from. The 58.9OS input pair with its own tails and 560 Ohm between their sources forms a wide stage of low gain, and 0.5 pF of cmim on each source holds the reference-side source still for the input's edge, so that ref_out barely moves. 13 uA steered into one source by the output sets the hysteresis (about 10 mV). A second 58.9OS pair with resistor loads and no capacitor adds a gain of about 4, so that 40 mV of overdrive already limits the third pair, whose outputs xp and xn carry the cmim that sets the noise bandwidth (about 120 MHz). A fourth 58.9OS pair with mirrors on both sides pulls o3 from rail to rail. outbuf is a tapered chain of four inverters whose rising and falling delays agree within 10 ps.
+The comparator has four stages. Each input first passes a flipped voltage follower (an NMOS follower whose sink is driven from its own drain), which puts the gate of the 58.9OS input pair one NMOS V_GS below the amplifier output, about 0.15 to 0.2 V at every corner, because the amplifiers' dark level itself tracks the NMOS V_GS. The tails of the pair and the hysteresis source therefore keep at least 0.3 V at 1.08 V (328 mV at ss_cold in the comparator bench of the CI run named under Results). The follower sinks as hard as it sources, so the pair's gate follows a falling input as fast as a rising one. The 58.9OS input pair with its own tails and 560 Ohm between their sources forms a wide stage of low gain, and 0.5 pF of cmim on each source holds the reference-side source still for the input's edge, so that ref_out barely moves. 13 uA steered into one source by the output sets the hysteresis (10.0 to 12.5 mV at the five corners, same run). A second 58.9OS pair with resistor loads and no capacitor adds a gain of about 4, so that 40 mV of overdrive already limits the third pair, whose outputs xp and xn carry the cmim that sets the noise bandwidth (99 to 149 MHz over the corners and supplies in the noise bench, same run). A fourth 58.9OS pair with mirrors on both sides pulls o3 from rail to rail. outbuf is a tapered chain of four inverters whose rising and falling delays agree within 10 ps.
 
 ## Distortion budget
 
