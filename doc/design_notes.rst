@@ -920,7 +920,8 @@ ss_cold, 2.06 ns at ss_hot, 0.87 ns at ff_cold and 1.26 ns at ff_hot, the compar
 without the line on commit 7d8f9cf). That delay tracks the logic's speed, not the amplifier's slow fall
 after strong light nor the comparator's slow rise at small overdrive, so it could only balance the two
 ends of the input range against each other. Without it and with no other change, pwd_500u read 4.10 ns at
-ff_hot and pwd_5u_code23 2.31 ns at ss_cold.
+ff_hot and pwd_5u_code23 2.31 ns at ss_cold (signoff sim of each record on commit 71dc880, the
+circuits of 7d8f9cf).
 
 Fix: outbuf is four plain inverters whose rising and falling delays into 0.5 pF differ by at most 10 ps at
 every corner (buffer_skew row), and the two causes were shortened in the amplifier and the comparator
