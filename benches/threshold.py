@@ -43,6 +43,9 @@ TRIALS = 5
 TRANSIENTS = 2 * TRIALS + 2
 GUESS_BEGIN = "guess_begin"
 GUESS_END = "guess_end"
+# Code 31 first: source stepping reached it in about 560 iterations from
+# nothing, against 3 600 after the point at code 0
+PRESETS = (31, 0)
 
 
 def circuit(header, netlist, noise=""):
@@ -102,19 +105,9 @@ alter iitest dc={TARGET}
 
 
 def first_deck(header, netlist, noise=""):
-    """The search from code 0, then the operating point at code 31 that the second
-    search starts from, printed between markers."""
+    """The search from code 0."""
     return expand(circuit(header, netlist, noise) + trim_mode() + f"""{search("first", 0)}
 echo trim_first = $first
-
-* operating point at code 31 for the second search's node guesses
-set preset = 31
-set trial = 31
-set_code
-op
-echo {GUESS_BEGIN}
-print all
-echo {GUESS_END}
 .endc
 .end
 """)
@@ -130,6 +123,8 @@ echo trim_second = $second
 echo trim_code = $code
 
 * trip points at code 20 before trim, mission mode
+* The trim-mode guesses are far from mission mode, so go straight to source stepping
+option noopiter gminsteps=0
 alter iitest dc=0
 alter vten dc=0
 alter vlighton dc=1
@@ -281,21 +276,28 @@ def expand(text):
     return text
 
 
-def guess_deck(text):
-    """The same circuit with one operating point in trim mode at code 0, printing every node."""
-    circuit = text.split("\n.control", 1)[0]
-    return circuit + f"""
-.control
-set num_threads=1
-option temp={TRIM_TEMP}
-alter vvdd dc={TRIM_VDD}
-alter vten dc={TRIM_VDD}
-alter iitest dc={TARGET}
-op
-print all
+def guess_deck(header, netlist, noise=""):
+    """The same circuit in trim mode with an operating point at each search's preset
+    code, every node printed between markers."""
+    ops = []
+    for code in PRESETS:
+        ops += [
+            f"set preset = {code}",
+            f"set trial = {code}",
+            "set_code",
+            "op",
+            f"echo {GUESS_BEGIN} {code}",
+            "print all",
+            f"echo {GUESS_END} {code}",
+        ]
+    ops = "\n".join(ops)
+    # Go straight to source stepping, which needed about a fifth of the
+    # iterations of the plain attempt followed by gmin stepping
+    return expand(circuit(header, netlist, noise) + trim_mode() + f"""option noopiter gminsteps=0
+{ops}
 .endc
 .end
-"""
+""")
 
 
 def nodesets(log):
@@ -333,11 +335,11 @@ def run_deck(folder, name, text):
     return log
 
 
-def marked(log):
-    """The lines between the guess markers of a log."""
-    match = re.search(rf"(?ms)^{GUESS_BEGIN}\s*$(.*?)^{GUESS_END}\s*$", log)
+def marked(log, code):
+    """The lines between the guess markers of one preset code."""
+    match = re.search(rf"(?ms)^{GUESS_BEGIN} {code}\s*$(.*?)^{GUESS_END} {code}\s*$", log)
     if not match:
-        raise ValueError("the first search's log has no operating point at code 31")
+        raise ValueError(f"the guess log has no operating point at code {code}")
     return match[1]
 
 
@@ -349,18 +351,16 @@ def search_result(log, name):
 
 
 def run(folder, header, netlist, temp, vdd, noise=""):
-    """Both searches and the trip points, each search deck started from node guesses
-    in its own comparator state; returns both logs, joined.
+    """Both searches and the trip points; returns both search logs, joined.
 
-    Node guesses from code 0 leave every operating point at code 31 to gmin
-    stepping, about 0.6 s each, so the second search runs in a deck of its own
-    with guesses from the first deck's last operating point at code 31."""
-    first_text = first_deck(header, netlist, noise)
-    guesses = nodesets(run_deck(folder, "guess", guess_deck(first_text)))
-    first_log = run_deck(folder, "first", with_nodesets(first_text, guesses))
+    From node guesses at code 0 every operating point at code 31 needs stepping,
+    so each search runs in a deck of its own, started from guesses at its own
+    preset code."""
+    guess_log = run_deck(folder, "guess", guess_deck(header, netlist, noise))
+    first_log = run_deck(folder, "first", with_nodesets(first_deck(header, netlist, noise), nodesets(marked(guess_log, 0))))
     check_transients(first_log, TRIALS)
     second_text = second_deck(header, netlist, temp, vdd, search_result(first_log, "trim_first"), noise)
-    return first_log + run_deck(folder, "threshold", with_nodesets(second_text, nodesets(marked(first_log))))
+    return first_log + run_deck(folder, "threshold", with_nodesets(second_text, nodesets(marked(guess_log, 31))))
 
 
 def trip_currents(rise_time, fall_time, low=TRIMMED_LOW, span=RAMP_SPAN):

@@ -175,42 +175,51 @@ def test_search_unrolls_one_direction():
 
 
 def test_decks_split_the_searches():
+    guess = threshold.guess_deck("header.spice", "cells.spice")
     first = threshold.first_deck("header.spice", "cells.spice")
     second = threshold.second_deck("header.spice", "cells.spice", -40, 1.32, 22)
+    assert "\ntran " not in guess and guess.count("\nop\n") == 2
+    assert guess.index(f"{threshold.GUESS_BEGIN} 31") < guess.index(f"{threshold.GUESS_BEGIN} 0")
+    assert guess.index("noopiter gminsteps=0") < guess.index("\nop\n")
     assert first.count("\ntran ") == 5 and second.count("\ntran ") == 7
-    assert "set preset = 0" in first and first.index("set preset = 31") > first.rindex("\ntran ")
-    assert first.index("\nop\n") < first.index(threshold.GUESS_BEGIN) < first.index("print all")
+    assert "set preset = 0" in first and "set preset = 31" not in first and "\nop\n" not in first
     assert "set first = 22" in second and "set preset = 31" in second
+    assert second.index("noopiter gminsteps=0") > second.index("echo trim_code")
     assert "option temp=-40" in second and "set supply = 1.32" in second
 
 
-GUESS = "guess_begin\nv(xafe.n1) = 1\n" + "\n".join(f"n{index} = 0.{index}" for index in range(12)) + "\nguess_end\n"
+def guess_log(codes=threshold.PRESETS):
+    return "".join(f"guess_begin {code}\n" + "\n".join(f"c{code}_{index} = 0.{index}" for index in range(12)) + f"\nguess_end {code}\n"
+                   for code in codes)
 
 
-def test_second_deck_starts_from_the_code_31_guesses(tmp_path, monkeypatch):
+def test_each_search_starts_from_its_own_guesses(tmp_path, monkeypatch):
     decks = {}
 
     def fake_run(folder, name, text):
         decks[name] = text
         if name == "guess":
-            return "\n".join(f"g{index} = 1.{index}" for index in range(12))
+            return guess_log()
         if name == "first":
-            return "\n".join(COMPLETE[:5]) + "\ntrim_first = 23\n" + GUESS
+            return "\n".join(COMPLETE[:5]) + "\ntrim_first = 23\n"
         return "second"
 
     monkeypatch.setattr(threshold, "run_deck", fake_run)
     assert threshold.run(tmp_path, "header.spice", "cells.spice", 125, 1.08).endswith("second")
-    assert ".nodeset v(g3)=1.3" in decks["first"] and ".nodeset v(n3)=0.3" not in decks["first"]
-    assert ".nodeset v(n3)=0.3" in decks["threshold"] and ".nodeset v(g3)=1.3" not in decks["threshold"]
+    assert ".nodeset v(c0_3)=0.3" in decks["first"] and ".nodeset v(c31_3)=0.3" not in decks["first"]
+    assert ".nodeset v(c31_3)=0.3" in decks["threshold"] and ".nodeset v(c0_3)=0.3" not in decks["threshold"]
     assert "set first = 23" in decks["threshold"]
 
 
-def test_first_deck_without_its_guesses_fails(tmp_path, monkeypatch):
-    logs = {"guess": "\n".join(f"g{index} = 1" for index in range(12)),
-            "first": "\n".join(COMPLETE[:5]) + "\ntrim_first = 23\n"}
+def test_missing_guesses_or_trials_fail(tmp_path, monkeypatch):
+    logs = {"guess": guess_log((0,)), "first": "\n".join(COMPLETE[:5]) + "\ntrim_first = 23\n"}
     monkeypatch.setattr(threshold, "run_deck", lambda folder, name, text: logs.get(name, ""))
     with pytest.raises(ValueError):
         threshold.run(tmp_path, "header.spice", "cells.spice", 125, 1.08)
-    logs["first"] = "\n".join(COMPLETE[:4]) + "\ntrim_first = 23\n" + GUESS
+    logs["guess"] = guess_log((31,))
+    with pytest.raises(ValueError):
+        threshold.run(tmp_path, "header.spice", "cells.spice", 125, 1.08)
+    logs["guess"] = guess_log()
+    logs["first"] = "\n".join(COMPLETE[:4]) + "\ntrim_first = 23\n"
     with pytest.raises(ValueError):
         threshold.run(tmp_path, "header.spice", "cells.spice", 125, 1.08)
