@@ -1043,3 +1043,38 @@ Makefile gives it) met every one of its rows but one: after 400 mV the comparato
 stays within +0.27 to +0.70 ns, the buffer's within -0.012 to -0.006 ns, the tails keep at least 335 mV
 and the hysteresis lies between 8.4 mV (ss_bcs_cold, 1.08 V) and 15.5 mV (ff_wcs_hot, 1.32 V). The miss
 stands in signoff/pending with the 500 uA record's miss at the same crossing.
+
+The threshold bench's operating points went through every fallback
+------------------------------------------------------------------
+
+Failing case: in the CI run of commit 15e4622 the threshold row took 62.3 CPU-minutes, 43 times the
+reference record, and the whole CI 91 times against the aim of 60. ngspice's account of one run (sample 1,
+-40 C, 1.08 V, its decks from that CI run) showed four operating points without good guesses: the first
+deck's point at code 31, started from the guesses of code 0, failed dynamic and true gmin stepping before
+source stepping found it, and so did the ramp at code 20 in mission mode; the trim-mode guesses took 1 525
+iterations of gmin stepping, and the trimmed ramp at -40 C took 686.
+
+Fix: every operating point that has no guesses of its own state goes straight to source stepping
+(noopiter, gminsteps=0). The trim-mode point at code 0 then takes 263 iterations and agrees with the gmin
+solution within 0.1 uV. The first deck computes both presets' guesses, code 31 first (558 iterations,
+against 3 590 after the point at code 0 and 901 from the guesses of code 0), so the search decks hold
+only their trials and ramps. Run side by side on the same machine, sample 1 at -40 C and 1.08 V took 17.0 s
+against 24.4 s. In 12 runs (samples 1, 5, 8, 16, 20, 27 and 37 at -40 C and samples 2, 10, 15, 28 and 33
+at 125 C, both supplies) the code and both searches are the same as in the CI run of 15e4622, and
+error_pct and offset_pct differ by at most 0.001 points (scratch runs of benches/threshold.py on that
+run's headers and netlists).
+
+Most of a run now goes into its transients: about 6 400 iterations in the ten trials (a trial spends
+about 60 time points on the DAC's edge and 100 on the comparator's flip, half of them after the decision
+crosses) and 3 500 in the two ramps, against about 1 800 in operating points and 2 s of parsing three
+decks. These alternatives were tried and dropped, each on the same run:
+
+- Entering mission mode within the settling time of the ramp at code 20, from the trim-mode state that
+  the deck's guesses hold, saved its operating point but cost about 200 iterations more on five of six
+  runs, and moved offset_pct by 0.01 to 0.03 points.
+- Dynamic gmin stepping before source stepping for the ramps took 12 100 iterations against 10 400 on
+  samples 1 and 15, and the plain attempt first about as many.
+- Ramps stepping at most 10 ns saved 2 %, and ramps at twice and four times the slope 4 and 5 %, but at
+  four times the slope the threshold of sample 15 moved by 0.13 points.
+- The default truncation bound for the ramps made the trimmed ramp at -40 C take 5 632 iterations, and
+  a larger Newton limit (itl4 of 25) changed nothing.
