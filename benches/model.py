@@ -14,16 +14,18 @@ ROOT = Path(__file__).resolve().parent.parent
 NAME = "model"
 RATE = 50e6
 
-# Records on transistors: (label, light, pattern, include, stop, trtol)
+# Records on transistors: (label, light, pattern, include, stop, options).
+# The 500 uA record runs at the truncation bound and charge floor of the
+# strong-light records.
 RECORDS = [
-    ("20u", 20e-6, "prbs7", "prbs7_50m.inc", 3.25e-6, None),
-    ("500u", 500e-6, "short", "short_50m.inc", 1.45e-6, 1),
+    ("20u", 20e-6, "prbs7", "prbs7_50m.inc", 3.25e-6, ""),
+    ("500u", 500e-6, "short", "short_50m.inc", 1.45e-6, "trtol=0.2 chgtol=1e-12"),
 ]
 
 
-def transistor_deck(header, netlist, light, include, stop, trtol):
+def transistor_deck(header, netlist, light, include, stop, options):
     bits = model_fit.code_bits(model_fit.DARK_CODE)
-    options = f"option trtol={trtol}" if trtol else ""
+    option_line = f"option {options}" if options else ""
     return f"""* model comparison, receiver on transistors
 .include "{header}"
 .include "{netlist}"
@@ -34,9 +36,10 @@ vvdd vsupply 0 {{vdd}}
 
 .control
 set num_threads=1
-{options}
+{option_line}
+option noopiter gminsteps=0
 save v(stim) v(dout) v(xafe.ref_out) i(vvdd)
-tran 0.5n {stop:g} 0 2n
+tran 0.5n {stop:g} 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata prbs_{light * 1e6:g}u.dat v(stim) v(dout) v(xafe.ref_out) i(vvdd)
@@ -67,7 +70,7 @@ def main():
         program = model_fit.compile_model(folder, [ROOT / "model" / "record_tb.sv"], "record_tb")
 
         figures = {}
-        for label, light, pattern, include, stop, trtol in RECORDS:
+        for label, light, pattern, include, stop, options in RECORDS:
             plan = prbs.schedule(RATE, pattern)
 
             model_fit.progress(NAME, f"model: {label}A {pattern} record in Icarus")
@@ -76,7 +79,7 @@ def main():
             model = model_fit.measure_model_record(record, plan, RATE, pattern)
 
             model_fit.progress(NAME, f"transistors: {label}A {pattern} record in ngspice")
-            model_fit.run_ngspice(folder, f"prbs_{label}", transistor_deck(header, netlist, light, include, stop, trtol))
+            model_fit.run_ngspice(folder, f"prbs_{label}", transistor_deck(header, netlist, light, include, stop, options))
             transistors = measure_transistors(folder, folder / f"prbs_{label}.dat", pattern, vdd)
 
             for key in ("errors", "tplh_ns", "tphl_ns", "tpd_ns", "pwd_ns"):

@@ -7,13 +7,19 @@ vvdd vsupply 0 {vdd}
 .include stimulus/short_50m.inc
 
 .control
-* The falling edge after strong light converges only with a tight truncation
-* bound: at 500 uA and ff_hot, reltol 1e-5 with trtol 1 gave the falling delay
-* within 0.02 ns of reltol 1e-7 (design notes, solver tolerance)
-option trtol=1
+* Only the falling edge after strong light needs a tight truncation bound.
+* trtol 0.2 bounds the amplifier's recovery, and the charge floor of 1 pC
+* keeps the small devices of the comparator and buffer from forcing 1 ps steps
+* at every flip. Against reltol 1e-7 the short 500 uA record read every delay
+* within 0.012 ns at the five corners (design notes, "The records spent their
+* time points in the flips").
+option trtol=0.2 chgtol=1e-12
+* Source stepping alone finds the dark operating point in fewer iterations
+* than gmin stepping, which fails at the ff corners at code 20
+option noopiter gminsteps=0
 * Keep tia_out and the decision to split the distortion between the stages
 save v(stim) v(dout) v(xafe.ref_out) i(vvdd) v(xafe.tia_out) v(xafe.xcore.decision)
-tran 0.5n 1.45u 0 2n
+tran 0.5n 1.45u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata prbs.dat v(stim) v(dout) v(xafe.ref_out) i(vvdd) v(xafe.tia_out) v(xafe.xcore.decision)

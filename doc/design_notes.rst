@@ -1043,3 +1043,102 @@ Makefile gives it) met every one of its rows but one: after 400 mV the comparato
 stays within +0.27 to +0.70 ns, the buffer's within -0.012 to -0.006 ns, the tails keep at least 335 mV
 and the hysteresis lies between 8.4 mV (ss_bcs_cold, 1.08 V) and 15.5 mV (ff_wcs_hot, 1.32 V). The miss
 stands in signoff/pending with the 500 uA record's miss at the same crossing.
+
+The records spent their time points in the flips
+------------------------------------------------
+
+Failing case: the PRBS records, the start-up bench and the model bench's two transistor records took
+about 31 of the 130.3 CPU-minutes of the CI run of 15e4622, prbs_500u alone 11.6 minutes for its five
+runs, and the whole run stood at 91 times the reference record against 60.
+
+Cause: ngspice's own account (``rusage`` after the transient, the CI run's decks rerun one at a time)
+puts the cost in the edges. prbs_500u at tt took 107 455 Newton iterations over 36 242 time points,
+7 989 of them rejected by the truncation check. Of the 28 253 accepted points, 159 lie in the 0.3 us
+of dark before the lone pulse and about 820 more than 20 ns after an edge, while 52 % lie within
+0.3 ns of the comparator's decision or dout switching, about 220 points a flip with steps down to 1 ps.
+The truncation check holds each device charge to reltol times trtol times that charge, but never to
+less than reltol times trtol times chgtol (1e-14 C by default), which at reltol 1e-5 and trtol 1 is
+1e-19 C. Raising chgtol alone to 1e-12 C cut the time points of the short 500 uA record to 0.40 of
+their number, so the small charges at that floor, not the amplifier, set the steps through the flips,
+although only the amplifier's recovery after strong light needs a tight bound. The 5 uA records
+(reltol 1e-4, trtol 7) also spend half their points in the flips, and 13 % in the quiet stretches
+between edges, where the 2 ns limit sets the step. The start-up bench spent
+about 2 000 of its 2 800 points at its 2 ns limit, 900 of them after 2.25 us, where the record only
+gives the final levels. At code 20 the operating point failed dynamic and true gmin stepping at both ff
+corners and took 2 800 to 3 100 iterations before source stepping found it.
+
+Fix: the records at 50, 150 and 500 uA and the model bench's 500 uA record run at trtol 0.2 with chgtol
+1e-12, which bounds the large charges five times tighter than before and the small ones twenty times
+looser. Every record takes steps of up to 10 ns and finds its operating point by source stepping alone
+(noopiter, gminsteps=0). That point agrees with the former one within 70 uV at every corner and code,
+and takes 90 to 380 iterations at the ff corners, 210 at tt and 890 instead of 580 at ss_cold. The
+start-up bench stops at 3 us instead of 4 us, where its final levels agree with those of the longer
+record within 0.3 uV and 8 nA, and keeps its 2 ns limit because its settling times are interpolated
+between points. The 20 uA record of the model bench keeps the tolerance of prbs_20u.
+
+The tolerance was chosen on the short record at 500 uA (prbs_150u's deck at 500 uA), against the same
+record at reltol 1e-7 with trtol 1. The table gives the time points at tt as a share of trtol 1, and
+the largest deviation of tplh_ns, tphl_ns, tpd_ns or pwd_ns from reltol 1e-7 at the corners that were
+run (all five for the first row and the last three).
+
+===========================================  ===========  ======================  ===================
+Setting, with reltol 1e-5                    Points, tt   Largest deviation, ns   pwd_ns at ff_hot
+===========================================  ===========  ======================  ===================
+trtol 1 (before)                             1.00         0.015 (ff_hot)          -0.014
+trtol 7                                      0.62 ff_hot  0.059 (ff_hot)          -0.055
+trtol 1, chgtol 1e-13                        0.64         0.019 (tt)              -0.017
+trtol 1, chgtol 1e-12                        0.40         0.018 (tt)              -0.002
+trtol 0.2, chgtol 5e-13                      0.70         0.010 (ss_cold)         -0.001
+trtol 0.5, chgtol 1e-12, 10 ns steps         0.42         0.020 (ff_cold)         -0.002
+trtol 0.3, chgtol 1e-12, 10 ns steps         0.49         0.014 (ff_cold)         -0.002
+trtol 0.2, chgtol 1e-12, 10 ns steps         0.55         0.011 (ff_cold)         -0.002
+===========================================  ===========  ======================  ===================
+
+With trtol 0.3 the short record at 50 uA and ff_hot read tplh_ns 0.019 ns below reltol 1e-7 (3.368
+against 3.387 ns), against 0.005 ns with trtol 0.2 and 0.002 ns before, so the records keep trtol 0.2.
+
+Each bench ran at the five corners in ``signoff sim`` (prbs100_5u, prbs100_500u and the model at tt, as
+in CI) and was compared run by run with the CI run of 15e4622. Every error count is unchanged, and the
+largest moves of a delay figure were 0.014 ns in prbs_500u (pwd_mean_ns at ss_hot, where pwd_ns went
+from 2.464 to 2.477 ns, and from 2.917 to 2.930 ns at ff_hot), 0.008 ns in prbs_150u and prbs_50u, 0.013 ns in the 5 uA records (tpd_ns of
+prbs_5u_c17 at tt, one edge), 0.003 ns in the model's transistor records (tpd_error_ns moved by
+0.00002 ns) and none in the start-up bench (settle_us equal to 1e-5 us). idd_ma moved by at most
+0.002 %. The CPU seconds below come from each bench's tt run before and after, run at the same time on
+a shared machine.
+
+==============================  =============  ====================  ===========================
+Run at tt                       CPU s          Newton iterations     Time points
+==============================  =============  ====================  ===========================
+prbs_500u                       174 to 105     107 455 to 65 602     36 242 to 20 540
+prbs100_500u                    141 to 83      104 408 to 63 978     35 083 to 19 997
+prbs_150u                       35 to 23       26 689 to 15 286      8 979 to 4 716
+prbs_50u                        37 to 22       26 101 to 14 818      8 785 to 4 560
+prbs_5u                         50 to 47       33 922 to 31 933      10 240 to 9 412
+prbs100_5u                      45 to 44       32 182 to 31 151      9 480 to 9 149
+prbs_5u_c17                     17 to 14       9 375 to 8 261        2 839 to 2 370
+prbs_5u_c23                     15 to 12       9 767 to 8 193        2 856 to 2 406
+startup                         21 to 15       8 309 to 7 309        3 179 to 2 679
+model, 500 uA record            40 to 27       27 270 to 16 304      9 165 to 5 068
+model, 20 uA record             106 to 104     62 646 to 60 748      20 055 to 19 341
+==============================  =============  ====================  ===========================
+
+By the iterations, these benches come to about 22 of their former 31 CPU-minutes in a CI run, 4.4 of
+the 9 minutes saved in prbs_500u.
+
+These alternatives were tried and dropped:
+
+- A charge floor of 1e-13 C in the short 5 uA record at code 23 and ss_hot moved tplh_ns by 0.16 ns and
+  1e-12 C by 0.43 ns, and 1e-13 C in the short 20 uA record at tt moved tphl_ns by 0.016 ns. The
+  comparator's slow decision at small overdrive is held by the small devices' floor, so those records
+  keep the default. A larger trtol with the same floor (trtol 14 or 20 at 5 uA, 20 at 20 uA) saved only
+  3 to 8 % of the points.
+- Raising the Newton limit itl4 from 10 to 30 gave the same 8 341 time points on the short 500 uA record,
+  so the rejected points are truncation rejections.
+- Gear of order 3 (maxord=3) gave the same points and figures as order 2.
+- Changing trtol between edges by stopping the transient and resuming it does not work: an ``option``
+  command after the transient has started does not reach it on resume (an RC deck kept the point
+  density of trtol 1 after a resume at trtol 7).
+- Steps of up to 20 ns instead of 10 ns saved 2 % more in the 5 uA records. In the start-up bench,
+  limits of 5 and 10 ns moved tia_settle_us by up to 1.2 and 0.4 ns, so it keeps 2 ns.
+- The 0.3 us of dark before the lone pulse costs 41 points with 10 ns steps. measure_prbs.py measures
+  the lone pulse's edges, so the lead-in was not shortened.

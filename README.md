@@ -337,7 +337,7 @@ Every testbench feeds the receiver through real source impedances: VDD through 1
 
 The pulse-width distortion pwd_ns is the largest |tPLH - tPHL| over every pair of adjacent edges, so a single pulse that misses shows even when the means agree. Delays run from the 50 % point of the light to dout crossing vdd/2. The threshold is the mean of the rising and falling trip points. The searches run as short transients whose operating point holds the preset code, each trial held for 70 ns. Each search runs in a deck of its own, started from node guesses in its own comparator state (an operating point at code 0 for the first and at code 31 for the second), so that no trial's operating point needs gmin stepping. The trip points come from a ramp of light up and down at 9 uA/us over 3 uA, whose equal delays on both slopes cancel in the mean: at the trimmed code it starts from 1 uA, and at code 20 it is centred on the threshold that the trim code predicts (one LSB of 0.125 uA for each code from 20). A transient of the threshold bench that stops early runs once more with a finer step, and a run fails unless every transient reached its end.
 
-The benches run at the solver tolerance at which their figures have converged (design notes, "Solver tolerance and the strong-light falling edge"): reltol 1e-5 from signoff/photorx.toml, with the truncation bound trtol at 1 in the records at 50, 150 and 500 uA, whose falling edge after strong light came up to 0.5 ns early at reltol 1e-4 and 0.1 ns early at 1e-5 with the default bound; the 5 uA records, the threshold bench and the noise bench run at 1e-4. Every node has 10 GOhm to ground (rshunt), without which the receiver's operating point at ss and -40 C runs into NaN from every start, and the noise bench's comparator copy and the comparator bench run with trtol 3, which keeps the step from collapsing at the comparator's flip.
+The benches run at the solver tolerance at which their figures have converged (design notes, "Solver tolerance and the strong-light falling edge"): reltol 1e-5 from signoff/photorx.toml, with the truncation bound trtol at 0.2 and a charge floor chgtol of 1 pC in the records at 50, 150 and 500 uA, whose falling edge after strong light came up to 0.5 ns early at reltol 1e-4 and 0.1 ns early at 1e-5 with the default bound; the 5 uA records, the threshold bench and the noise bench run at 1e-4. The charge floor lets the small devices of the comparator and buffer switch in coarser steps without moving the delays (design notes, "The records spent their time points in the flips"). The records take steps of up to 10 ns between edges and find their operating point by source stepping alone. Every node has 10 GOhm to ground (rshunt), without which the receiver's operating point at ss and -40 C runs into NaN from every start, and the noise bench's comparator copy and the comparator bench run with trtol 3, which keeps the step from collapsing at the comparator's flip.
 
 The noise bench takes the comparator's hysteresis from a copy of the comparator ramped through both trips at 20 and 10 mV per microsecond, extrapolated to zero slope. Its noise bandwidth is the integral of the squared response of v(xp) - v(xn) at the balance point over its low-frequency value, and the noise of tia_out against ref_out is integrated up to that bandwidth. The noisy threshold bench shapes a seeded current from the input-referred spectrum of the same noise run up to the comparator's noise bandwidth (benches/noise_source.py) and adds it at the photodiode.
 
