@@ -11,7 +11,11 @@ iac pd 0 dc 0 ac 1
 * configuration's 1e-5 the operating point of the loop bench failed on the
 * schematic at ss_cold, 70 uA and 1.32 V (design notes, solver tolerance)
 option reltol=1e-4
-op
+* Every operating point here starts from nothing, where the plain Newton
+* attempt fails, so go straight to source stepping, which takes fewer
+* iterations than gmin stepping. The AC run solves its own operating point,
+* so no separate op is run.
+option noopiter gminsteps=0
 ac dec 40 100k 2g
 let zt = mag(v(xafe.tia_out))
 meas ac zt_low find zt at=100k

@@ -2,7 +2,7 @@
 
 .include ../spice/photorx_afe.spice
 
-.param step_on=0 ramp_on=1 trip=0
+.param step_on=0 ramp_on=1 trip=0 receiver_on=1 receiver_load=0
 .param source_ohm=250 wire_cap=20f
 .param dark=-50m od1=5m od2=40m od3=400m
 .param t1=10n t2=110n t3=210n hold=50n edge=1n
@@ -14,6 +14,7 @@ rvdd vsupply vdd 1
 
 * Run a receiver in the dark at code 20, so that inn follows ref_out over
 * corner and supply. Its own comparator and buffer stay in place.
+.if (receiver_on == 1)
 iiref vsupply iref 10u
 riref iref 0 10meg
 ciref iref 0 1p
@@ -21,8 +22,15 @@ rpd iin pd 100
 cpd pd 0 2p
 ritest itest 0 1meg
 vhigh high 0 {vdd}
-xrx vdd 0 iin iin din din itest iref 0 0 0 high 0 high rx_dout rx_tia rx_ref rx_ibdac rx_ibdac photorx_core
+vrx vdd rx_vdd 0
+xrx rx_vdd 0 iin iin din din itest iref 0 0 0 high 0 high rx_dout rx_tia rx_ref rx_ibdac rx_ibdac photorx_core
 crx rx_dout 0 0.5p
+.else
+* The transients run with a sink of the receiver's supply current in its
+* place, which keeps the drop across the 1 Ohm. With the receiver in the
+* matrix they took about fifteen times as long.
+irx vdd 0 {receiver_load}
+.endif
 
 * Base of both inputs, set to the receiver's ref_out from an operating point
 vbase base 0 0.4
@@ -68,9 +76,19 @@ cdout dout 0 0.5p
 * Hold the base at the operating point of ref_out. With a source that
 * followed ref_out through the transient, ngspice stopped at the
 * comparator's flip at 1.32 V.
+* Source stepping finds this operating point in a fifth of the iterations of
+* gmin stepping at ss_cold, so skip the plain Newton attempt.
+option noopiter gminsteps=0
 op
 let level = v(rx_ref)
 set level = "$&level"
+let load = i(vrx)
+set load = "$&load"
+
+* Replace the receiver by its supply current
+alterparam receiver_on=0
+alterparam receiver_load=$load
+reset
 alter vbase dc = $level
 
 * Take the static trip points from a ramp of 10 mV per us. Every measure

@@ -14,9 +14,15 @@ ibreak 0 dac_follow dc 0 ac 0
 * configuration's 1e-5 the operating point of the loop bench failed on the
 * schematic at ss_cold, 70 uA and 1.32 V (design notes, solver tolerance)
 option reltol=1e-4
-op
-echo ibias_v = $&v(dac_bias)
+* Every operating point here starts from nothing, where the plain Newton
+* attempt fails, so go straight to source stepping, which takes fewer
+* iterations than gmin stepping. Each AC run solves its own operating point,
+* and keepopinfo keeps the first one as plot op1, so no separate op is run.
+option noopiter gminsteps=0 keepopinfo
+
+* voltage injection, then current injection
 ac dec 40 1k 10g
+echo ibias_v = $&op1.v(dac_bias)
 alter vbreak acmag=0
 alter ibreak acmag=1
 ac dec 40 1k 10g

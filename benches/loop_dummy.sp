@@ -14,7 +14,13 @@ ibreak 0 in_dummy dc 0 ac 0
 * configuration's 1e-5 the operating point of the loop bench failed on the
 * schematic at ss_cold, 70 uA and 1.32 V (design notes, solver tolerance)
 option reltol=1e-4
-op
+* Every operating point here starts from nothing, where the plain Newton
+* attempt fails, so go straight to source stepping, which takes fewer
+* iterations than gmin stepping. Each AC run solves its own operating point,
+* so no separate op is run.
+option noopiter gminsteps=0
+
+* voltage injection, then current injection
 ac dec 40 100k 10g
 alter vbreak acmag=0
 alter ibreak acmag=1

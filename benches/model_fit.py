@@ -102,7 +102,6 @@ set wr_vecnames
 option reltol=1e-4 noopiter
 
 * small-signal response in the dark
-op
 ac dec 40 100k 2g
 let zt = mag(v(xafe.tia_out))
 meas ac zt_low find zt at=100k

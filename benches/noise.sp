@@ -75,6 +75,13 @@ print band_mhz
 alter vprobe_diff acmag = 0
 alter iac acmag = 1
 
+* Each noise analysis solves the operating point from nothing, where the plain
+* Newton attempt fails, so go straight to source stepping, which takes fewer
+* iterations. The operating points above keep gmin stepping: the copy has two
+* stable states at its balance point, and the state that the solver picks
+* there sets the noise bandwidth.
+option noopiter gminsteps=0
+
 * noise of tia_out against ref_out, referred to the light current
 * ngspice gives the integrated totals as rms values
 noise v(xafe.tia_out, xafe.ref_out) iac dec 20 1k 50meg
