@@ -28,7 +28,7 @@ crx rx_dout 0 0.5p
 .else
 * The transients run with a sink of the receiver's supply current in its
 * place, which keeps the drop across the 1 Ohm. With the receiver in the
-* matrix they took about fifteen times as long.
+* matrix they took about ten times as long.
 irx vdd 0 {receiver_load}
 .endif
 
