@@ -1176,3 +1176,47 @@ These alternatives were tried and dropped:
   limits of 5 and 10 ns moved tia_settle_us by up to 1.2 and 0.4 ns, so it keeps 2 ns.
 - The 0.3 us of dark before the lone pulse costs 41 points with 10 ns steps. measure_prbs.py measures
   the lone pulse's edges, so the lead-in was not shortened.
+
+The small-signal and comparator benches repeated their operating points
+------------------------------------------------------------------------
+
+Failing case: in the CI run of commit 15e4622 the loop, loop_dummy, loop_dac and ac_0u benches took
+13.2 CPU-minutes for their 185 runs, the comparator bench 2.6 and the noise bench 4.9. ngspice solves
+every analysis's operating point from nothing, even an op that follows an op, and at many corners the
+plain Newton attempt and both kinds of gmin stepping failed before source stepping found it: 9 345
+iterations for the loop bench at ss_cold and 0 uA, 8 694 for loop_dummy at tt, 7 924 for loop_dac at
+ff_hot and 1.32 V, and 2 839 for each noise analysis at ff_hot and 1.32 V. In the comparator bench the
+receiver that sets the inputs' base level stayed in the matrix through all three transients, about ten
+times the cost of the comparator under test.
+
+Fix: these benches go straight to source stepping (noopiter, gminsteps=0). The loop benches read their
+levels from the operating point that the first AC run keeps (keepopinfo), so each run solves two points
+instead of three, and ac_0u, loop_dummy and the model's receiver deck drop an op that nothing read. The
+comparator bench takes the base level and the receiver's supply current from one operating point, then
+replaces the receiver by a sink of that current (the drop across the supply's 1 Ohm stays) for its
+transients. The noise bench keeps gmin stepping for its comparator copy's balance point, because the
+copy has two stable states there and the solver's choice sets the noise bandwidth, and uses source
+stepping only for its three noise analyses.
+
+Every run of these benches at the five corners (``signoff sim``, all at-points) was compared with the
+CI run of 15e4622: pm_deg moved by at most 0.0003 degrees, crossovers by 0.002 %, levels and loop gains
+by 0.0014 %, the comparator's delays by 0.3 ps, its hysteresis by 0.4 uV, and the noise figures by
+4e-6 relative; every worst value of a row is the same to its printed digits, and trim_model's
+parameters, curve and codes are identical. The crossings' decks converged at all four crossings. Run by
+run, the loop bench took 259 CPU seconds against 683, the comparator bench 26 against 178 and the noise
+bench 276 against 326 (scratch runs of each before and after on a shared machine).
+
+These alternatives were tried and dropped:
+
+- The noise bench's transient without the receiver ran four times cheaper but stopped at the copy's
+  slow flip in 4 of 88 scratch runs, and the copy's state at its balance point flipped with trip shifts
+  of a few microvolts, moving the noise bandwidth by up to 3 %.
+- A fixed ladder of source steps (srcsteps of 3, 5 and 10) failed at many operating points.
+- 20 AC points a decade in the loop bench saved 3 % and moved a phase margin by 0.12 degrees.
+- The pseudo-transient operating point (optran) needed as many iterations.
+- The model's DAC codes in one DC sweep failed to continue at every code (132 082 iterations at
+  ss_cold), and source stepping for its curve's first point moved dummy_offset_a by 0.65 %.
+- The model's trim testbench at a 500 ps step changed the search at ss_cold at 750 ps, so it keeps
+  250 ps.
+- trim_cosim at a truncation bound of 3 for its XSPICE parts saved 5 s of 39 s with trials decided
+  within a fraction of an LSB of the trip, so it was not changed.
