@@ -68,42 +68,42 @@ The trim logic, photorx_trim:
 
 ## Results
 
-The figures come from the CI run of commit 15e4622: `.ci/run` in a fresh clone with an empty HOME and nothing else running, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 18.1 minutes on 8 cores. Both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic"; the model's rows come from the model fitted at each corner, and the logic's rows from the RTL and the routed trim logic. The receiver with tia simulated from its schematic was not run for this release's circuits (the amplifier with R1 at 15 kOhm and the four-stage comparator), so the table has no schematic columns. Every bench runs at the solver tolerance at which its figures converged (see Testbenches). The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN` with an empty schematic run, less its two schematic columns.
+The figures come from the CI run of commit 3668198: `.ci/run` in a fresh clone with an empty HOME and nothing else running, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 18.3 minutes on 8 cores. Both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic"; the model's rows come from the model fitted at each corner, and the logic's rows from the RTL and the routed trim logic. The receiver with tia simulated from its schematic was not run for this release's circuits (the amplifier with R1 at 15 kOhm and the four-stage comparator), so the table has no schematic columns. Every bench runs at the solver tolerance at which its figures converged (see Testbenches). The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN` with an empty schematic run, less its two schematic columns.
 
 | Row | Limit | tt, extracted | Worst, extracted |
 |---|---|---|---|
 | function_tt | at most 0 | 0 | 0, tt, met |
 | ber_5u | at most 0 | 0 | 0, tt, met |
 | ber_500u | at most 0 | 0 | 0, tt, met |
-| pwd_5u | at most 3 | 0.3931 | 0.45934 ns, ss_cold, met |
-| pwd_500u | at most 3 | 2.253 | 2.9174 ns, ff_hot, met |
+| pwd_5u | at most 3 | 0.393 | 0.45925 ns, ss_cold, met |
+| pwd_500u | at most 3 | 2.254 | 2.9304 ns, ff_hot, met |
 | tpd_20u | at most 12 | 5.224 | 6.5077 ns, ss_hot, met |
 | zt_0u | at least 15 | 19.78 | 17.176 kOhm, ff_hot, met |
 | bw_0u | at least 40 | 180.9 | 141.63 MHz, ss_hot, met |
 | pm_tia | at least 50 | 61.1 (iph=20u) | 59.365 deg, ff_hot iph=20u, met |
 | pm_dummy | at least 50 | 64.57 | 62.491 deg, ff_hot, met |
 | startup | at most 2 | 1.306 | 1.3071 us, ss_hot, met |
-| threshold | at most 15 | 12.54 (temp=125 vdd=1.32 sample 15) | 12.536 %, tt temp=125 vdd=1.32 sample 15, met |
+| threshold | at most 15 | 12.54 (temp=125 vdd=1.32 sample 15) | 12.535 %, tt temp=125 vdd=1.32 sample 15, met |
 | offset_before_trim (stretch) | no limit | 55.41 (temp=125 vdd=1.32, 3sigma of 40 samples) | -60.885 %, tt temp=-40 vdd=1.08, 3sigma of 40 samples, measured |
 | trim_model | at most 1 | 1 | 1, tt, met |
 | trim_cosim | at most 1 | 0 | 0, tt, met |
 | idd | at most 3.5 | 3.204 | 3.2041 mA, tt, met |
-| model_tpd | at most 1.5 | 0.2739 | 0.27393 ns, tt, met |
+| model_tpd | at most 1.5 | 0.2739 | 0.27391 ns, tt, met |
 | logic_bench | at most 0 | 0 | 0, tt, met |
 | logic_reset | at most 0 | 0 | 0, tt, met |
 | flow_setup | at least 0 | 58.74 | 58.744 ns, tt, met |
 | flow_hold | at least 0 | 0.0735 | 0.0735 ns, tt, met |
 | flow_route | at most 0 | 0 | 0, tt, met |
-| pwd_100m_5u (stretch) | at most 2 | 0.4007 | 0.40068 ns, tt, met |
-| pwd_100m_500u (stretch) | at most 2 | 2.285 | 2.2851 ns, tt, missed |
+| pwd_100m_5u (stretch) | at most 2 | 0.4006 | 0.40064 ns, tt, met |
+| pwd_100m_500u (stretch) | at most 2 | 2.287 | 2.2873 ns, tt, missed |
 | ber_100m_5u (stretch) | at most 0 | 0 | 0, tt, met |
 | ber_100m_500u (stretch) | at most 0 | 0 | 0, tt, met |
 | noise (stretch) | at most 20 | 19.91 | 19.907 nA, tt, met |
 | pwd_20u | at most 3 | 1.146 | 1.5697 ns, ff_hot, met |
-| pwd_50u | at most 3 | 1.547 | 2.0588 ns, ff_hot, met |
-| pwd_150u | at most 3 | 1.915 | 2.5081 ns, ff_hot, met |
-| pwd_5u_code17 | at most 3 | 0.08012 | 0.22853 ns, ff_hot, met |
-| pwd_5u_code23 | at most 3 | 0.7921 | 0.96909 ns, ss_hot, met |
+| pwd_50u | at most 3 | 1.545 | 2.0608 ns, ff_hot, met |
+| pwd_150u | at most 3 | 1.908 | 2.5116 ns, ff_hot, met |
+| pwd_5u_code17 | at most 3 | 0.0796 | 0.22848 ns, ff_hot, met |
+| pwd_5u_code23 | at most 3 | 0.7921 | 0.96916 ns, ss_hot, met |
 | ber_50u | at most 0 | 0 | 0, tt, met |
 | ber_150u | at most 0 | 0 | 0, tt, met |
 | ber_5u_code17 | at most 0 | 0 | 0, tt, met |
@@ -116,26 +116,26 @@ The figures come from the CI run of commit 15e4622: `.ci/run` in a fresh clone w
 | zt_0u_supply | at least 15 | 19.44 (vdd=1.08) | 16.508 kOhm, ff_hot vdd=1.08, met |
 | bw_0u_supply | at least 40 | 176.8 (vdd=1.08) | 141.63 MHz, ss_hot vdd=1.08, met |
 | startup_supply | at most 2 | 1.306 (vdd=1.08) | 1.3071 us, ss_hot vdd=1.08, met |
-| cmp_skew_40mv | at least -0.8, at most 0.8 | 0.3462 | 0.6257 ns, ss_hot, met |
-| cmp_skew_400mv | at least -0.6, at most 0.6 | -0.0835 | -0.5195 ns, ff_hot, met |
-| buffer_skew | at least -0.1, at most 0.1 | -0.0075 | -0.0104 ns, ff_hot, met |
+| cmp_skew_40mv | at least -0.8, at most 0.8 | 0.3463 | 0.6255 ns, ss_hot, met |
+| cmp_skew_400mv | at least -0.6, at most 0.6 | -0.0837 | -0.5195 ns, ff_hot, met |
+| buffer_skew | at least -0.1, at most 0.1 | -0.0074 | -0.0102 ns, ff_hot, met |
 | cmp_tail_headroom | at least 150 | 498.2 | 328.48 mV, ss_cold, met |
 | comparator_noise | at least 6 | 9.247 (vdd=1.08) | 8.7545, ff_hot vdd=1.32, met |
-| threshold_noise | at most 15 | 0.6094 (noise_seed=2) | 0.60942 %, tt noise_seed=2, met |
+| threshold_noise | at most 15 | 0.6096 (noise_seed=2) | 0.6096 %, tt noise_seed=2, met |
 | idd_corners (stretch) | no limit | 3.204 | 3.2041 mA, tt, measured |
 | trim_model_fail | at most 0 | 0 | 0, tt, met |
 | model_hysteresis | at least 2.4, at most 12 | 11.2 | 11.197 mV, tt, met |
 
-Every binding row and every project row is met at every corner. Past the corners, at the crossing of fast devices with slow resistors and capacitors at 125 C and 1.32 V, the 500 uA record reads 3.06 ns and the comparator's skew after 400 mV 0.75 ns, both missed and in signoff/pending (see Crossings). The closest is the distortion after strong light at ff_hot: pwd_500u reads 2.92 ns and pwd_150u 2.51 ns against 3 ns, above the 2.5 ns that the distortion budget aims at, while every 5 uA record stays below 1 ns (pwd_5u_code23 0.97 ns at its worst). The shares of the budget landed as follows, in ns of tPLH - tPHL at each record's worst corner (the light's share is computed, the others are the records' skew figures):
+Every binding row and every project row is met at every corner. Past the corners, at the crossing of fast devices with slow resistors and capacitors at 125 C and 1.32 V, the 500 uA record reads 3.06 ns and the comparator's skew after 400 mV 0.75 ns, both missed and in signoff/pending (see Crossings). The closest is the distortion after strong light at ff_hot: pwd_500u reads 2.93 ns and pwd_150u 2.51 ns against 3 ns, above the 2.5 ns that the distortion budget aims at, while every 5 uA record stays below 1 ns (pwd_5u_code23 0.97 ns at its worst). The shares of the budget landed as follows, in ns of tPLH - tPHL at each record's worst corner (the light's share is computed, the others are the records' skew figures):
 
 | Record, worst corner | Light | Amplifier | Comparator | Buffer | tPLH - tPHL, mean | pwd_ns |
 |---|---|---|---|---|---|---|
-| 5 uA, code 23, ss_hot | +0.19 | +0.21 | +0.55 | -0.01 | +0.95 | 0.97 |
+| 5 uA, code 23, ss_hot | +0.19 | +0.21 | +0.55 | -0.01 | +0.94 | 0.97 |
 | 5 uA, code 20, ss_cold | 0 | +0.01 | +0.32 | 0 | +0.33 | 0.46 |
-| 50 uA, ff_hot | -1.12 | -0.71 | -0.20 | -0.01 | -2.05 | 2.06 |
-| 150 uA, ff_hot | -1.21 | -1.00 | -0.28 | -0.01 | -2.50 | 2.51 |
-| 500 uA, ff_hot | -1.24 | -1.30 | -0.36 | -0.01 | -2.91 | 2.92 |
-| 500 uA, ss_hot | -1.24 | -1.28 | +0.09 | -0.01 | -2.44 | 2.46 |
+| 50 uA, ff_hot | -1.12 | -0.71 | -0.21 | -0.01 | -2.05 | 2.06 |
+| 150 uA, ff_hot | -1.21 | -1.00 | -0.29 | -0.01 | -2.50 | 2.51 |
+| 500 uA, ff_hot | -1.24 | -1.31 | -0.37 | -0.01 | -2.92 | 2.93 |
+| 500 uA, ss_hot | -1.24 | -1.29 | +0.08 | -0.01 | -2.45 | 2.48 |
 
 The amplifier takes more than its allowance of 0.56 ns after strong light (1.1 to 1.3 ns from 150 to 500 uA): its fall is set by the boost's diode node and the loop's own settling, and each further 0.07 ns costs about one degree of phase margin at 10 to 20 uA (design notes). The comparator's share at 400 mV is within its allowance at every corner and helps at every corner but ff_hot. The comparator bench's own steps read, at the corners' supplies:
 
@@ -175,42 +175,42 @@ photorx_trim (rtl/photorx_trim.sv, described in doc/trim_logic.rst) runs the two
 
 ## CPU time in CI
 
-.ci/run prints the CPU time of every bench of the sign-off runs, summed over its runs from each run folder's file times (every run is one thread, the flow included), and its ratio to the prbs_20u run at tt of the same CI run, because machines of this kind differ by two to one in speed. The table below is that printout from the CI run of 15e4622. It covers the benches and the faults' benches, not DRC, LVS, extraction or netlisting.
+.ci/run prints the CPU time of every bench of the sign-off runs, summed over its runs from each run folder's file times (every run is one thread, the flow included), and its ratio to the prbs_20u run at tt of the same CI run, because machines of this kind differ by two to one in speed. The table below is that printout from the CI run of 3668198. It covers the benches and the faults' benches, not DRC, LVS, extraction or netlisting.
 
 | Configuration | Bench | Runs | CPU minutes | Ratio to reference |
 |---|---|---|---|---|
-| photorx | threshold | 160 | 62.3 | 43.4 |
-| photorx | prbs_500u | 5 | 11.6 | 8.1 |
-| photorx | loop | 145 | 9.6 | 6.7 |
-| photorx | prbs_20u | 5 | 6.8 | 4.7 |
-| photorx | noise | 11 | 4.9 | 3.4 |
-| photorx | prbs_5u | 5 | 4.2 | 2.9 |
-| photorx | prbs_50u | 5 | 2.9 | 2.0 |
-| photorx | threshold_noise | 3 | 2.9 | 2.0 |
-| photorx | prbs_150u | 5 | 2.8 | 1.9 |
-| photorx | trim_model | 5 | 2.6 | 1.8 |
-| photorx | startup | 15 | 2.6 | 1.8 |
-| photorx | cmp | 5 | 2.6 | 1.8 |
-| photorx | model | 1 | 2.4 | 1.7 |
-| photorx | prbs100_500u | 1 | 2.2 | 1.5 |
-| photorx | flow | 1 | 1.4 | 1.0 |
-| photorx | ac_0u | 15 | 1.3 | 0.9 |
-| photorx | loop_dummy | 15 | 1.2 | 0.9 |
-| photorx | prbs_5u_c23 | 5 | 1.1 | 0.8 |
-| photorx | loop_dac | 10 | 1.1 | 0.7 |
-| photorx | trim_cosim | 1 | 1.1 | 0.7 |
-| photorx | prbs_5u_c17 | 5 | 1.0 | 0.7 |
-| photorx | prbs100_5u | 1 | 0.7 | 0.5 |
-| fault hysteresis_source_width | trim_model | 1 | 0.6 | 0.4 |
-| fault agc_replica_width | ac_0u | 5 | 0.4 | 0.3 |
+| photorx | threshold | 160 | 63.1 | 33.5 |
+| photorx | prbs_500u | 5 | 9.4 | 5.0 |
+| photorx | prbs_20u | 5 | 9.4 | 5.0 |
+| photorx | noise | 11 | 5.8 | 3.1 |
+| photorx | prbs_5u | 5 | 4.9 | 2.6 |
+| photorx | loop | 145 | 4.6 | 2.5 |
+| photorx | threshold_noise | 3 | 4.0 | 2.1 |
+| photorx | trim_model | 5 | 3.7 | 2.0 |
+| photorx | startup | 15 | 3.7 | 1.9 |
+| photorx | model | 1 | 2.8 | 1.5 |
+| photorx | prbs_150u | 5 | 2.2 | 1.2 |
+| photorx | prbs_50u | 5 | 2.1 | 1.1 |
+| photorx | flow | 1 | 1.8 | 1.0 |
+| photorx | prbs100_500u | 1 | 1.7 | 0.9 |
+| photorx | trim_cosim | 1 | 1.4 | 0.7 |
+| photorx | prbs_5u_c17 | 5 | 1.3 | 0.7 |
+| photorx | prbs_5u_c23 | 5 | 1.3 | 0.7 |
+| photorx | prbs100_5u | 1 | 0.8 | 0.4 |
+| fault hysteresis_source_width | trim_model | 1 | 0.7 | 0.4 |
+| photorx | cmp | 5 | 0.5 | 0.3 |
+| photorx | loop_dummy | 15 | 0.4 | 0.2 |
+| photorx | ac_0u | 15 | 0.4 | 0.2 |
+| photorx | loop_dac | 10 | 0.3 | 0.2 |
+| fault agc_replica_width | ac_0u | 5 | 0.1 | 0.1 |
 | tia | tia_alone | 3 | 0.0 | 0.0 |
-| fault trim_mean_rounds_down | logic | 1 | 0.0 | 0.0 |
 | photorx | logic | 1 | 0.0 | 0.0 |
-| all | all | 435 | 130.3 | 90.8 |
+| fault trim_mean_rounds_down | logic | 1 | 0.0 | 0.0 |
+| all | all | 435 | 126.4 | 67.1 |
 
-The whole is 91 times the prbs_20u run at tt (86.2 s), against an aim of 60, and stands in signoff/pending. The CI run took 18.1 minutes on 8 cores. The threshold row's 160 runs take 43 times the reference on their own. Each of them runs both trim searches at 27 C and 1.2 V before its trip points; the searches now run from node guesses in their own comparator state, with shorter trip ramps (14 % cheaper a run on the circuits before this release), the model's characterisation uses source stepping and a shorter step record (37 % cheaper), and the comparator bench steps coarsely through its quiet holds (25 % cheaper). The four-stage comparator and the amplifier with R1 at 15 kOhm made every receiver run slower, so the threshold row costs more than before (62 CPU-minutes against 49). A further saving needs a cheaper way through the DAC edges and comparator flips of each trial (design notes).
+The whole is 67 times the prbs_20u run at tt (113.1 s), against an aim of 60, and stands in signoff/pending. The CI run of 15e4622 read 91 times (130.3 CPU-minutes against a reference of 86.2 s): this machine ran every bench about a third slower in the later run, so only the ratios compare. The threshold row fell from 43 to 34 times the reference, the small-signal, noise and comparator benches from 14.4 to 6.4 times, and the PRBS records other than the reference and the start-up bench from 20.3 to 14.5 times, with every figure within the tolerances in the design notes ("The threshold bench's operating points went through every fallback", "The records spent their time points in the flips" and "The small-signal and comparator benches repeated their operating points"). Each of them now finds an operating point without guesses by source stepping alone. The threshold row's 160 runs still take half of CI. Each of them runs both trim searches at 27 C and 1.2 V before its trip points, and what remains of a run is spent at the DAC edges and comparator flips of its ten trials and two ramps.
 
-The reference run's own solver settings changed in this release: rshunt went from 1 TOhm to 10 GOhm for the receiver's operating point at ss and -40 C (design notes). The record's deck is unchanged. In the sign-off run of the same circuits before CI with 1 TOhm the reference took 76 s, and in the CI run of commit 1f41683 with 10 GOhm 81 s (that run stopped on one point of the noise bench, whose deck then gained a tighter truncation bound), on the same machine with 8 jobs at once, within the tenth by which single runs move between runs.
+The reference run's deck and solver settings are unchanged since the CI run of 15e4622.
 
 ## Crossings
 
@@ -257,7 +257,7 @@ make main    # builds the netlists and the layout, then runs the 20 uA PRBS7 rec
 make test    # installs the Python packages, runs the measurement tests, then signoff run on both configurations
 ```
 
-`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` took 18.1 minutes on 8 cores in the CI run of 15e4622 named above. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes). `make logic` runs the trim logic's testbench and reset test, `make flow` takes the trim logic through the stock flow in build/flow, `make model_records` runs the model's PRBS15 records at the five corners, and `make datasheet DATASHEET_RUN=RUN/spec` draws the datasheet's curves and table from a sign-off run.
+`make main` prints the errors, tplh_ns, tphl_ns, pwd_ns (the largest distortion of any single pulse) and tpd_ns of the record. `make test` took 18.3 minutes on 8 cores in the CI run of 3668198 named above. `make crossings` runs each block's shortest testbench at the crossings of passives against transistors (see the design notes). `make logic` runs the trim logic's testbench and reset test, `make flow` takes the trim logic through the stock flow in build/flow, `make model_records` runs the model's PRBS15 records at the five corners, and `make datasheet DATASHEET_RUN=RUN/spec` draws the datasheet's curves and table from a sign-off run.
 
 ## Sign-off
 
