@@ -127,7 +127,7 @@ mean of both trip currents, is nearest 2.5 uA) is 1, 10, 20 and 30, and then one
 need code -4 and one that would need code 35. code_error is the worst distance from the ideal over
 the first four, and fail_missed counts the last two that did not end with trim_fail asserted. Note
 that with the ideal code at 1 and 30 the search returns 0 and 31 with trim_fail asserted, as the
-logic defines it, which gives the code_error of 1 at every corner (CI run of commit 15e4622).
+logic defines it, which gives the code_error of 1 at every corner (CI run of commit 3668198).
 
 Run the PRBS15 records at every corner with ``make model_records``. Each corner characterises its
 own parameters first.
@@ -135,7 +135,7 @@ own parameters first.
 Accuracy
 --------
 
-The model bench at tt (CI run of commit 15e4622) gave these delays, in ns:
+The model bench at tt (CI run of commit 3668198) gave these delays, in ns:
 
 ====================  ======  ===========
 Record                Model   Transistors
