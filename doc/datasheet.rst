@@ -183,7 +183,7 @@ Figure, ns                      Model    Transistors
 ==============================  =======  ===========
 
 The propagation delay of the model agrees with the extracted transistors within 0.27 ns at 20 uA
-(the specification allows 1.5 ns), and the falling delay after 500 uA within 0.40 ns. Both edges at
+(the specification allows 1.5 ns), and the falling delay after 500 uA within 0.41 ns. Both edges at
 20 uA come about 0.3 ns late on the model, because its output pole also slows the rise from the dark
 level and its falling slew limit is fitted on a single 500 uA step.
 

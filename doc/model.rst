@@ -147,7 +147,7 @@ Record                Model   Transistors
 500 uA, pwd           2.56    2.25
 ====================  ======  ===========
 
-tpd_error_ns is 0.27 and tphl_500u_error_ns is 0.40. Both edges at 20 uA are about 0.3 ns late on the
+tpd_error_ns is 0.27 and tphl_500u_error_ns is 0.41. Both edges at 20 uA are about 0.3 ns late on the
 model, because the output pole also slows the rise from the dark level.
 
 The PRBS15 records on the model (model_records at the five corners, commit c5c93ad, the circuits of the
