@@ -305,11 +305,16 @@ Findings of the review of the drawn and extracted core
        0.006 points on 42 runs against the former bench); the model's characterisation uses source
        stepping and a shorter step record (37 % cheaper, parameters within 0.01 % but the falling slew
        within 0.4 %); the comparator bench steps at most 0.5 ns in its holds (25 % cheaper, delays
-       within 5 ps).
-     - Not met. In the CI run of commit 15e4622 the whole took 130.3 CPU-minutes, 91 times its prbs_20u
-       run at tt (86.2 s), and the threshold row 62.3 of them (43 times). The four-stage comparator and the
-       amplifier with R1 at 15 kOhm made every receiver run slower, so the three cuts above did not
-       bring the whole down. The aim stands in signoff/pending with its attempts.
+       within 5 ps). Every operating point without guesses of its own state now goes straight to
+       source stepping, the threshold bench finds both presets' guesses in one deck, the loop benches
+       read their levels from the first AC run's operating point, the comparator bench runs its
+       transients without the receiver, and the 50 to 500 uA records bound large charges tighter and
+       small ones looser (trtol 0.2, chgtol 1e-12) with steps of up to 10 ns (codes identical, delays
+       within 0.015 ns, margins within 0.0003 degrees).
+     - Not met. In the CI run of commit 15e4622 the whole took 91 times its prbs_20u run at tt and the
+       threshold row 43 times. In the CI run of commit 3668198 the whole took 67 times (126.4
+       CPU-minutes, reference 113.1 s) and the threshold row 34 times. The aim stands in signoff/pending
+       with its attempts.
    * - E2
      - high
      - Every distortion row stood on outbuf's fixed rising-edge delay line, within 0.15 ns of its
