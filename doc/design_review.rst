@@ -325,8 +325,8 @@ Findings of the review of the drawn and extracted core
        a wideband gain stage ahead of its band-limiting stage. A budget of the distortion in the README
        gives each stage its share, and the comparator bench holds the comparator's and buffer's shares
        at every corner.
-     - Same CI run: pwd_5u_code23 met at every corner (0.97 ns at its worst, ss_hot), every 5 uA record
-       below 1 ns, pwd_500u 2.92 ns and pwd_150u 2.51 ns at ff_hot, met but above the 2.5 ns aimed at,
+     - CI run of commit 3668198: pwd_5u_code23 met at every corner (0.97 ns at its worst, ss_hot), every
+       5 uA record below 1 ns, pwd_500u 2.93 ns and pwd_150u 2.51 ns at ff_hot, met but above the 2.5 ns aimed at,
        tpd_20u at most 6.51 ns (ss_hot). The comparator's skew is +0.23 to +0.63 ns at 40 mV and -0.52
        to +0.08 ns at 400 mV, the buffer's -0.010 to -0.006 ns. The amplifier's share after strong light
        (1.1 to 1.3 ns) is above its allowance of 0.56 ns; the README gives every share.
@@ -337,6 +337,6 @@ Findings of the review of the drawn and extracted core
      - A flipped voltage follower on each input shifts the input pair's gates one NMOS gate voltage
        below the amplifier's output, which tracks the amplifiers' dark level, so the tails keep their
        headroom at every corner and both supplies.
-     - Same CI run: comparator_noise at least 8.75 (ff_hot, 1.32 V) and 9.25 at tt, 1.08 V, at every
+     - CI run of commit 3668198: comparator_noise at least 8.75 (ff_hot, 1.32 V) and 9.25 at tt, 1.08 V, at every
        corner and both supplies; the comparator bench's tails keep at least 328 mV (ss_cold, row
        cmp_tail_headroom at least 150 mV) and its hysteresis is 10.0 to 12.5 mV at the five corners.

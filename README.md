@@ -147,7 +147,7 @@ The amplifier takes more than its allowance of 0.56 ns after strong light (1.1 t
 | ff_cold | 4.48 / 2.63 | 2.99 / 2.76 | 2.91 / 2.92 | +0.23 | -0.02 | -0.007 | 11.2 | 639 |
 | ff_hot | 5.74 / 2.96 | 3.64 / 3.21 | 3.02 / 3.54 | +0.43 | -0.52 | -0.010 | 12.5 | 687 |
 
-The untrimmed offset (3 sigma, 40 samples) is at most 61 % of 2.5 uA (43 % in the previous release, before the comparator's input followers and the new R1), and the trim leaves at most 12.5 % (125 C, 1.32 V, sample 15), within the 15 % limit. The reference ref_out moves by at most 3.6 mV during any record (ref_excursion_mv, 500 uA at ff_cold).
+The untrimmed offset (3 sigma, 40 samples) is at most 61 % of 2.5 uA (43 % in the previous release, before the comparator's input followers and the new R1), and the trim leaves at most 12.5 % (125 C, 1.32 V, sample 15), within the 15 % limit. That worst sample ends both searches at code 31, the top of the DAC, so its part raises trim_fail and production rejects it, although its offset at code 20 (-43 %) lies within the reach of code 31 (about +55 % at 125 nA a code); the cause was not traced, and it stands in signoff/pending. Every other sample ends its searches inside the DAC's range. The reference ref_out moves by at most 3.6 mV during any record (ref_excursion_mv, 500 uA at ff_cold).
 
 One stretch row is missed: the 100 Mb/s record at 500 uA reads 2.29 ns at tt against 2 ns, for the same reason as the strong-light rows above. The stretch row on input-referred noise is now met (19.9 nA at tt against 20 nA). The phase margin is at least 58.9 degrees (ss_hot, 20 uA, 1.32 V) and the supply current 3.20 mA at tt.
 
