@@ -1041,7 +1041,9 @@ The comparator bench at the four crossings and both supplies (commit c5c93ad, th
 Makefile gives it) met every one of its rows but one: after 400 mV the comparator and buffer fall
 0.75 ns later than they rise at ff_wcs_hot and 1.32 V, against the budget's 0.6 ns. The skew at 40 mV
 stays within +0.27 to +0.70 ns, the buffer's within -0.012 to -0.006 ns, the tails keep at least 335 mV
-and the hysteresis lies between 8.4 mV (ss_bcs_cold, 1.08 V) and 15.5 mV (ff_wcs_hot, 1.32 V). The miss
+and the hysteresis lies between 8.4 mV (ss_bcs_cold, 1.08 V) and 15.5 mV (ff_wcs_hot, 1.32 V). The same
+step on commit abd771c, whose comparator bench runs its transients without the receiver, read the same
+figures to the digits given here. The miss
 stands in signoff/pending with the 500 uA record's miss at the same crossing.
 
 The threshold bench's operating points went through every fallback

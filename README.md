@@ -126,7 +126,7 @@ The figures come from the CI run of commit 3668198: `.ci/run` in a fresh clone w
 | trim_model_fail | at most 0 | 0 | 0, tt, met |
 | model_hysteresis | at least 2.4, at most 12 | 11.2 | 11.197 mV, tt, met |
 
-Every binding row and every project row is met at every corner. Past the corners, at the crossing of fast devices with slow resistors and capacitors at 125 C and 1.32 V, the 500 uA record reads 3.06 ns and the comparator's skew after 400 mV 0.75 ns, both missed and in signoff/pending (see Crossings). The closest is the distortion after strong light at ff_hot: pwd_500u reads 2.93 ns and pwd_150u 2.51 ns against 3 ns, above the 2.5 ns that the distortion budget aims at, while every 5 uA record stays below 1 ns (pwd_5u_code23 0.97 ns at its worst). The shares of the budget landed as follows, in ns of tPLH - tPHL at each record's worst corner (the light's share is computed, the others are the records' skew figures):
+Every binding row and every project row is met at every corner. Past the corners, at the crossing of fast devices with slow resistors and capacitors at 125 C and 1.32 V, the 500 uA record reads 3.07 ns and the comparator's skew after 400 mV 0.75 ns, both missed and in signoff/pending (see Crossings). The closest is the distortion after strong light at ff_hot: pwd_500u reads 2.93 ns and pwd_150u 2.51 ns against 3 ns, above the 2.5 ns that the distortion budget aims at, while every 5 uA record stays below 1 ns (pwd_5u_code23 0.97 ns at its worst). The shares of the budget landed as follows, in ns of tPLH - tPHL at each record's worst corner (the light's share is computed, the others are the records' skew figures):
 
 | Record, worst corner | Light | Amplifier | Comparator | Buffer | tPLH - tPHL, mean | pwd_ns |
 |---|---|---|---|---|---|---|
@@ -214,7 +214,7 @@ The reference run's deck and solver settings are unchanged since the CI run of 1
 
 ## Crossings
 
-`make crossings CROSSING_JOBS=8` runs each block's shortest bench at the four crossings of passives against transistors that the corners do not reach (MOS ff with resistors and capacitors wcs, MOS ss with them bcs, each at -40 and 125 C) and at 1.08 and 1.32 V, on the extracted core. The table below is its output on commit c5c93ad (the circuits of the CI run of 15e4622), printed by `python3 doc/crossings_table.py build/crossings loop loop_dummy loop_dac startup ac_0u prbs_500u`. Every row is met at every crossing but one: the 500 uA record reads 3.06 ns at ff_wcs_hot and 1.32 V against 3 ns, which stands in signoff/pending. Because that miss stopped `make crossings` before its comparator step, the comparator bench ran at the crossings by the same command line that the Makefile gives it; it has no row there and is summarised in the design notes.
+`make crossings CROSSING_JOBS=8` runs each block's shortest bench at the four crossings of passives against transistors that the corners do not reach (MOS ff with resistors and capacitors wcs, MOS ss with them bcs, each at -40 and 125 C) and at 1.08 and 1.32 V, on the extracted core. The table below is its output on commit abd771c (the circuits and benches of the CI run of 3668198), printed by `python3 doc/crossings_table.py build/crossings loop loop_dummy loop_dac startup ac_0u prbs_500u`. Every row is met at every crossing but one: the 500 uA record reads 3.07 ns at ff_wcs_hot and 1.32 V against 3 ns, which stands in signoff/pending. Because that miss stopped `make crossings` before its comparator step, the comparator bench ran at the crossings by the same command line that the Makefile gives it; it has no row there and is summarised in the design notes.
 
 | Bench | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -232,7 +232,7 @@ The reference run's deck and solver settings are unchanged since the CI run of 1
 | ac_0u | Transimpedance at 0 uA DC at both ends of the supply range | at least 15 | 17.138 kOhm | ss_bcs_hot vdd=1.08 | met on the schematic |
 | ac_0u | -3 dB bandwidth at 0 uA DC at both ends of the supply range | at least 40 | 146.02 MHz | ff_wcs_hot vdd=1.08 | met on the schematic |
 | prbs_500u | Bit errors, 127 bits of PRBS7 at 50 Mb/s, 500 uA | at most 0 | 0 | ff_wcs_cold vdd=1.08 | met on the schematic |
-| prbs_500u | Pulse-width distortion \|tPLH - tPHL\|, 500 uA | at most 3 | 3.0609 ns | ff_wcs_hot vdd=1.32 | missed on the schematic |
+| prbs_500u | Pulse-width distortion \|tPLH - tPHL\|, 500 uA | at most 3 | 3.0694 ns | ff_wcs_hot vdd=1.32 | missed on the schematic |
 
 ## Curves
 
