@@ -312,9 +312,9 @@ Findings of the review of the drawn and extracted core
        small ones looser (trtol 0.2, chgtol 1e-12) with steps of up to 10 ns (codes identical, delays
        within 0.015 ns, margins within 0.0003 degrees).
      - Not met. In the CI run of commit 15e4622 the whole took 91 times its prbs_20u run at tt and the
-       threshold row 43 times. In the CI runs of commits 3668198 and 81fe68f, with the same benches, the
-       whole took 67 and 62 times (126.4 and 106.1 CPU-minutes, references 113.1 and 103.2 s) and the
-       threshold row 34 and 31 times. The aim stands in signoff/pending
+       threshold row 43 times. In the CI run of commit 81fe68f the whole took 62 times (106.1
+       CPU-minutes, reference 103.2 s) and the threshold row 31 times (67 and 34 times in the run of
+       3668198, the same benches, which shared the machine for its first 7 minutes). The aim stands in signoff/pending
        with its attempts.
    * - E2
      - high

@@ -68,7 +68,7 @@ The trim logic, photorx_trim:
 
 ## Results
 
-The figures come from the CI run of commit 3668198: `.ci/run` in a fresh clone with an empty HOME and nothing else running, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 18.3 minutes on 8 cores. The CI run of commit 81fe68f, which changes only documents, gave the same table in 15.4 minutes. Both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic"; the model's rows come from the model fitted at each corner, and the logic's rows from the RTL and the routed trim logic. The receiver with tia simulated from its schematic was not run for this release's circuits (the amplifier with R1 at 15 kOhm and the four-stage comparator), so the table has no schematic columns. Every bench runs at the solver tolerance at which its figures converged (see Testbenches). The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN` with an empty schematic run, less its two schematic columns.
+The figures come from the CI run of commit 3668198: `.ci/run` in a fresh clone with an empty HOME, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 18.3 minutes on 8 cores, with up to two scratch simulations of the comparator and loop benches running beside it for its first 7 minutes. The CI run of commit 81fe68f, which changes only documents, ran with nothing else on the machine and gave the same table in 15.4 minutes. Both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic"; the model's rows come from the model fitted at each corner, and the logic's rows from the RTL and the routed trim logic. The receiver with tia simulated from its schematic was not run for this release's circuits (the amplifier with R1 at 15 kOhm and the four-stage comparator), so the table has no schematic columns. Every bench runs at the solver tolerance at which its figures converged (see Testbenches). The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN` with an empty schematic run, less its two schematic columns.
 
 | Row | Limit | tt, extracted | Worst, extracted |
 |---|---|---|---|
@@ -208,7 +208,7 @@ photorx_trim (rtl/photorx_trim.sv, described in doc/trim_logic.rst) runs the two
 | fault trim_mean_rounds_down | logic | 1 | 0.0 | 0.0 |
 | all | all | 435 | 106.1 | 61.7 |
 
-The whole is 62 times the prbs_20u run at tt (103.2 s) in this run and 67 times (126.4 CPU-minutes, reference 113.1 s) in the CI run of 3668198, whose benches are the same, against an aim of 60, and stands in signoff/pending. The ratio moves by about a tenth between runs on the same machine. The CI run of 15e4622 read 91 times. Against the CI run of 15e4622, the threshold row fell from 43 times the reference to 31 and 34 times in the two runs, the small-signal, noise and comparator benches from 14.4 to 5.3 and 6.4 times, and the PRBS records other than the reference together with the start-up bench from 20.3 to 13.8 and 14.5 times, with every figure within the tolerances in the design notes ("The threshold bench's operating points went through every fallback", "The records spent their time points in the flips" and "The small-signal and comparator benches repeated their operating points"). Each of them now finds an operating point without guesses by source stepping alone. The threshold row's 160 runs still take half of CI. Each of them runs both trim searches at 27 C and 1.2 V before its trip points, and what remains of a run is spent at the DAC edges and comparator flips of its ten trials and two ramps.
+The whole is 62 times the prbs_20u run at tt (103.2 s) in this run, against an aim of 60, and stands in signoff/pending. The CI run of 3668198, whose benches are the same, read 67 times (126.4 CPU-minutes, reference 113.1 s), but shared the machine with up to two scratch simulations for its first 7 minutes. The CI run of 15e4622 read 91 times. Against the CI run of 15e4622, the threshold row fell from 43 times the reference to 31 and 34 times in the two runs, the small-signal, noise and comparator benches from 14.4 to 5.3 and 6.4 times, and the PRBS records other than the reference together with the start-up bench from 20.3 to 13.8 and 14.5 times, with every figure within the tolerances in the design notes ("The threshold bench's operating points went through every fallback", "The records spent their time points in the flips" and "The small-signal and comparator benches repeated their operating points"). Each of them now finds an operating point without guesses by source stepping alone. The threshold row's 160 runs still take half of CI. Each of them runs both trim searches at 27 C and 1.2 V before its trip points, and what remains of a run is spent at the DAC edges and comparator flips of its ten trials and two ramps.
 
 The reference run's deck and solver settings are unchanged since the CI run of 15e4622.
 
