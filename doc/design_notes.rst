@@ -1075,8 +1075,8 @@ decks. These alternatives were tried and dropped, each on the same run:
   the deck's guesses hold, saved its operating point but cost about 200 iterations more on five of six
   runs, and moved offset_pct by 0.01 to 0.03 points. Its first version gave ten, the tester current and
   the light switch waveforms without dc values, and the trim-mode operating point of sample 15 then
-  failed: source stepping scales a source's dc value, not its waveform, so those sources stood at full
-  value from the first step.
+  failed after 76 s; with dc values as well it converged. The likely cause is that source stepping
+  scales a source's dc value and not its waveform.
 - Dynamic gmin stepping before source stepping for the ramps took 12 100 iterations against 10 400 on
   samples 1 and 15, and the plain attempt first about as many.
 - Ramps stepping at most 10 ns saved 2 %, and ramps at twice and four times the slope 4 and 5 %, but at
