@@ -11,7 +11,7 @@ vstim stim 0 pwl(0 0 2u 0 2.00125u 1 2.2u 1 2.20125u 0)
 save v(vdd) v(stim) v(dout) v(xafe.tia_out) v(xafe.ref_out) i(vvdd)
 * The final levels are taken over the last 0.2 us of the record, and at 3 us
 * they agree with those of a 4 us record within 0.3 uV
-tran 0.1n 3u 0 2n uic
+tran 0.1n 3u 0 10n uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vdd) v(stim) v(dout) v(xafe.tia_out) v(xafe.ref_out) i(vvdd)

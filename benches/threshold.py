@@ -40,6 +40,9 @@ RAMP_MAX_STEP = "5n"
 RETRY_MAX_STEP = "1n"
 # Five trials in the first deck; five trials and two ramps in the second
 TRIALS = 5
+# dout levels at which a trial has decided, a tenth of the trim supply from each rail
+DECIDED_LOW = 0.1 * TRIM_VDD
+DECIDED_HIGH = 0.9 * TRIM_VDD
 TRANSIENTS = 2 * TRIALS + 2
 GUESS_BEGIN = "guess_begin"
 GUESS_END = "guess_end"
@@ -106,7 +109,7 @@ alter iitest dc={TARGET}
 
 def first_deck(header, netlist, noise=""):
     """The search from code 0."""
-    return expand(circuit(header, netlist, noise) + trim_mode() + f"""{search("first", 0)}
+    return expand(circuit(header, netlist, noise) + trim_mode() + f"""{search("first", 0, not noise)}
 echo trim_first = $first
 .endc
 .end
@@ -116,7 +119,7 @@ echo trim_first = $first
 def second_deck(header, netlist, temp, vdd, first, noise=""):
     """The search from code 31, the trim code, and both trip points."""
     return expand(circuit(header, netlist, noise) + trim_mode() + f"""set first = {first}
-{search("second", 31)}
+{search("second", 31, not noise)}
 let sum = floor(($first + $second) / 2 + 0.5)
 set code = "$&sum"
 echo trim_second = $second
@@ -199,10 +202,26 @@ def bit_sources():
     return "\n".join(lines)
 
 
-def search(name, preset):
+def search(name, preset, early=True):
     """One search, unrolled: from code 0 it keeps a bit while dout stays high, from
     code 31 it keeps a bit where dout goes high."""
     lines = [f"* search from code {preset}", f"set {name} = 0", f"set preset = {preset}"]
+    # A trial ends once dout has swung to within a tenth of the far rail after the
+    # code step, because the comparator then stays there: a return needs an
+    # overshoot larger than its hysteresis, which the largest step of 31 LSB does
+    # not give. A preset state already there (the DAC out of reach) ends the trial
+    # at the step, with the same decision as a whole trial. With noise at the
+    # photodiode a trial near the trip can flip and flip back, so noisy searches
+    # run every trial to its end.
+    if not early:
+        lines.append("set far = 0")
+        lines.append("set toward = 0")
+    elif preset == 0:
+        lines += [f"stop when v(dout) < {DECIDED_LOW:g} when time > {PRESET_S:g}",
+                  f"set far = {DECIDED_LOW:g}", "set toward = -1"]
+    else:
+        lines += [f"stop when v(dout) > {DECIDED_HIGH:g} when time > {PRESET_S:g}",
+                  f"set far = {DECIDED_HIGH:g}", "set toward = 1"]
     for weight in (16, 8, 4, 2, 1):
         lines += [
             f"let sum = ${name} + {weight}",
@@ -212,31 +231,40 @@ def search(name, preset):
             f"  set {name} = $trial",
             "end",
         ]
-    return "\n".join(lines)
+    return "\n".join(lines + ["delete all"])
 
 
-def transient(step, stop, max_step):
+def transient(step, stop, max_step, decided="0"):
     """A transient that runs once more with a finer step if it stopped early, and
-    echoes how far it came and where it should have ended."""
+    echoes how far it came, where it should have ended and whether it ended at a
+    trial's decision (decided, an expression on its last point)."""
     return [
         f"tran {step} {stop:.6g} 0 {max_step}",
         "let reached = time[length(time) - 1]",
+        f"let decided = {decided}",
         f"if reached < {stop * (1 - 1e-6):.9g}",
-        "  echo transient_retry",
-        f"  tran {step} {stop:.6g} 0 {RETRY_MAX_STEP}",
-        "  let reached = time[length(time) - 1]",
+        "  if decided < 0.5",
+        "    echo transient_retry",
+        f"    tran {step} {stop:.6g} 0 {RETRY_MAX_STEP}",
+        "    let reached = time[length(time) - 1]",
+        f"    let decided = {decided}",
+        "  end",
         "end",
-        f'echo transient_end = "$&reached" {stop:.6g}',
+        f'echo transient_end = "$&reached" {stop:.6g}' + (' "$&decided"' if decided != "0" else ""),
     ]
 
 
 def check_transients(log, count=TRANSIENTS):
-    """Every transient reached its end, and every early stop was run again."""
-    ends = re.findall(r"(?m)^transient_end = (\S+) (\S+)\s*$", log)
+    """Every transient reached its end or a trial's decision, and every other early
+    stop was run again."""
+    ends = re.findall(r"(?m)^transient_end = (\S+) (\S+)(?: (\S+))?\s*$", log)
     if len(ends) != count:
         raise ValueError(f"the log reports {len(ends)} transients, not {count}")
-    for reached, stop in ends:
-        if float(reached) < float(stop) * (1 - 1e-6):
+    for reached, stop, decided in ends:
+        decided = decided or "0"
+        if float(decided) not in (0.0, 1.0):
+            raise ValueError(f"a transient reports {decided} for its decision, not 0 or 1")
+        if float(decided) == 0 and float(reached) < float(stop) * (1 - 1e-6):
             raise ValueError(f"a transient stopped at {reached} s before its end at {stop} s")
     stops = len(re.findall(r"(?i)timestep too small", log))
     retries = len(re.findall(r"(?m)^transient_retry\s*$", log))
@@ -258,7 +286,9 @@ def expand(text):
         ]
     # The operating point holds the preset code, whose comparator state is unique,
     # and the transient then moves to the trial code as the search logic does
-    run_trial = set_code + transient("2n", PRESET_S + TRIAL_S, TRIAL_MAX_STEP) + [
+    # dout has passed the level of the search's stop, towards its far rail
+    decided = "$toward * (v(dout)[length(v(dout)) - 1] - $far) gt 0"
+    run_trial = set_code + transient("2n", PRESET_S + TRIAL_S, TRIAL_MAX_STEP, decided) + [
         "let decision = v(dout)[length(v(dout)) - 1] / $supply",
     ]
     # vlighton keeps the photodiode dark during the search and is set to 1 for the ramps

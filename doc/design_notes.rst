@@ -1225,3 +1225,32 @@ These alternatives were tried and dropped:
   250 ps.
 - trim_cosim at a truncation bound of 3 for its XSPICE parts saved 5 s of 39 s with trials decided
   within a fraction of an LSB of the trip, so it was not changed.
+
+The threshold trials ran on after their decision
+------------------------------------------------
+
+With its operating points by source stepping, the threshold row still took 31 times the reference record
+and the whole CI 62 times (CI run of commit 81fe68f). A trial that flips the comparator spent about 100
+of its 200 to 290 time points after the comparator's decision crossed mid-supply, in the buffer's edge
+and the settling that follows. Fix: each search arms an ngspice stop, after the code step, for dout
+within a tenth of the supply from its far rail (below 0.12 V in the search from code 0, above 1.08 V in
+the one from code 31), and the transient check counts a trial that ended there as complete. A
+flipped comparator cannot come back within the trial, since that needs an overshoot of the amplifiers'
+step larger than the hysteresis (about 11 mV at tt), and the largest step, 31 LSB, moves ref_out by
+about 66 mV with an overshoot of less than 10 %. A preset state that is already at the far rail (sample
+15's second search, whose DAC cannot reach its threshold) ends each trial at the code step, with the
+decision that the whole trial gives. With noise at the photodiode a trial near the trip can flip and
+flip back, so threshold_noise keeps whole trials. On sample 1 at -40 C and 1.08 V a flipping trial of
+the first search took 716 to 754 iterations instead of 897 to 981, and the run 10 467 iterations
+instead of 11 765; on 12 runs (the samples listed above) the codes, both searches, error_pct and
+offset_pct were the same as before to 0.001 points (scratch runs on the headers and netlists of the CI
+run of 15e4622).
+
+The start-up bench steps at most 10 ns instead of 2 ns. Its settle_us and pulse_us are the same at the
+15 points to the printed digits, tia_settle_us moved by at most 5 ns (ss_cold, 1.32 V) and
+idd_settle_us by 0.3 ns (signoff sim at the five corners and both supplies, against the CI run of
+81fe68f).
+
+A ramp at twice the slope saved another 4 % of a threshold run and moved error_pct by at most
+0.08 points, but the noise record of threshold_noise is as long as the ramps, so each of its seeds
+drew a different sequence (seed 3 then trimmed to code 19 instead of 20). It was not kept.

@@ -24,7 +24,8 @@ def time_on_fall(light, low=threshold.TRIMMED_LOW):
 
 
 END = f"transient_end = {FALL_END:.9g} {FALL_END:.9g}"
-COMPLETE = ["transient_end = 8E-08 8e-08"] * 10 + [END] * 2
+# four trials end at their decision, six run to their end, then both ramps
+COMPLETE = ["transient_end = 1.9E-08 8e-08 1"] * 4 + ["transient_end = 8E-08 8e-08 0"] * 6 + [END] * 2
 
 
 def log_text(code=20, nominal=(2.6, 2.4), trimmed=(2.55, 2.45), first=21, second=19, transients=COMPLETE, low=None):
@@ -140,12 +141,36 @@ def test_transient_stopped_early_and_run_again_passes():
 def test_transient_stopped_early_fails(tmp_path):
     # a stop that was not run again, a retry that stopped short too, and a missing transient
     cases = [COMPLETE[:-1] + [STALLED, COMPLETE[-1]],
-             COMPLETE[:-1] + [STALLED, "transient_retry", f"transient_end = 3.82E-07 {FALL_END:.9g}"],
+             COMPLETE[:-1] + [STALLED, "transient_retry", f"transient_end = 3.82E-07 {FALL_END:.9g} 0"],
              COMPLETE[:-1]]
     for transients in cases:
         done = run_script(tmp_path, log_text(transients=transients))
         assert done.returncode != 0
         assert "error_pct" not in done.stdout
+
+
+def test_early_end_counts_only_at_a_decision(tmp_path):
+    # a trial that ended early without its decision, and a decision flag that is not 0 or 1
+    for line in ("transient_end = 1.9E-08 8e-08 0", "transient_end = 1.9E-08 8e-08 0.5", "transient_end = 1.9E-08 8e-08"):
+        done = run_script(tmp_path, log_text(transients=[line] + COMPLETE[1:]))
+        assert done.returncode != 0
+        assert "error_pct" not in done.stdout
+
+
+def test_trials_stop_at_their_decision_and_ramps_do_not():
+    first, second = threshold.search("first", 0), threshold.search("second", 31)
+    assert f"stop when v(dout) < {threshold.DECIDED_LOW:g} when time > {threshold.PRESET_S:g}" in first
+    assert f"stop when v(dout) > {threshold.DECIDED_HIGH:g} when time > {threshold.PRESET_S:g}" in second
+    assert first.endswith("delete all") and second.endswith("delete all")
+    deck = threshold.second_deck("header.spice", "cells.spice", -40, 1.32, 22)
+    assert deck.index("delete all") < deck.index("echo trim_second")
+    assert deck.count('"$&decided"') == 5
+
+
+def test_noisy_searches_run_every_trial_to_its_end():
+    for deck in (threshold.first_deck("header.spice", "cells.spice", "inoise pd 0 0"),
+                 threshold.second_deck("header.spice", "cells.spice", -40, 1.32, 22, "inoise pd 0 0")):
+        assert "stop when" not in deck and "set toward = 0" in deck
 
 
 def test_failed_measure_fails(tmp_path):

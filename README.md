@@ -335,7 +335,7 @@ Simulated from the schematic instead (the receiver's configuration without the l
 
 Every testbench feeds the receiver through real source impedances: VDD through 1 Ohm, iref from 10 uA with 10 MOhm and 1 pF, the digital inputs through the kit's sg13g2_buf_1, and the photodiode as 2 pF behind 100 Ohm. dout drives 0.5 pF.
 
-The pulse-width distortion pwd_ns is the largest |tPLH - tPHL| over every pair of adjacent edges, so a single pulse that misses shows even when the means agree. Delays run from the 50 % point of the light to dout crossing vdd/2. The threshold is the mean of the rising and falling trip points. The searches run as short transients whose operating point holds the preset code, each trial held for 70 ns. Each search runs in a deck of its own, started from node guesses in its own comparator state (operating points at code 31 and code 0, found by source stepping in a first deck), so that no trial's operating point needs stepping. The operating points of the ramps, which the guesses do not reach, go straight to source stepping. The trip points come from a ramp of light up and down at 9 uA/us over 3 uA, whose equal delays on both slopes cancel in the mean: at the trimmed code it starts from 1 uA, and at code 20 it is centred on the threshold that the trim code predicts (one LSB of 0.125 uA for each code from 20). A transient of the threshold bench that stops early runs once more with a finer step, and a run fails unless every transient reached its end.
+The pulse-width distortion pwd_ns is the largest |tPLH - tPHL| over every pair of adjacent edges, so a single pulse that misses shows even when the means agree. Delays run from the 50 % point of the light to dout crossing vdd/2. The threshold is the mean of the rising and falling trip points. The searches run as short transients whose operating point holds the preset code, each trial held for 70 ns or until dout has swung to within a tenth of its far rail (the noisy searches of threshold_noise hold every trial for 70 ns). Each search runs in a deck of its own, started from node guesses in its own comparator state (operating points at code 31 and code 0, found by source stepping in a first deck), so that no trial's operating point needs stepping. The operating points of the ramps, which the guesses do not reach, go straight to source stepping. The trip points come from a ramp of light up and down at 9 uA/us over 3 uA, whose equal delays on both slopes cancel in the mean: at the trimmed code it starts from 1 uA, and at code 20 it is centred on the threshold that the trim code predicts (one LSB of 0.125 uA for each code from 20). A transient of the threshold bench that stops early runs once more with a finer step, and a run fails unless every transient reached its end.
 
 The benches run at the solver tolerance at which their figures have converged (design notes, "Solver tolerance and the strong-light falling edge"): reltol 1e-5 from signoff/photorx.toml, with the truncation bound trtol at 0.2 and a charge floor chgtol of 1 pC in the records at 50, 150 and 500 uA, whose falling edge after strong light came up to 0.5 ns early at reltol 1e-4 and 0.1 ns early at 1e-5 with the default bound; the 5 uA records, the threshold bench and the noise bench run at 1e-4. The charge floor lets the small devices of the comparator and buffer switch in coarser steps without moving the delays (design notes, "The records spent their time points in the flips"). The records take steps of up to 10 ns between edges and find their operating point by source stepping alone. Every node has 10 GOhm to ground (rshunt), without which the receiver's operating point at ss and -40 C runs into NaN from every start, and the noise bench's comparator copy and the comparator bench run with trtol 3, which keeps the step from collapsing at the comparator's flip.
 
