@@ -208,8 +208,8 @@ def search(name, preset, early=True):
     lines = [f"* search from code {preset}", f"set {name} = 0", f"set preset = {preset}"]
     # A trial ends once dout has swung to within a tenth of the far rail after the
     # code step, because the comparator then stays there: a return needs an
-    # overshoot larger than its hysteresis, which the largest step of 31 LSB does
-    # not give. A preset state already there (the DAC out of reach) ends the trial
+    # overshoot of the step larger than the hysteresis, a sixth of the largest
+    # step of 31 LSB. A preset state already there (the DAC out of reach) ends the trial
     # at the step, with the same decision as a whole trial. With noise at the
     # photodiode a trial near the trip can flip and flip back, so noisy searches
     # run every trial to its end.

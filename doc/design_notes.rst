@@ -1235,9 +1235,10 @@ of its 200 to 290 time points after the comparator's decision crossed mid-supply
 and the settling that follows. Fix: each search arms an ngspice stop, after the code step, for dout
 within a tenth of the supply from its far rail (below 0.12 V in the search from code 0, above 1.08 V in
 the one from code 31), and the transient check counts a trial that ended there as complete. A
-flipped comparator cannot come back within the trial, since that needs an overshoot of the amplifiers'
-step larger than the hysteresis (about 11 mV at tt), and the largest step, 31 LSB, moves ref_out by
-about 66 mV with an overshoot of less than 10 %. A preset state that is already at the far rail (sample
+flipped comparator comes back within the trial only if the step overshoots by more than the hysteresis
+(about 11 mV at tt), a sixth of the largest step (31 LSB, about 70 mV at ref_out). A second-order loop
+with the dummy's phase margin of at least 62 degrees overshoots by less than a tenth; this is an
+estimate, and the comparison with whole trials below is the check. A preset state that is already at the far rail (sample
 15's second search, whose DAC cannot reach its threshold) ends each trial at the code step, with the
 decision that the whole trial gives. With noise at the photodiode a trial near the trip can flip and
 flip back, so threshold_noise keeps whole trials. On sample 1 at -40 C and 1.08 V a flipping trial of
