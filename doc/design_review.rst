@@ -309,12 +309,12 @@ Findings of the review of the drawn and extracted core
        source stepping, the threshold bench finds both presets' guesses in one deck, the loop benches
        read their levels from the first AC run's operating point, the comparator bench runs its
        transients without the receiver, and the 50 to 500 uA records bound large charges tighter and
-       small ones looser (trtol 0.2, chgtol 1e-12) with steps of up to 10 ns (codes identical, delays
-       within 0.015 ns, margins within 0.0003 degrees).
+       small ones looser (trtol 0.2, chgtol 1e-12) with steps of up to 10 ns, and a threshold trial
+       ends at its decision (codes identical, delays within 0.015 ns, margins within 0.0003 degrees).
      - Not met. In the CI run of commit 15e4622 the whole took 91 times its prbs_20u run at tt and the
-       threshold row 43 times. In the CI run of commit 81fe68f the whole took 62 times (106.1
-       CPU-minutes, reference 103.2 s) and the threshold row 31 times (67 and 34 times in the run of
-       3668198, the same benches, which shared the machine for its first 7 minutes). The aim stands in signoff/pending
+       threshold row 43 times. In the CI run of commit 84d32a5 the whole took 68 times (86.1
+       CPU-minutes, reference 76.1 s) and the threshold row 33 times; the run of 81fe68f, before its
+       trials ended at their decision, read 62 and 31 times. The ratio moves by a tenth between runs. The aim stands in signoff/pending
        with its attempts.
    * - E2
      - high

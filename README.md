@@ -68,7 +68,7 @@ The trim logic, photorx_trim:
 
 ## Results
 
-The figures come from the CI run of commit 3668198: `.ci/run` in a fresh clone with an empty HOME, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 18.3 minutes on 8 cores, with up to two scratch simulations of the comparator and loop benches running beside it for its first 7 minutes. The CI run of commit 81fe68f, which changes only documents, ran with nothing else on the machine and gave the same table in 15.4 minutes. Both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic"; the model's rows come from the model fitted at each corner, and the logic's rows from the RTL and the routed trim logic. The receiver with tia simulated from its schematic was not run for this release's circuits (the amplifier with R1 at 15 kOhm and the four-stage comparator), so the table has no schematic columns. Every bench runs at the solver tolerance at which its figures converged (see Testbenches). The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN` with an empty schematic run, less its two schematic columns.
+The figures come from the CI run of commit 3668198: `.ci/run` in a fresh clone with an empty HOME, which ran `make test` (the measurement tests, then `signoff run signoff/photorx.toml` and `signoff run signoff/tia.toml`) in 18.3 minutes on 8 cores, with up to two scratch simulations of the comparator and loop benches running beside it for its first 7 minutes. The CI runs of commits 81fe68f (documents only) and 84d32a5 (threshold trials that end at their decision, and the start-up bench at 10 ns steps) ran with nothing else on the machine and gave the same table in 15.4 and 12.5 minutes. Both amplifiers are the extracted core and every other block is its schematic with estimated wire loads, which is why signoff words them "on the schematic"; the model's rows come from the model fitted at each corner, and the logic's rows from the RTL and the routed trim logic. The receiver with tia simulated from its schematic was not run for this release's circuits (the amplifier with R1 at 15 kOhm and the four-stage comparator), so the table has no schematic columns. Every bench runs at the solver tolerance at which its figures converged (see Testbenches). The tt column gives the typical corner, at the worst point of the row's sweep where there is one, and the worst column gives the worst value, its point and whether it is met. The table is printed by `python3 doc/results_table.py SCHEMATIC_RUN EXTRACTED_RUN` with an empty schematic run, less its two schematic columns.
 
 | Row | Limit | tt, extracted | Worst, extracted |
 |---|---|---|---|
@@ -175,40 +175,42 @@ photorx_trim (rtl/photorx_trim.sv, described in doc/trim_logic.rst) runs the two
 
 ## CPU time in CI
 
-.ci/run prints the CPU time of every bench of the sign-off runs, summed over its runs from each run folder's file times (every run is one thread, the flow included), and its ratio to the prbs_20u run at tt of the same CI run, because machines of this kind differ by two to one in speed. The table below is that printout from the CI run of 81fe68f. It covers the benches and the faults' benches, not DRC, LVS, extraction or netlisting.
+.ci/run prints the CPU time of every bench of the sign-off runs, summed over its runs from each run folder's file times (every run is one thread, the flow included), and its ratio to the prbs_20u run at tt of the same CI run, because machines of this kind differ by two to one in speed. The table below is that printout from the CI run of 84d32a5. It covers the benches and the faults' benches, not DRC, LVS, extraction or netlisting.
 
 | Configuration | Bench | Runs | CPU minutes | Ratio to reference |
 |---|---|---|---|---|
-| photorx | threshold | 160 | 53.6 | 31.1 |
-| photorx | prbs_500u | 5 | 9.6 | 5.6 |
-| photorx | prbs_20u | 5 | 9.3 | 5.4 |
-| photorx | prbs_5u | 5 | 4.2 | 2.4 |
-| photorx | loop | 145 | 3.9 | 2.2 |
-| photorx | noise | 11 | 3.9 | 2.2 |
-| photorx | threshold_noise | 3 | 2.7 | 1.6 |
-| photorx | trim_model | 5 | 2.7 | 1.6 |
-| photorx | startup | 15 | 2.7 | 1.5 |
-| photorx | model | 1 | 2.2 | 1.3 |
-| photorx | prbs_150u | 5 | 1.7 | 1.0 |
-| photorx | prbs_50u | 5 | 1.6 | 0.9 |
-| photorx | flow | 1 | 1.4 | 0.8 |
-| photorx | prbs100_500u | 1 | 1.4 | 0.8 |
-| photorx | trim_cosim | 1 | 1.0 | 0.6 |
-| photorx | prbs_5u_c17 | 5 | 0.9 | 0.5 |
-| photorx | prbs_5u_c23 | 5 | 0.9 | 0.5 |
-| photorx | prbs100_5u | 1 | 0.7 | 0.4 |
-| fault hysteresis_source_width | trim_model | 1 | 0.6 | 0.3 |
-| photorx | cmp | 5 | 0.4 | 0.2 |
-| photorx | loop_dummy | 15 | 0.4 | 0.2 |
-| photorx | ac_0u | 15 | 0.3 | 0.1 |
-| photorx | loop_dac | 10 | 0.2 | 0.1 |
+| photorx | threshold | 160 | 41.5 | 32.7 |
+| photorx | prbs_500u | 5 | 6.7 | 5.3 |
+| photorx | prbs_20u | 5 | 6.5 | 5.1 |
+| photorx | noise | 11 | 3.7 | 2.9 |
+| photorx | loop | 145 | 3.7 | 2.9 |
+| photorx | prbs_5u | 5 | 3.3 | 2.6 |
+| photorx | trim_model | 5 | 2.7 | 2.2 |
+| photorx | threshold_noise | 3 | 2.6 | 2.0 |
+| photorx | model | 1 | 2.2 | 1.7 |
+| photorx | prbs_50u | 5 | 1.7 | 1.3 |
+| photorx | startup | 15 | 1.7 | 1.3 |
+| photorx | prbs_150u | 5 | 1.6 | 1.3 |
+| photorx | flow | 1 | 1.5 | 1.1 |
+| photorx | prbs100_500u | 1 | 1.4 | 1.1 |
+| photorx | trim_cosim | 1 | 1.1 | 0.9 |
+| photorx | prbs_5u_c17 | 5 | 0.9 | 0.7 |
+| photorx | prbs_5u_c23 | 5 | 0.9 | 0.7 |
+| photorx | prbs100_5u | 1 | 0.7 | 0.6 |
+| fault hysteresis_source_width | trim_model | 1 | 0.6 | 0.4 |
+| photorx | cmp | 5 | 0.4 | 0.3 |
+| photorx | loop_dummy | 15 | 0.3 | 0.2 |
+| photorx | ac_0u | 15 | 0.2 | 0.2 |
+| photorx | loop_dac | 10 | 0.2 | 0.2 |
 | fault agc_replica_width | ac_0u | 5 | 0.1 | 0.1 |
 | tia | tia_alone | 3 | 0.0 | 0.0 |
-| photorx | logic | 1 | 0.0 | 0.0 |
 | fault trim_mean_rounds_down | logic | 1 | 0.0 | 0.0 |
-| all | all | 435 | 106.1 | 61.7 |
+| photorx | logic | 1 | 0.0 | 0.0 |
+| all | all | 435 | 86.1 | 67.8 |
 
-The whole is 62 times the prbs_20u run at tt (103.2 s) in this run, against an aim of 60, and stands in signoff/pending. The CI run of 3668198, whose benches are the same, read 67 times (126.4 CPU-minutes, reference 113.1 s), but shared the machine with up to two scratch simulations for its first 7 minutes. The CI run of 15e4622 read 91 times. Against the CI run of 15e4622, the threshold row fell from 43 times the reference to 31 and 34 times in the two runs, the small-signal, noise and comparator benches from 14.4 to 5.3 and 6.4 times, and the PRBS records other than the reference together with the start-up bench from 20.3 to 13.8 and 14.5 times, with every figure within the tolerances in the design notes ("The threshold bench's operating points went through every fallback", "The records spent their time points in the flips" and "The small-signal and comparator benches repeated their operating points"). Each of them now finds an operating point without guesses by source stepping alone. The threshold row's 160 runs still take half of CI. Each of them runs both trim searches at 27 C and 1.2 V before its trip points, and what remains of a run is spent at the DAC edges and comparator flips of its ten trials and two ramps.
+The whole is 68 times the prbs_20u run at tt (76.1 s) in this run, against an aim of 60, and stands in signoff/pending. The CI run of 81fe68f read 62 times (106.1 CPU-minutes, reference 103.2 s), with the threshold trials running to their end and the start-up bench at 2 ns steps. ngspice counts 11 and 16 % fewer iterations in the two threshold runs counted since then (samples 1 and 15), but the machine ran that CI run a third slower, and the ratio moved by a tenth between these two runs with nothing else on the machine, so an aim of 60 cannot be told apart from 68 by one run. The CI run of 3668198 read 67 times while sharing the machine with up to two scratch simulations for its first 7 minutes, and the CI run of 15e4622 91 times.
+
+Against the CI run of 15e4622, the threshold row fell from 43 times the reference to 31 to 34 times, the small-signal, noise and comparator benches from 14.4 to 5 to 7 times, and the PRBS records other than the reference together with the start-up bench from 20.3 to 13 to 15 times, with every figure within the tolerances in the design notes ("The threshold bench's operating points went through every fallback", "The threshold trials ran on after their decision", "The records spent their time points in the flips" and "The small-signal and comparator benches repeated their operating points"). Each of them now finds an operating point without guesses by source stepping alone. The threshold row's 160 runs still take half of CI. Each of them runs both trim searches at 27 C and 1.2 V before its trip points, and what remains of a run is spent at the DAC edges and comparator flips of its ten trials and two ramps.
 
 The reference run's deck and solver settings are unchanged since the CI run of 15e4622.
 
