@@ -1064,7 +1064,8 @@ only their trials and ramps. Run side by side on the same machine, sample 1 at -
 against 24.4 s. In 12 runs (samples 1, 5, 8, 16, 20, 27 and 37 at -40 C and samples 2, 10, 15, 28 and 33
 at 125 C, both supplies) the code and both searches are the same as in the CI run of 15e4622, and
 error_pct and offset_pct differ by at most 0.001 points (scratch runs of benches/threshold.py on that
-run's headers and netlists).
+run's headers and netlists). All 160 runs of the CI run of 3668198 gave the same codes and searches as
+those of 15e4622, with error_pct within 0.0009 and offset_pct within 0.0007 points.
 
 Most of a run now goes into its transients: about 6 400 iterations in the ten trials (a trial spends
 about 60 time points on the DAC's edge and 100 on the comparator's flip, half of them after the decision
@@ -1245,7 +1246,9 @@ flip back, so threshold_noise keeps whole trials. On sample 1 at -40 C and 1.08 
 the first search took 716 to 754 iterations instead of 897 to 981, and the run 10 467 iterations
 instead of 11 765; on 12 runs (the samples listed above) the codes, both searches, error_pct and
 offset_pct were the same as before to 0.001 points (scratch runs on the headers and netlists of the CI
-run of 15e4622).
+run of 15e4622). In the CI run of 84d32a5, 772 trials of the 160 runs ended at their decision, and every
+run gave the same code, searches, threshold, error_pct and offset_pct to the printed digits as the CI
+run of 81fe68f, whose trials ran to their end.
 
 The start-up bench steps at most 10 ns instead of 2 ns. Its settle_us and pulse_us are the same at the
 15 points to the printed digits, tia_settle_us moved by at most 5 ns (ss_cold, 1.32 V) and
