@@ -1113,8 +1113,9 @@ looser. Every record takes steps of up to 10 ns and finds its operating point by
 (noopiter, gminsteps=0). That point agrees with the former one within 70 uV at every corner and code,
 and takes 90 to 380 iterations at the ff corners, 210 at tt and 890 instead of 580 at ss_cold. The
 start-up bench stops at 3 us instead of 4 us, where its final levels agree with those of the longer
-record within 0.3 uV and 8 nA, and keeps its 2 ns limit because its settling times are interpolated
-between points. The 20 uA record of the model bench keeps the tolerance of prbs_20u.
+record within 0.3 uV and 8 nA. It kept its 2 ns limit here, because its settling times are
+interpolated between points; a later change took it to 10 ns (see "The threshold trials ran on after
+their decision"). The 20 uA record of the model bench keeps the tolerance of prbs_20u.
 
 The tolerance was chosen on the short record at 500 uA (prbs_150u's deck at 500 uA), against the same
 record at reltol 1e-7 with trtol 1. The table gives the time points at tt as a share of trtol 1, and
@@ -1179,7 +1180,8 @@ These alternatives were tried and dropped:
   command after the transient has started does not reach it on resume (an RC deck kept the point
   density of trtol 1 after a resume at trtol 7).
 - Steps of up to 20 ns instead of 10 ns saved 2 % more in the 5 uA records. In the start-up bench,
-  limits of 5 and 10 ns moved tia_settle_us by up to 1.2 and 0.4 ns, so it keeps 2 ns.
+  limits of 5 and 10 ns moved tia_settle_us by up to 1.2 and 0.4 ns (scratch runs at tt and ss_cold),
+  so it kept 2 ns here; the row's settle_us is not moved by either.
 - The 0.3 us of dark before the lone pulse costs 41 points with 10 ns steps. measure_prbs.py measures
   the lone pulse's edges, so the lead-in was not shortened.
 
