@@ -1181,7 +1181,7 @@ These alternatives were tried and dropped:
   density of trtol 1 after a resume at trtol 7).
 - Steps of up to 20 ns instead of 10 ns saved 2 % more in the 5 uA records. In the start-up bench,
   limits of 5 and 10 ns moved tia_settle_us by up to 1.2 and 0.4 ns (scratch runs at tt and ss_cold),
-  so it kept 2 ns here; the row's settle_us is not moved by either.
+  so it kept 2 ns here.
 - The 0.3 us of dark before the lone pulse costs 41 points with 10 ns steps. measure_prbs.py measures
   the lone pulse's edges, so the lead-in was not shortened.
 
