@@ -40,10 +40,10 @@ RAMP_MAX_STEP = "5n"
 RETRY_MAX_STEP = "1n"
 # Five trials in the first deck; five trials and two ramps in the second
 TRIALS = 5
+TRANSIENTS = 2 * TRIALS + 2
 # dout levels at which a trial has decided, a tenth of the trim supply from each rail
 DECIDED_LOW = 0.1 * TRIM_VDD
 DECIDED_HIGH = 0.9 * TRIM_VDD
-TRANSIENTS = 2 * TRIALS + 2
 GUESS_BEGIN = "guess_begin"
 GUESS_END = "guess_end"
 # Code 31 first: source stepping reached it in about 560 iterations from
@@ -209,10 +209,10 @@ def search(name, preset, early=True):
     # A trial ends once dout has swung to within a tenth of the far rail after the
     # code step, because the comparator then stays there: a return needs an
     # overshoot of the step larger than the hysteresis, a sixth of the largest
-    # step of 31 LSB. A preset state already there (the DAC out of reach) ends the trial
-    # at the step, with the same decision as a whole trial. With noise at the
-    # photodiode a trial near the trip can flip and flip back, so noisy searches
-    # run every trial to its end.
+    # step of 31 LSB. A preset state already there (the DAC out of reach) ends
+    # the trial at the step, with the same decision as a whole trial. With noise
+    # at the photodiode a trial near the trip can flip and flip back, so noisy
+    # searches run every trial to its end.
     if not early:
         lines.append("set far = 0")
         lines.append("set toward = 0")
