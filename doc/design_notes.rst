@@ -1245,12 +1245,20 @@ estimate, and the comparison with whole trials below is the check. A preset stat
 15's second search, whose DAC cannot reach its threshold) ends each trial at the code step, with the
 decision that the whole trial gives. With noise at the photodiode a trial near the trip can flip and
 flip back, so threshold_noise keeps whole trials. On sample 1 at -40 C and 1.08 V a flipping trial of
-the first search took 716 to 754 iterations instead of 897 to 981, and the run 10 467 iterations
-instead of 11 765; on 12 runs (the samples listed above) the codes, both searches, error_pct and
+the first search took 716 to 754 iterations instead of 897 to 981, and the run 10 938 iterations
+instead of 11 765 (8 766 instead of 9 982 for sample 15 at 125 C and 1.32 V); on 12 runs (the samples listed above) the codes, both searches, error_pct and
 offset_pct were the same as before to 0.001 points (scratch runs on the headers and netlists of the CI
 run of 15e4622). In the CI run of 84d32a5, 772 trials of the 160 runs ended at their decision, and every
 run gave the same code, searches, threshold, error_pct and offset_pct to the printed digits as the CI
 run of 81fe68f, whose trials ran to their end.
+
+Two first versions failed. In the first, the trial's decision flag was written as a comparison with
+``>`` in a ``let`` line, which ngspice reads as a redirection of the output, so the flag held the
+difference itself (-1.08 on sample 1) and the transient check rejected the run. ngspice's ``gt`` is
+used instead. In the second, the stop was armed from the start of each trial, and sample 15's second
+search, whose preset state at code 31 already has dout high, stopped every trial at its first point:
+the transients held no points, the search read code 0 and the run failed on ngspice's error. The stop
+now waits for the code step (``when time > 10 ns``).
 
 The start-up bench steps at most 10 ns instead of 2 ns. Its settle_us and pulse_us are the same at the
 15 points to the printed digits, tia_settle_us moved by at most 5 ns (ss_cold, 1.32 V) and

@@ -208,7 +208,7 @@ photorx_trim (rtl/photorx_trim.sv, described in doc/trim_logic.rst) runs the two
 | photorx | logic | 1 | 0.0 | 0.0 |
 | all | all | 435 | 86.1 | 67.8 |
 
-The whole is 68 times the prbs_20u run at tt (76.1 s) in this run, against an aim of 60, and stands in signoff/pending. The CI run of 81fe68f read 62 times (106.1 CPU-minutes, reference 103.2 s), with the threshold trials running to their end and the start-up bench at 2 ns steps. ngspice counts 11 and 16 % fewer iterations in the two threshold runs counted since then (samples 1 and 15), but the machine ran that CI run a third slower, and the ratio moved by a tenth between these two runs with nothing else on the machine, so an aim of 60 cannot be told apart from 68 by one run. The CI run of 3668198 read 67 times while sharing the machine with up to two scratch simulations for its first 7 minutes, and the CI run of 15e4622 91 times.
+The whole is 68 times the prbs_20u run at tt (76.1 s) in this run, against an aim of 60, and stands in signoff/pending. The CI run of 81fe68f read 62 times (106.1 CPU-minutes, reference 103.2 s), with the threshold trials running to their end and the start-up bench at 2 ns steps. ngspice counts 7 and 12 % fewer iterations in the two threshold runs counted since then (samples 1 and 15), but the machine ran that CI run a third slower, and the ratio moved by a tenth between these two runs with nothing else on the machine, so an aim of 60 cannot be told apart from 68 by one run. The CI run of 3668198 read 67 times while sharing the machine with up to two scratch simulations for its first 7 minutes, and the CI run of 15e4622 91 times.
 
 Against the CI run of 15e4622, the threshold row fell from 43 times the reference to 31 to 34 times, the small-signal, noise and comparator benches from 14.4 to 5 to 7 times, and the PRBS records other than the reference together with the start-up bench from 20.3 to 13 to 15 times, with every figure within the tolerances in the design notes ("The threshold bench's operating points went through every fallback", "The threshold trials ran on after their decision", "The records spent their time points in the flips" and "The small-signal and comparator benches repeated their operating points"). Each of them now finds an operating point without guesses by source stepping alone. The threshold row's 160 runs still take half of CI. Each of them runs both trim searches at 27 C and 1.2 V before its trip points, and what remains of a run is spent at the DAC edges and comparator flips of its ten trials and two ramps.
 
